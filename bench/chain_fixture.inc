@@ -1,0 +1,39 @@
+* chain testbench: host supplies, microphone, trim code and output load
+
+* supplies and references from the host
+vdd vdd 0 {vdd} ac 0
+vddl vddl 0 {vddl}
+vrefhost vrefhost 0 2.4
+rrefhost vrefhost vref 1k
+ibias vdd ibias 2u
+
+* microphone: the deck's source vsrc drives node src through C_MCM; Cp1 is pad and bond stray
+vimic src srcm dc 0
+cmcm srcm mic 1p
+cp1 mic 0 0.1p
+
+* trim code at VDDL levels through the host's 1 kOhm
+.param code=32 half=0
+vcode0 code0 0 {vddl*(floor(code/1)-2*floor(code/2))}
+vcode1 code1 0 {vddl*(floor(code/2)-2*floor(code/4))}
+vcode2 code2 0 {vddl*(floor(code/4)-2*floor(code/8))}
+vcode3 code3 0 {vddl*(floor(code/8)-2*floor(code/16))}
+vcode4 code4 0 {vddl*(floor(code/16)-2*floor(code/32))}
+vcode5 code5 0 {vddl*(floor(code/32)-2*floor(code/64))}
+vhalf half 0 {vddl*half}
+rcode0 code0 t0 1k
+rcode1 code1 t1 1k
+rcode2 code2 t2 1k
+rcode3 code3 t3 1k
+rcode4 code4 t4 1k
+rcode5 code5 t5 1k
+rhalf half h 1k
+
+xchain vdd vddl 0 vref ibias mic outp outn t0 t1 t2 t3 t4 t5 h nitvox_chain
+
+* next stage, 2 pF a side
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* MIC sits behind a TOhm at slow_cold, so the operating point gets a starting guess
+.nodeset v(mic)=1.2 v(xchain.vf)=1.2

@@ -1,0 +1,35 @@
+* whole-circuit testbench: host supplies, microphone, clock, reset and output load
+
+* supplies and references from the host
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vrefhost vrefhost 0 2.4
+rrefhost vrefhost vref 1k
+ibias vdd ibias 2u
+
+* microphone: acoustic source through C_MCM, pad and bond stray Cp1
+vimic src srcm dc 0
+cmcm srcm mic 1p
+cp1 mic 0 0.1p
+
+* 50 kHz clock and reset from 1.2 V host pins, 5 ns edges through 50 Ohm
+.include bench/clock.inc
+rclock clock_host clk 50
+rreset reset_host rst_n 50
+cpinclk clk 0 0.5p
+cpinrst rst_n 0 0.5p
+
+xtop vdd vddl 0 vref ibias mic outp outn clk rst_n done trim0 trim1 trim2 trim3 trim4 trim5 nitvox_top
+
+* next stage, 2 pF a side; host pins on the logic outputs
+cloadp outp 0 2p
+cloadn outn 0 2p
+cdone done 0 1p
+ctrim0 trim0 0 1p
+ctrim1 trim1 0 1p
+ctrim2 trim2 0 1p
+ctrim3 trim3 0 1p
+ctrim4 trim4 0 1p
+ctrim5 trim5 0 1p
+
+.nodeset v(mic)=1.2 v(xtop.xchain.vf)=1.2

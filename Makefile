@@ -7,9 +7,9 @@ BUILD := build
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all sar test main signoff clean
+.PHONY: all sar benches test main signoff clean
 
-all: sar
+all: sar benches
 
 # SAR logic to sg13g2_stdcell, then to SPICE in the kit's port order
 sar: $(BUILD)/sar/nitvox_sar.spice
@@ -25,14 +25,20 @@ $(BUILD)/sar/nitvox_sar.json: rtl/nitvox_sar.sv
 $(BUILD)/sar/nitvox_sar.spice: $(BUILD)/sar/nitvox_sar.json scripts/sar_spice.py
 	$(PYTHON) scripts/sar_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
-test: sar
+# testbench clock and reset with dense edge corners
+benches: $(BUILD)/bench/clock.inc
+
+$(BUILD)/bench/clock.inc: scripts/clock_pwl.py
+	$(PYTHON) scripts/clock_pwl.py $@ --periods 40
+
+test: sar benches
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at typical: calibrate, then amplify
-main: sar
+main: sar benches
 	signoff sim signoff/nitvox.toml main --corner typical
 
-signoff: sar
+signoff: sar benches
 	signoff run signoff/nitvox.toml
 
 clean:

@@ -6,7 +6,7 @@ Nitvox idd: current from the 3.3 V rail after the search
 vsrc src 0 dc 0
 
 .control
-tran 1u 700u 0 1u
+tran 1u 700u 0 2u
 meas tran supply_a avg i(vdd) from=660u to=700u
 let idd_ma = 1000 * abs(supply_a)
 print idd_ma

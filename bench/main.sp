@@ -8,7 +8,7 @@ Nitvox main: calibrate from a quiet start, then amplify a 20 mV peak 1 kHz tone
 vsrc src 0 sin(0 20m 1k 0.8m 0 90)
 
 .control
-tran 1u 3.02m 0 1u
+tran 1u 3.02m 0 2u
 let vd = v(outp) - v(outn)
 meas tran t_reset when v(rst_n)=0.5 rise=1
 meas tran t_done when v(done)=0.5 rise=1

@@ -13,7 +13,7 @@ cmcm srcm mic 1p
 cp1 mic 0 0.1p
 
 * 50 kHz clock and reset from 1.2 V host pins, 5 ns edges through 50 Ohm
-.include bench/clock.inc
+.include build/bench/clock.inc
 rclock clock_host clk 50
 rreset reset_host rst_n 50
 cpinclk clk 0 0.5p

@@ -7,7 +7,7 @@ vsrc src 0 dc 0
 
 * RST_N rises at 25 us; DONE comes 31 clock edges later, near 630 us.
 .control
-tran 1u 790u 0 1u
+tran 1u 790u 0 2u
 let vd = v(outp) - v(outn)
 meas tran t_reset when v(rst_n)=0.5 rise=1
 meas tran t_done when v(done)=0.5 rise=1

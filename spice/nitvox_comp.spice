@@ -6,7 +6,7 @@
 xckp clkb CLK VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xckn clkb CLK VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* tail switch, on while CLK is high; long, so it sets a 20 uA integration current
+* tail switch, on while CLK is high; long, so it sets a 20 to 30 uA integration current
 xtail tail clkb VDD VDD sg13_hv_pmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair in its own well at the tail, 20 um2 each for 1 mV sigma of Vt,

@@ -31,7 +31,8 @@ xpcas vbc IB VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xrcasc vbn vbc rsrc VSS sg13_hv_nmos w=1u l=4u ng=1 m=61 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrsink rsrc vbn VSS VSS sg13_hv_nmos w=1u l=40u ng=1 m=61 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cascode gate: a weak diode at 0.5 uA sits about 0.3 V above the sink gate
+* cascode gate: a weak diode at 0.5 uA sits about 0.55 V above the sink gate,
+* which leaves each sink about 0.55 V of drain at every corner
 xcbias vbc vbc VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * unit array, bit k has 2^k units

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at
+the worst corner with real loads. A second reading of the plan added two start-up cases.
+Each row gives the case that failed, how much it matters, what changed, and the bench or
+test that now covers it. Where that bench does not exist yet, the row says so and the item
+is on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Six SAR decisions leave the output anywhere within one LSB below the comparator's
+       threshold. At slow_cold the LSB is 17.4 mV, so quantisation, 9 mV of comparator
+       offset, settling and noise add up to 31 mV against the 25 mV limit.
+     - high
+     - A half-size DAC unit moves from SUMN to SUMP when DONE rises, which centres the
+       residual within half an LSB (22.7 mV budget). It has its own up-shifter.
+     - trim bench, offset_after row (8 seeds a corner). The SAR testbench cases near a code
+       transition are not built yet.
+   * - R2
+     - A tone started at zero phase leaves the input high-pass's decaying offset in the
+       output, which a one-period Fourier reads as 0.2 % THD at fast_hot.
+     - high
+     - The thd bench runs the chain without a clock, starts the tone at its peak and fits
+       two whole periods after 1 ms with DC and trend in the same least-squares fit.
+     - thd row; ``tests/test_tonefit.py`` (a pure tone with a 2 mV offset decaying with
+       tau = 3.5 ms reads below 0.01 %, a doubled second harmonic reads double)
+   * - R3
+     - A PMOS-input StrongARM resets its outputs low, so a NAND SR latch sits in its
+       forbidden state between strobes and the SAR reads the idle level.
+     - medium
+     - A NOR SR latch holds the decision until the next strobe. The SAR reads it on the
+       clock edge that ends the strobe.
+     - trim and main benches (typical in CI so far)
+   * - R4
+     - DAC units and the follower tail put VDD ripple on the output in proportion to the
+       trim, and no budget covered it. Benches at code 32 alone never see the worst case.
+     - medium
+     - Cascoded NMOS DAC sinks referenced to VSS, a cascoded follower tail, a 50 dB
+       supply-rejection budget by path. The psrr and noise benches print codes 0, 32 and 63
+       under one name, so the row holds the worst.
+     - psrr_1k row (8 seeds a corner), noise_1k row
+   * - R5
+     - The VCM buffer is a unity-gain loop whose peaking reaches the output twelve times
+       larger, and it had no stability row.
+     - medium
+     - pm_vcm row measured in place with its real load. The VCM filter capacitor sits at
+       the divider tap, ahead of the buffer.
+     - stab bench, pm_vcm row
+   * - R6
+     - At slow_cold r_DS is near 1 TOhm and f_L a fraction of a hertz. A sweep from 1 Hz
+       finds no corner, the follower's input conductance corrupts Re(Y) read at audio, and
+       the default gmin shunts MIC.
+     - medium
+     - The ac bench sweeps from 1 mHz, reads r_DS from Re(Y) at 1 mHz, and sets gmin to
+       1e-15 S. The host wait before RST_N is given per corner by the model.
+     - ac bench at every corner; the model's settling figure is not built yet
+   * - R7
+     - Whole-circuit transients dominate CI time, and thd was the longest run.
+     - medium
+     - thd runs the chain alone; trim ends 150 us after DONE; the holds shrink with the
+       step (6, 5, 4, 4, 3 periods); every bench has a time limit.
+     - CI time recorded in the README with the run that made it
+   * - R8
+     - The 2.2 GOhm floor of r_DS gives 62 Hz with 1.165 pF, so it does not meet the 60 Hz
+       row by itself.
+     - low
+     - The divider targets about 3 GOhm at fast_hot (2.3 GOhm design floor). The rds row
+       keeps 2.2 GOhm.
+     - rds and f_low rows at fast_hot
+   * - R9
+     - The up-shifter was never run at its worst supply pair (weak NMOS at VDDL 1.08 V
+       against strong PMOS at VDD 3.6 V, 0 C). If the strobe shifter fails, no decision is
+       taken.
+     - low
+     - Crossing runs of the shifters at mos_sf, 0 C, 1.08 V / 3.6 V and mos_fs, 1.32 V /
+       3.0 V.
+     - block runs outside CI, recorded in ``doc/design_notes.rst``
+   * - S1
+     - Sound during the search is trimmed in as offset. A 5 mV peak 1 kHz tone at the
+       source (52 mV, 3.3 LSB at the output) that peaks near the last strobe drives the SAR
+       to code 36 where 39 nulls the output, leaving 40 mV of offset. DONE rises normally.
+     - medium
+     - Nothing inside the channel can tell sound from offset during a 0.6 ms search. The
+       host must keep the source below about 0.2 mV peak while RST_N is high and DONE
+       low, average the output after DONE, and repeat the search when the offset exceeds
+       25 mV. This is now in the datasheet's start-up section.
+     - not built yet: a trim case with a tone during the search, listed as pending
+   * - S2
+     - A precharge that holds MIC at VCM while RST_N is low hides the divider tap's own
+       offset (5 mV sigma at MIC, 60 mV at the output). The search trims with MIC at VCM,
+       then MIC drifts to its tap over seconds at slow_cold and nothing trims it again.
+     - medium
+     - The precharge mode is not built. When it is added, it gets its own control, is
+       released first, and RST_N stays low for about 5 tau after that, so the search sees
+       MIC at its own tap.
+     - not built yet, listed as pending

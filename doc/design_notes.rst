@@ -59,3 +59,35 @@ well junctions pulls MIC down, by 5.6 mV at slow_cold with gmin at 1e-15 S and b
 all eight wells modelled, so only the well on MIC is kept in the schematic. Extraction will
 return the other wells as plain capacitance, and Cp2 is expected to rise from 45 fF to about
 66 fF, still under the 100 fF limit.
+
+Comparator offset with a strong-inversion input pair
+----------------------------------------------------
+
+The first StrongARM sizing ran its input pair in strong inversion at 190 uA and gave 8.6 mV
+sigma of offset over 8 seeds, against the 3 mV sigma that the residual budget allows. The
+tail now sets 20 to 30 uA and the wide pair (20/1 um) sits near weak inversion, so the
+integration gain hides the latch mismatch: 1.78 mV sigma at typical, 1.68 at slow_cold and
+2.05 at fast_hot (8 seeds each, block bench with the strobe through nitvox_lsup). The NOR
+latch carries a ``.nodeset`` and ``.ic`` on Q, because one early sample came up at the
+latch's midpoint in the operating point and then stopped with "timestep too small". They
+only steer the simulator; in silicon the first strobe sets the latch.
+
+Down-shifter overshoot (open)
+-----------------------------
+
+nitvox_lsdn is one hv inverter on VDDL. The fast VDD-level edge at its input couples through
+Cgd and overshoots the output by 160 to 210 mV above VDDL and 100 to 180 mV below VSS for
+under a nanosecond, over the corners. Narrower devices (0.3/0.6 um) brought it down from
+260 mV. The flop it feeds samples the decision 10 us later, so the SAR is not affected, but
+the overshoot stresses the standard-cell input. A buffered version (a small hv inverter on
+VDD ahead of it to slow the edge) is the planned fix.
+
+Shifters at their own worst supply pairs
+----------------------------------------
+
+nitvox_lsup was run at mos_sf, 0 C, VDDL 1.08 V, VDD 3.6 V and at mos_fs, 27 C,
+VDDL 1.32 V, VDD 3.0 V (block bench, bit 5 into the real DAC and the strobe copy into the
+real comparator). Its DC trip point stays between 0.46 and 0.54 of VDDL and its delay at or
+below 3.8 ns everywhere (slow_cold worst), so the strobe is never lost. Output inverters on
+VDD keep the cross-coupled pair (0.3/2 um) from driving the load, and the cell draws no
+static current. nitvox_lsdn's delay stays below 0.56 ns at the same pairs.

@@ -37,7 +37,7 @@ def clock(periods):
     points = [(0.0, 0.0)]
     for period in range(periods):
         rise = FIRST_RISE + period * PERIOD
-        points += edge(rise, True, [(1e-9, 4), (5e-9, 4)])
+        points += edge(rise, True, [(1e-9, 15), (5e-9, 4)])
         points += edge(rise + PERIOD / 2, False, [(1e-9, 2)])
     return points
 

@@ -37,3 +37,13 @@ cloadn outn 0 2p
 
 * MIC sits behind a TOhm at slow_cold, so the operating point gets a starting guess
 .nodeset v(mic)=1.2 v(xchain.vf)=1.2
+
+* Each up-shifter is a latch, so its state is guessed from the code; without this the
+* operating point after a code change often fails to converge at slow_cold.
+.nodeset v(xchain.xls0.node)={vdd*(floor(code/1)-2*floor(code/2))} v(xchain.xls0.nodeb)={vdd*(1-(floor(code/1)-2*floor(code/2)))}
+.nodeset v(xchain.xls1.node)={vdd*(floor(code/2)-2*floor(code/4))} v(xchain.xls1.nodeb)={vdd*(1-(floor(code/2)-2*floor(code/4)))}
+.nodeset v(xchain.xls2.node)={vdd*(floor(code/4)-2*floor(code/8))} v(xchain.xls2.nodeb)={vdd*(1-(floor(code/4)-2*floor(code/8)))}
+.nodeset v(xchain.xls3.node)={vdd*(floor(code/8)-2*floor(code/16))} v(xchain.xls3.nodeb)={vdd*(1-(floor(code/8)-2*floor(code/16)))}
+.nodeset v(xchain.xls4.node)={vdd*(floor(code/16)-2*floor(code/32))} v(xchain.xls4.nodeb)={vdd*(1-(floor(code/16)-2*floor(code/32)))}
+.nodeset v(xchain.xls5.node)={vdd*(floor(code/32)-2*floor(code/64))} v(xchain.xls5.nodeb)={vdd*(1-(floor(code/32)-2*floor(code/64)))}
+.nodeset v(xchain.xlsh.node)={vdd*half} v(xchain.xlsh.nodeb)={vdd*(1-half)}

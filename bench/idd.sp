@@ -2,7 +2,9 @@ Nitvox idd: current from the 3.3 V rail after the search
 .include spice/nitvox_chain.spice
 .include spice/nitvox_top.spice
 .include bench/top_fixture.inc
-.options gmin=1e-15
+* With gear integration the whole circuit finds its operating point only by gmin stepping,
+* so the direct Newton attempt is skipped.
+.options gmin=1e-15 noopiter
 vsrc src 0 dc 0
 
 .control

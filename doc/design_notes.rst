@@ -16,9 +16,9 @@ transparent. With a 50 ps edge the same chain toggled correctly, because the cor
 source is a breakpoint and the step restarts small there.
 
 Fix: the testbench clock and reset keep their 5 ns edges, but are written as PWL sources with
-a corner every 0.25 ns across each edge and a few short steps after it
-(``scripts/clock_pwl.py`` writes ``bench/clock.inc``). The toggle chain then counts correctly
-with a 1 us step limit elsewhere.
+a corner every 0.5 ns across each edge and a few short steps after it (``scripts/clock_pwl.py``
+writes ``build/bench/clock.inc``). The toggle chain then counts correctly with a 2 us step
+limit elsewhere. With 1 ns corners it still missed edges, so the margin is not large.
 
 SAR counter skipped states with the clock pin on every flop
 -----------------------------------------------------------
@@ -30,13 +30,36 @@ edge crosses their input thresholds at different times. Synthesis now inserts an
 The runs that showed the fault had both this and the step problem above, and the two fixes
 were not tried apart.
 
-Transient operating point of the whole circuit failed with gear integration
----------------------------------------------------------------------------
+Wrong SAR decision from a latch upset in trapezoidal steps
+----------------------------------------------------------
 
-With ``method=gear reltol=1e-4`` the trim deck stopped at "Transient op failed" although a
-plain ``op`` of the same netlist converged by dynamic gmin stepping. The default trapezoidal
-method finds the transient operating point, so the configuration no longer sets integration
-options. The chain benches give the same figures either way (ac and thd at typical).
+In the first sign-off run, one of the eight mismatch samples at typical (seed 5, 92 mV of
+untrimmed offset) ended at code 15 with 164 mV left, and another at 23 mV. The comparator
+had decided correctly (Q low with the output at -155 mV), but about 11 ns after the clock
+edge, when the decision reached the D input of the TRIM4 flop, the flop's closed master latch
+flipped within one 0.66 ns trapezoidal step and the bit was cleared. The same seed with gear
+integration keeps the bit and ends at code 26 with 7.7 mV. Second-order gear then stopped
+seven of the 24 trim runs of the next sign-off run with "timestep too small", five of them in
+the well diode at MIC (see below) and two at a clock edge. Backward Euler (gear with
+``maxord=1``) ran every one of the failing seeds to the end, with the same codes where the
+other methods also finished, so the configuration now sets it. It costs about 1.6 times the
+run time of second-order gear. The whole-circuit decks add ``noopiter``, because with gear
+the transient operating point is found only by gmin stepping. The testbench clock also got
+1 ns corners through the first 20 ns after each rising edge, where the strobe shifter, the
+comparator and the decision switch.
+
+Tightening ngspice's truncation-error tolerance (``trtol=1``) instead of adding corners made
+plain 5 ns edges work in a three-flop chain, but the whole circuit then stopped with
+"timestep too small" in the diode of the follower pair's isolated well, so it is not used.
+
+Operating point after a code change
+-----------------------------------
+
+The psrr and noise decks step through codes 0, 32 and 63 with ``alterparam`` and ``reset``.
+At slow_cold the operating point of the second code failed (gmin and source stepping both
+gave up) and the AC figures came out of an unconverged state (-36 dB of supply rejection).
+Each up-shifter is a latch, so the chain fixture now gives a ``.nodeset`` for both latch
+nodes of every shifter from the code, which made codes 0 and 32 converge again.
 
 Divider noise and the VCM reference
 -----------------------------------
@@ -53,12 +76,17 @@ subthreshold slope factor than the kit's PMOS has. The sum still sits well below
 Well of the divider device below the tap
 ----------------------------------------
 
-The kit has no plain n-well diode, so the n-well of the device whose source is MIC is modelled
-by the ``isolbox`` device with its inner p-well shorted. ngspice's gmin current through the
-well junctions pulls MIC down, by 5.6 mV at slow_cold with gmin at 1e-15 S and by 21.5 mV with
-all eight wells modelled, so only the well on MIC is kept in the schematic. Extraction will
-return the other wells as plain capacitance, and Cp2 is expected to rise from 45 fF to about
-66 fF, still under the 100 fF limit.
+The kit has no plain n-well diode, so the n-well of the device whose source is MIC was first
+modelled by the ``isolbox`` device with its inner p-well shorted. ngspice's gmin current
+through the well junctions pulled MIC down, by 5.6 mV at slow_cold with gmin at 1e-15 S and by
+21.5 mV with all eight wells modelled, so only the well on MIC was kept. In the whole-circuit
+runs that well then caused most of the "timestep too small" stops (five of seven failed trim
+runs of the second sign-off run, at the operating point or 11 ns after a strobe), because the
+series resistance of its ``ddnwpsub`` diode adds an internal node beside a TOhm node. The
+diode is now left out and its junction capacitance (about 10 fF for 2.2 um x 8.4 um, from the
+kit's well-to-substrate data) is added to the wiring estimate at MIC, which becomes 30 fF.
+Cp2 reads 42.4 fF at typical. Extraction will return all the wells as capacitance, and Cp2 is
+expected near 66 fF, still under the 100 fF limit.
 
 Comparator offset with a strong-inversion input pair
 ----------------------------------------------------

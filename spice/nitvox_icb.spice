@@ -13,14 +13,11 @@ xdiv6 d6 d6 d5 d5 sg13_hv_pmos w=0.3u l=5.6u ng=1 as=0.102p ad=0.102p ps=1.28u p
 xdiv7 d7 d7 d6 d6 sg13_hv_pmos w=0.3u l=5.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdiv8 VSS VSS d7 d7 sg13_hv_pmos w=0.3u l=5.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* n-well of xdiv5 on MIC, 2.2 um x 8.4 um with the n-tap beside the gate
-* The kit has no plain n-well diode, so the well is the isolbox's outer NWell-substrate
-* junction with its inner p-well shorted. The other wells sit on internal divider nodes and
-* are left out, because in ngspice their leakage is mostly gmin and it pulls the tap down.
-xwell MIC MIC VSS isolbox w=2.2u l=8.4u
-
-* estimated wiring at MIC
-cwire_mic MIC VSS 20f
+* estimated wiring at MIC, plus the n-well of xdiv5 (2.2 um x 8.4 um, about 10 fF from the
+* kit's well-to-substrate junction data). The well diode itself is left out of the schematic
+* because the series-resistance node of the kit's ddnwpsub model at this TOhm node stalls
+* ngspice's transient with "timestep too small". Extraction brings the well back.
+cwire_mic MIC VSS 30f
 
 * bias: 2 uA into the IB diode, 2 uA per unit (W/L = 2)
 xbias IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

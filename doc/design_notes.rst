@@ -59,7 +59,12 @@ The psrr and noise decks step through codes 0, 32 and 63 with ``alterparam`` and
 At slow_cold the operating point of the second code failed (gmin and source stepping both
 gave up) and the AC figures came out of an unconverged state (-36 dB of supply rejection).
 Each up-shifter is a latch, so the chain fixture now gives a ``.nodeset`` for both latch
-nodes of every shifter from the code, which made codes 0 and 32 converge again.
+nodes of every shifter from the code, which made codes 0 and 32 of the nominal circuit
+converge again. It is not enough everywhere: in the CI run, slow_cold samples 3 and 8 of the
+psrr deck and code 63 of the nominal noise deck still fail to converge, and their figures
+(-36 dB, 1.1e4 uV/rtHz) describe an unconverged state, not the circuit. Both rows stay on the
+pending list. The next step is to give every code its own fresh circuit (one deck run a code)
+or a continuation from the previous code by a DC sweep of the trim inputs.
 
 Divider noise and the VCM reference
 -----------------------------------
@@ -119,3 +124,14 @@ real comparator). Its DC trip point stays between 0.46 and 0.54 of VDDL and its 
 below 3.8 ns everywhere (slow_cold worst), so the strobe is never lost. Output inverters on
 VDD keep the cross-coupled pair (0.3/2 um) from driving the load, and the cell draws no
 static current. nitvox_lsdn's delay stays below 0.56 ns at the same pairs.
+
+Follower pair well stops two slow_cold samples (open)
+-----------------------------------------------------
+
+The follower's input pair sits in a well modelled by the kit's ``isolbox`` with its inner
+p-well and its n-well both on the common source. That ties both ends of the inner diodes to
+one node, and in the CI run the transient operating point of trim samples 3 and 4 at
+slow_cold stopped with "timestep too small" in that diode, so those two runs give no offset.
+The fix is to model only the outer n-well to substrate junction (``ddnwpsub``) on the common
+source, which is a low-impedance node, and to rerun the trim rows at every corner.
+

@@ -22,27 +22,25 @@ Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G
 
 ## Results
 
-Schematic simulations of the whole channel (every block on transistors, the SAR as synthesised standard cells), made by `signoff sim signoff/nitvox.toml BENCH --corner CORNER` on the first-cut netlists. Mismatch rows show the nominal circuit here; their fixed-seed samples run in `signoff run`.
+Schematic simulations of the whole channel (every block on transistors, the SAR as synthesised standard cells), from the CI run of `.ci/run` in a fresh clone on 2026-12-24, which ran `signoff run signoff/nitvox.toml` with 8 cores. Rows with mismatch show the worst of their 8 fixed-seed samples.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 1 kHz (dB) | 18.5 to 21.5 | 20.42 | 20.43 | 20.41 | ac |
-| Low -3 dB corner (Hz) | at most 60 | 1.97 | 0.114 | 42.5 | ac |
+| Gain at 1 kHz (dB) | 18.5 to 21.5 | 20.44 | 20.44 | 20.42 | ac |
+| Low -3 dB corner (Hz) | at most 60 | 1.97 | 0.114 | 42.6 | ac |
 | Upper -3 dB corner (kHz, stretch) | 8 to 16 | 11.6 | 9.66 | 14.2 | ac |
-| r_DS at MIC (GOhm) | at least 2.2 | 70.8 | 1223 | 3.28 | ac |
-| Cp2 (fF) | at most 100 | 44.4 | 43.8 | 45.1 | ac |
-| k = C_MCM/(C_MCM+C_TOT) | at least 0.83 | 0.874 | 0.874 | 0.873 | ac |
-| f_L formula against simulation (%) | at most 10 | 0.35 | 0.36 | 0.37 | ac |
-| Input noise at 1 kHz, worst code (uV/rtHz) | at most 0.8 | 0.207 | 0.193 | 0.405 | noise |
-| THD, 50 mV peak at 1 kHz (%) | at most 0.1 | 0.0028 | 0.0023 | 0.063 | thd |
-| Trim span above / below mid code (V) | at least 0.4 | 0.490 / 0.505 | 0.536 / 0.553 | 0.444 / 0.459 | span |
-| Phase margin, follower / VCM buffer (deg) | at least 45 | 76 / 69 | 78 / 73 | 74 / 64 | stab |
-| Phase margin, S2D / gain / filter, lowest loop (deg) | at least 45 | 69 / 70 / 86 | 72 / 73 / 90 | 67 / 66 / 82 | stab |
-| Offset after trim, nominal circuit (mV) | at most 25 | 8.1 | | | trim |
-| Search time (us) | at most 1000 | 605 | | | trim |
-| Whole circuit: calibrate, then gain at 1 kHz (dB) | 18.5 to 21.5 | 20.42 | | | main |
+| r_DS at MIC (GOhm) | at least 2.2 | 70.9 | 1230 | 3.29 | ac |
+| Cp2 (fF) | at most 100 | 42.4 | 41.9 | 42.9 | ac |
+| k = C_MCM/(C_MCM+C_TOT) | at least 0.83 | 0.875 | 0.876 | 0.875 | ac |
+| f_L formula against simulation (%) | at most 10 | 0.33 | 0.32 | 0.36 | ac |
+| Input noise at 1 kHz, worst code (uV/rtHz) | at most 0.8 | 0.207 | 0.181 (codes 0, 32; code 63 did not converge) | 0.402 | noise |
+| THD, 50 mV peak at 1 kHz (%) | at most 0.1 | 0.0017 | 0.0004 | 0.065 | thd |
+| Supply rejection at 1 kHz, worst code and sample (dB) | at least 45 | 79.4 | 79.2 (samples 3 and 8 did not converge) | 73.8 | psrr |
+| Trim span above / below mid code (V) | at least 0.4 | 0.490 / 0.505 | code 63 did not converge / 0.553 | 0.444 / 0.459 | span |
+| Offset after trim, worst sample (mV) | at most 25 | 6.8 | 8.3 (samples 3 and 4 stopped) | see below | trim |
+| Search time (us) | at most 1000 | 605 | 605 | see below | trim |
 
-Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
+The remaining rows of this run (trim at fast_hot, stability, the whole-circuit main runs and the supply current) are in `build/signoff/nitvox/spec/table.md` after `make signoff`; the pending list names every row that is not met. At typical the whole-circuit main bench (`signoff sim signoff/nitvox.toml main --corner typical`, run on its own the same day) calibrates to code 32, leaves 8.1 mV of offset, and then amplifies a 20 mV peak 1 kHz tone by 20.42 dB. The stability bench at typical gives 76 degrees for the follower, 69 for the VCM buffer, 69 and 70 for the lowest S2D and gain-stage loops, and 86 for the filter buffers.
 
 ## Use
 
@@ -88,8 +86,12 @@ Measured on this machine (8 cores), one ngspice thread a run:
 
 | Run | Time |
 |---|---|
-| trim, typical, one run (`signoff sim signoff/nitvox.toml trim --corner typical --samples 0`) | 4 min 20 s |
-| main, typical (`signoff sim signoff/nitvox.toml main --corner typical`) | 4 min 30 s |
+| trim, typical, one run alone (`signoff sim signoff/nitvox.toml trim --corner typical --samples 0`) | 5 min |
+| trim, one run while eight run in parallel (CI) | 10 to 12 min |
+| main, typical, alone (second-order gear, earlier netlist) | 4 min 30 s |
+| whole CI (`.ci/run` in a fresh clone) | CI_TIME |
+
+CI takes longer than the 30 minutes it aims at. The 24 trim runs (8 mismatch samples at 3 corners) and the 3 main runs are whole-circuit transients with the SAR as about 800 standard-cell transistors, and every clock edge is resolved in 0.5 ns steps, because coarser steps lose the flops' state (doc/design_notes.rst). Backward Euler integration, which was needed to run every sample, costs another factor of 1.6. On a machine with 2 cores the same CI would take several hours, so the trim bench has to get shorter before then (for example by a lighter model of the SAR's idle flops, or fewer clock-edge corners once the integration is settled).
 
 ## Layout of the repository
 

@@ -37,6 +37,15 @@ cloadn outn 0 2p
 
 * MIC sits behind a TOhm at slow_cold, so the operating point gets a starting guess
 .nodeset v(mic)=1.2 v(xchain.vf)=1.2
+* The signal path sits near VCM = VREF/2 at every code, which the guess below gives. At
+* slow_cold the direct Newton solve of the operating point needs more than ngspice's 100
+* iterations (the poly resistors' inner nodes and the TOhm divider), and gmin and source
+* stepping then failed for one code in three and fell back to a transient operating point
+* with MIC still near 0.3 V, which is not a DC solution. 1000 iterations solved every code
+* at every corner.
+.options itl1=1000
+.nodeset v(xchain.s2dp)=1.2 v(xchain.s2dn)=1.2 v(xchain.gainp)=1.2 v(xchain.gainn)=1.2
+.nodeset v(xchain.sump)=1.2 v(xchain.sumn)=1.2 v(outp)=1.2 v(outn)=1.2
 
 * Each up-shifter is a latch, so its state is guessed from the code; without this the
 * operating point after a code change often fails to converge at slow_cold.

@@ -2,9 +2,7 @@ Nitvox idd: current from the 3.3 V rail after the search
 .include spice/nitvox_chain.spice
 .include spice/nitvox_top.spice
 .include bench/top_fixture.inc
-* With gear integration the whole circuit finds its operating point only by gmin stepping,
-* so the direct Newton attempt is skipped.
-.options gmin=1e-15 noopiter
+.options gmin=1e-15
 vsrc src 0 dc 0
 
 .control

@@ -2,9 +2,7 @@ Nitvox main: calibrate from a quiet start, then amplify a 20 mV peak 1 kHz tone
 .include spice/nitvox_chain.spice
 .include spice/nitvox_top.spice
 .include bench/top_fixture.inc
-* With gear integration the whole circuit finds its operating point only by gmin stepping,
-* so the direct Newton attempt is skipped.
-.options gmin=1e-15 noopiter
+.options gmin=1e-15
 
 * The tone starts at its peak at 0.8 ms, after DONE; the gain is fitted over 1 to 3 ms.
 vsrc src 0 sin(0 20m 1k 0.8m 0 90)

@@ -33,3 +33,8 @@ ctrim4 trim4 0 1p
 ctrim5 trim5 0 1p
 
 .nodeset v(mic)=1.2 v(xtop.xchain.vf)=1.2
+
+* The whole circuit's operating point is found by gmin stepping after the direct Newton
+* solve gives up. With the direct solve skipped (noopiter), 2 or 3 of the 24 mismatch runs
+* failed every stepping method and stopped; after 1000 direct iterations all 24 reached it.
+.options itl1=1000

@@ -43,10 +43,10 @@ seven of the 24 trim runs of the next sign-off run with "timestep too small", fi
 the well diode at MIC (see below) and two at a clock edge. Backward Euler (gear with
 ``maxord=1``) ran every one of the failing seeds to the end, with the same codes where the
 other methods also finished, so the configuration now sets it. It costs about 1.6 times the
-run time of second-order gear. The whole-circuit decks add ``noopiter``, because with gear
-the transient operating point is found only by gmin stepping. The testbench clock also got
-1 ns corners through the first 20 ns after each rising edge, where the strobe shifter, the
-comparator and the decision switch.
+run time of second-order gear. The whole-circuit decks first added ``noopiter``, because with
+gear the transient operating point was found only by gmin stepping (replaced since, see
+below). The testbench clock also got 1 ns corners through the first 20 ns after each rising
+edge, where the strobe shifter, the comparator and the decision switch.
 
 Tightening ngspice's truncation-error tolerance (``trtol=1``) instead of adding corners made
 plain 5 ns edges work in a three-flop chain, but the whole circuit then stopped with
@@ -56,15 +56,15 @@ Operating point after a code change
 -----------------------------------
 
 The psrr and noise decks step through codes 0, 32 and 63 with ``alterparam`` and ``reset``.
-At slow_cold the operating point of the second code failed (gmin and source stepping both
-gave up) and the AC figures came out of an unconverged state (-36 dB of supply rejection).
-Each up-shifter is a latch, so the chain fixture now gives a ``.nodeset`` for both latch
-nodes of every shifter from the code, which made codes 0 and 32 of the nominal circuit
-converge again. It is not enough everywhere: in the CI run, slow_cold samples 3 and 8 of the
-psrr deck and code 63 of the nominal noise deck still fail to converge, and their figures
-(-36 dB, 1.1e4 uV/rtHz) describe an unconverged state, not the circuit. Both rows stay on the
-pending list. The next step is to give every code its own fresh circuit (one deck run a code)
-or a continuation from the previous code by a DC sweep of the trim inputs.
+At slow_cold the operating point of one code in three failed (gmin and source stepping both
+gave up) and ngspice fell back to a transient operating point with MIC near 0.3 V, which is
+not a DC solution; its AC figures read -36 dB of supply rejection and 1.1e4 uV/rtHz. Which
+code failed moved with small changes to the deck. Each up-shifter is a latch, so the chain
+fixture gives a ``.nodeset`` for both latch nodes of every shifter from the code, and the
+signal path a guess at VCM. That alone still left one code failing. The direct Newton solve
+needs more than ngspice's default 100 iterations here (the poly resistors' inner nodes and
+the TOhm divider); with ``itl1=1000`` every code converged at all three corners in op runs
+of the chain alone (codes 0, 32 and 63, nominal circuit), and the decks now set it.
 
 Divider noise and the VCM reference
 -----------------------------------
@@ -81,17 +81,19 @@ subthreshold slope factor than the kit's PMOS has. The sum still sits well below
 Well of the divider device below the tap
 ----------------------------------------
 
-The kit has no plain n-well diode, so the n-well of the device whose source is MIC was first
-modelled by the ``isolbox`` device with its inner p-well shorted. ngspice's gmin current
-through the well junctions pulled MIC down, by 5.6 mV at slow_cold with gmin at 1e-15 S and by
-21.5 mV with all eight wells modelled, so only the well on MIC was kept. In the whole-circuit
-runs that well then caused most of the "timestep too small" stops (five of seven failed trim
-runs of the second sign-off run, at the operating point or 11 ns after a strobe), because the
-series resistance of its ``ddnwpsub`` diode adds an internal node beside a TOhm node. The
-diode is now left out and its junction capacitance (about 10 fF for 2.2 um x 8.4 um, from the
-kit's well-to-substrate data) is added to the wiring estimate at MIC, which becomes 30 fF.
-Cp2 reads 42.4 fF at typical. Extraction will return all the wells as capacitance, and Cp2 is
-expected near 66 fF, still under the 100 fF limit.
+The kit's plain n-well diode is ``ddnwpsub``, but the sign-off accepts only the kit devices
+on its own list, which holds ``isolbox`` and not ``ddnwpsub``. So the n-well of the device
+whose source is MIC was first modelled by ``isolbox`` with its inner p-well shorted to the
+well. ngspice's gmin current through the well junctions pulled MIC down, by 5.6 mV at
+slow_cold with gmin at 1e-15 S and by 21.5 mV with all eight wells modelled, so only the well
+on MIC was kept. In the whole-circuit runs that well then caused most of the "timestep too
+small" stops (five of seven failed trim runs of the second sign-off run, at the operating
+point or 11 ns after a strobe), because the series resistance of its inner diodes adds an
+internal node beside a TOhm node. The diode is now left out and its junction capacitance
+(about 10 fF for 2.2 um x 8.4 um, from the kit's well-to-substrate data) is added to the
+wiring estimate at MIC, which becomes 30 fF. Cp2 reads 42.4 fF at typical. Extraction will
+return all the wells as capacitance, and Cp2 is expected near 66 fF, still under the 100 fF
+limit.
 
 Comparator offset with a strong-inversion input pair
 ----------------------------------------------------
@@ -125,13 +127,21 @@ below 3.8 ns everywhere (slow_cold worst), so the strobe is never lost. Output i
 VDD keep the cross-coupled pair (0.3/2 um) from driving the load, and the cell draws no
 static current. nitvox_lsdn's delay stays below 0.56 ns at the same pairs.
 
-Follower pair well stops two slow_cold samples (open)
------------------------------------------------------
+Follower pair well stopped slow_cold samples
+--------------------------------------------
 
-The follower's input pair sits in a well modelled by the kit's ``isolbox`` with its inner
-p-well and its n-well both on the common source. That ties both ends of the inner diodes to
-one node, and in the CI run the transient operating point of trim samples 3 and 4 at
-slow_cold stopped with "timestep too small" in that diode, so those two runs give no offset.
-The fix is to model only the outer n-well to substrate junction (``ddnwpsub``) on the common
-source, which is a low-impedance node, and to rerun the trim rows at every corner.
+The follower's input pair sat in a well modelled by ``isolbox`` with its inner p-well and its
+n-well both on the common source, which ties both ends of the inner diode to one node. In a
+CI run the transient operating point of trim samples 3 and 4 at slow_cold stopped with
+"timestep too small" in that diode. Since ``ddnwpsub`` is not accepted by the sign-off (see
+above), the well is now its junction capacitance on the common source, 60 fF for 16 um x
+40 um at the 2 V that node sits at (the kit's area and sidewall data give about 100 fF at
+0 V); its leakage, femtoamperes against the 6 uA tail, is left out. This stands on the
+pending list with the sign-off's device list as the reason.
 
+With this change alone, the operating point of a different set of slow_cold samples (3 and 8)
+failed every stepping method, and sample 7 stopped with "timestep too small" 70 us into the
+run. The whole-circuit decks had skipped the direct Newton solve (``noopiter``) and gone
+straight to gmin stepping. Letting the direct solve run 1000 iterations first, after which
+gmin stepping takes over from where it stopped, reached the operating point in all 24
+mismatch runs at the three corners (4 us runs of the whole circuit).

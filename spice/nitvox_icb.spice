@@ -36,8 +36,11 @@ xtailcas cs pcas tm VDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u
 xinp x MIC cs cs sg13_hv_pmos w=60u l=3u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u
 xinn y fbg cs cs sg13_hv_pmos w=60u l=3u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u
 vprobe_fol VF fbg dc 0 ac 0
-* pair n-well
-xwellpair cs cs VSS isolbox w=16u l=40u
+* pair n-well, 16 um x 40 um, as its junction capacitance to the substrate: the kit's area and
+* sidewall data give about 100 fF at 0 V and 60 fF at the 2 V that cs sits at. The kit's plain
+* n-well diode (ddnwpsub) is not among the devices that the sign-off accepts, and its isolbox
+* with the inner terminals tied stalled the transient with "timestep too small".
+cwell_pair cs VSS 60f
 
 * mirror load, long L so its 1/f referred to the input stays small
 xloaddio y y VSS VSS sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -145,3 +145,21 @@ run. The whole-circuit decks had skipped the direct Newton solve (``noopiter``) 
 straight to gmin stepping. Letting the direct solve run 1000 iterations first, after which
 gmin stepping takes over from where it stopped, reached the operating point in all 24
 mismatch runs at the three corners (4 us runs of the whole circuit).
+
+A tone started off its zero crossing steps MIC
+----------------------------------------------
+
+The first run of the trim case with sound (5 mV peak at 1 kHz, phase set so that the tone
+peaked at the last strobe, typical, nominal circuit) ended at code 32 with 53.3 mV of offset,
+averaged over one whole tone period after DONE. Most of it was the bench: the operating point
+charges C_MCM to the source's value at t = 0 (-3.85 mV), so the tone then swings about a mean
+that sits k x 3.85 mV = 3.4 mV above the divider tap at MIC, about 40 mV at the output, and
+the 2 Hz high-pass takes seconds to remove it. The search trimmed that step together with the
+tone. The bench now starts the tone at a zero crossing (phases 0 and 180), where the
+operating point is the tone's own steady state, and gives up the alignment of the peak with
+the last strobe; with phase 0 the second strobe, which decides the 16-code step, sees 0.97 of
+the peak. In the CI run of 2026-12-24 (typical, nominal circuit, schematic) phase 0 ended at
+code 31 with 2.3 mV, the code of the quiet search, and phase 180 at code 32 with 13.5 mV, one
+code off and under the 25 mV limit. The review's alignment needs the search to start about
+0.64 ms later, so that the tone can begin at a zero crossing, and is still open.
+

@@ -92,8 +92,13 @@ is on the pending list (``signoff/pending``).
      - Nothing inside the channel can tell sound from offset during a 0.6 ms search. The
        host must keep the source below about 0.2 mV peak while RST_N is high and DONE
        low, average the output after DONE, and repeat the search when the offset exceeds
-       25 mV. This is now in the datasheet's start-up section.
-     - not built yet: a trim case with a tone during the search, listed as pending
+       25 mV. This stands in the start-up paragraph of the README (Use) until the
+       datasheet exists.
+     - trim_sound, a row of the project's own configuration: the trim bench with a 5 mV
+       peak 1 kHz tone at the source, phases 0 and 180, at typical. In the CI run of
+       2026-12-24 the tone moved the search by one code at phase 180 (13.5 mV, met) and
+       not at phase 0 (2.3 mV). The peak on the last strobe is not run yet and stays on
+       the pending list.
    * - S2
      - A precharge that holds MIC at VCM while RST_N is low hides the divider tap's own
        offset (5 mV sigma at MIC, 60 mV at the output). The search trims with MIC at VCM,

@@ -22,25 +22,31 @@ Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G
 
 ## Results
 
-Schematic simulations of the whole channel (every block on transistors, the SAR as synthesised standard cells), from the CI run of `.ci/run` in a fresh clone on 2026-12-24, which ran `signoff run signoff/nitvox.toml` with 8 cores. Rows with mismatch show the worst of their 8 fixed-seed samples.
+Schematic simulations of the whole channel (every block on transistors, the SAR as synthesised standard cells), from the CI run of `.ci/run` in a fresh clone on 2026-12-24, which ran `signoff run signoff/nitvox.toml` with 8 cores. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63. Nothing here is extracted yet.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Gain at 1 kHz (dB) | 18.5 to 21.5 | 20.44 | 20.44 | 20.42 | ac |
 | Low -3 dB corner (Hz) | at most 60 | 1.97 | 0.114 | 42.6 | ac |
 | Upper -3 dB corner (kHz, stretch) | 8 to 16 | 11.6 | 9.66 | 14.2 | ac |
-| r_DS at MIC (GOhm) | at least 2.2 | 70.9 | 1230 | 3.29 | ac |
+| r_DS at MIC (GOhm) | at least 2.2 | 70.9 | 1230 | 3.28 | ac |
 | Cp2 (fF) | at most 100 | 42.4 | 41.9 | 42.9 | ac |
 | k = C_MCM/(C_MCM+C_TOT) | at least 0.83 | 0.875 | 0.876 | 0.875 | ac |
 | f_L formula against simulation (%) | at most 10 | 0.33 | 0.32 | 0.36 | ac |
-| Input noise at 1 kHz, worst code (uV/rtHz) | at most 0.8 | 0.207 | 0.181 (codes 0, 32; code 63 did not converge) | 0.402 | noise |
+| Input noise at 1 kHz, worst code (uV/rtHz) | at most 0.8 | 0.207 | 0.193 | 0.402 | noise |
 | THD, 50 mV peak at 1 kHz (%) | at most 0.1 | 0.0017 | 0.0004 | 0.065 | thd |
-| Supply rejection at 1 kHz, worst code and sample (dB) | at least 45 | 79.4 | 79.2 (samples 3 and 8 did not converge) | 73.8 | psrr |
-| Trim span above / below mid code (V) | at least 0.4 | 0.490 / 0.505 | code 63 did not converge / 0.553 | 0.444 / 0.459 | span |
-| Offset after trim, worst sample (mV) | at most 25 | 6.8 | 8.3 (samples 3 and 4 stopped) | see below | trim |
-| Search time (us) | at most 1000 | 605 | 605 | see below | trim |
+| Supply rejection at 1 kHz, worst code and sample (dB) | at least 45 | 79.4 | 79.2 | 73.8 | psrr |
+| Supply rejection at 100 kHz, worst code (dB, stretch) | at least 30 | 62.9 | 62.5 | 63.3 | psrr |
+| Trim span above / below mid code (V) | at least 0.4 | 0.490 / 0.505 | 0.536 / 0.553 | 0.444 / 0.459 | span |
+| Offset before trim, largest sample (mV, reported) | none | 151 | 150 | 152 | trim |
+| Offset after trim, worst sample (mV) | at most 25 | 6.8 | 8.6 | 6.4 | trim |
+| Search time (us) | at most 1000 | 605 | 605 | 605 | trim |
+| Whole circuit: calibrate, then gain at 1 kHz (dB) | 18.5 to 21.5 | 20.43 | 20.43 | 20.41 | main |
+| Phase margin: follower, VCM buffer, S2D, gain stage, filter buffers (deg, worst loop of each) | at least 45 | 76, 69, 69, 70, 86 | 78, 73, 72, 73, 90 | 74, 64, 67, 66, 82 | stab |
+| Current from the 3.3 V rail (mA) | at most 1.5 | 0.654 | | | idd |
+| Offset after a search with a 5 mV peak 1 kHz tone, phases 0 and 180 (mV, project's own row) | at most 25 | 2.3, 13.5 | | | trim_sound |
 
-The remaining rows of this run (trim at fast_hot, stability, the whole-circuit main runs and the supply current) are in `build/signoff/nitvox/spec/table.md` after `make signoff`; the pending list names every row that is not met. At typical the whole-circuit main bench (`signoff sim signoff/nitvox.toml main --corner typical`, run on its own the same day) calibrates to code 32, leaves 8.1 mV of offset, and then amplifies a 20 mV peak 1 kHz tone by 20.42 dB. The stability bench at typical gives 76 degrees for the follower, 69 for the VCM buffer, 69 and 70 for the lowest S2D and gain-stage loops, and 86 for the filter buffers.
+In the main bench the whole circuit calibrates from its quiet operating point (code 31 at every corner, 2.4 mV left at typical, 3.4 mV at slow_cold, 0.5 mV at fast_hot) and then amplifies a 20 mV peak 1 kHz tone. The supply current is a row at typical only, as the specification states it. The rows not met yet (the model, the SAR's own bench and flow) and the parts not built yet are on the pending list, which CI prints.
 
 ## Use
 
@@ -82,16 +88,20 @@ Tools used from the machine: Yosys (with read_slang), ngspice 45, the IHP SG13G2
 
 ## Run times
 
-Measured on this machine (8 cores), one ngspice thread a run:
+From the same CI run (8 cores, one ngspice thread a run, eight runs at a time), each run's time from its deck's start to the end of its log:
 
-| Run | Time |
-|---|---|
-| trim, typical, one run alone (`signoff sim signoff/nitvox.toml trim --corner typical --samples 0`) | 5 min |
-| trim, one run while eight run in parallel (CI) | 10 to 12 min |
-| main, typical, alone (second-order gear, earlier netlist) | 4 min 30 s |
-| whole CI (`.ci/run` in a fresh clone) | CI_TIME |
+| Bench | Runs | Each (min) | Together (core-minutes) |
+|---|---|---|---|
+| trim, typical and fast_hot | 16 | 8 to 11 | 139 |
+| trim, slow_cold | 8 | 19 to 23 | 179 |
+| main | 3 | 9, 15 (slow_cold), 9 | 34 |
+| psrr | 27 | 1.7 to 6.3 | 81 |
+| trim_sound | 2 | 8 to 9 | 17 |
+| idd | 1 | 8 | 8 |
+| stab, noise, span, ac, thd | 15 | 0.5 to 2.3 | 14 |
+| whole CI (`.ci/run` in a fresh clone, tests and builds included) | | 64.5 min (3871 s) | |
 
-CI takes longer than the 30 minutes it aims at. The 24 trim runs (8 mismatch samples at 3 corners) and the 3 main runs are whole-circuit transients with the SAR as about 800 standard-cell transistors, and every clock edge is resolved in 0.5 ns steps, because coarser steps lose the flops' state (doc/design_notes.rst). Backward Euler integration, which was needed to run every sample, costs another factor of 1.6. On a machine with 2 cores the same CI would take several hours, so the trim bench has to get shorter before then (for example by a lighter model of the SAR's idle flops, or fewer clock-edge corners once the integration is settled).
+CI takes about twice the 30 minutes it aims at, and the bench that makes it so is trim: its 24 runs (8 mismatch samples at 3 corners) take 318 of the 472 core-minutes, so even perfectly packed on 8 cores the sign-off needs about an hour. Each trim run is a whole-circuit transient with the SAR as about 800 standard-cell transistors, every clock edge resolved in 0.5 ns steps because coarser steps lose the flops' state, and backward Euler integration, which was needed to run every sample, costs a factor of about 1.6 over second-order gear (doc/design_notes.rst). The two ways tried to make its steps cheaper (coarser clock-edge corners; a tighter truncation-error tolerance in place of the corners) lost the flops' state or stopped the run, so the trim bench is not shorter yet; the KLU solver ran one typical trim run in 411 s against 487 s with the default solver, with the same code and offset, but in op runs of the chain at slow_cold with the default iteration limit it failed codes that the default solver solved, so it is not used. A lighter model of the SAR's idle flops is the next step.
 
 ## Layout of the repository
 

@@ -93,13 +93,15 @@ From the same CI run (8 cores, one ngspice thread a run, eight runs at a time), 
 | Bench | Runs | Each (min) | Together (core-minutes) |
 |---|---|---|---|
 | trim, typical and fast_hot | 16 | 8 to 11 | 139 |
-| trim, slow_cold | 8 | 19 to 23 | 179 |
+| trim, slow_cold | 8 | 19 to 23 (over 25 for five runs in the second CI run) | 179 |
 | main | 3 | 9, 15 (slow_cold), 9 | 34 |
 | psrr | 27 | 1.7 to 6.3 | 81 |
 | trim_sound | 2 | 8 to 9 | 17 |
 | idd | 1 | 8 | 8 |
 | stab, noise, span, ac, thd | 15 | 0.5 to 2.3 | 14 |
-| whole CI (`.ci/run` in a fresh clone, tests and builds included) | | 64.5 min (3871 s) | |
+| whole CI (`.ci/run` in a fresh clone, tests and builds included) | | 64.5 min (3871 s); 74.4 min (4465 s) in the second run | |
+
+The second CI run, on the next commit, took 4465 s and failed: five of the eight slow_cold trim runs were stopped by the bench's 25-minute time-out, while the three that finished took 23 to 24 minutes. Every other row was met or on the pending list. The trim bench's time-out is now 45 minutes; the slow_cold trim runs were then repeated in a fresh clone on their own (`signoff sim signoff/nitvox.toml trim --corner slow_cold -j 8`): all eight finished within 1775 s, with the same figures as the first CI run (offset after trim 0.59 to 8.58 mV, search 605 us). The whole CI has not been run again since that change.
 
 CI takes about twice the 30 minutes it aims at, and the bench that makes it so is trim: its 24 runs (8 mismatch samples at 3 corners) take 318 of the 472 core-minutes, so even perfectly packed on 8 cores the sign-off needs about an hour. Each trim run is a whole-circuit transient with the SAR as about 800 standard-cell transistors, every clock edge resolved in 0.5 ns steps because coarser steps lose the flops' state, and backward Euler integration, which was needed to run every sample, costs a factor of about 1.6 over second-order gear (doc/design_notes.rst). The two ways tried to make its steps cheaper (coarser clock-edge corners; a tighter truncation-error tolerance in place of the corners) lost the flops' state or stopped the run, so the trim bench is not shorter yet; the KLU solver ran one typical trim run in 411 s against 487 s with the default solver, with the same code and offset, but in op runs of the chain at slow_cold with the default iteration limit it failed codes that the default solver solved, so it is not used. A lighter model of the SAR's idle flops is the next step.
 

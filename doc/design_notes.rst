@@ -65,7 +65,7 @@ signal path a guess at VCM. That alone still left one code failing. The direct N
 needs more than ngspice's default 100 iterations here (the poly resistors' inner nodes and
 the TOhm divider); with ``itl1=1000`` every code converged at all three corners in op runs
 of the chain alone (codes 0, 32 and 63, nominal circuit), and the decks now set it. In the
-CI run of 2026-12-24 every code of the noise, span and psrr decks converged at every corner
+first CI run of 2026-12-24 (3871 s) every code of the noise, span and psrr decks converged at every corner
 and sample (supply rejection 73.8 dB or more, noise 0.40 uV/rtHz or less).
 
 Divider noise and the VCM reference
@@ -139,15 +139,20 @@ CI run the transient operating point of trim samples 3 and 4 at slow_cold stoppe
 above), the well is now its junction capacitance on the common source, 60 fF for 16 um x
 40 um at the 2 V that node sits at (the kit's area and sidewall data give about 100 fF at
 0 V); its leakage, femtoamperes against the 6 uA tail, is left out. This stands on the
-pending list with the sign-off's device list as the reason.
+pending list with the sign-off's device list as the reason. The 16 um x 40 um is the size
+the schematic carried before, and it is too small: the pair is two single-finger devices
+60 um wide, so their well is at least about 64 um x 12 um, which gives about 75 fF at 2 V
+from the same data. The schematic's 60 fF is about 20% low on a node driven by the cascoded
+tail; the drawn nitvox_icb and its extraction will set the value, and the schematic figures
+above were not rerun with 75 fF.
 
 With this change alone, the operating point of a different set of slow_cold samples (3 and 8)
 failed every stepping method, and sample 7 stopped with "timestep too small" 70 us into the
 run. The whole-circuit decks had skipped the direct Newton solve (``noopiter``) and gone
 straight to gmin stepping. Letting the direct solve run 1000 iterations first, after which
 gmin stepping takes over from where it stopped, reached the operating point in all 24
-mismatch runs at the three corners (4 us runs of the whole circuit). In the CI run of
-2026-12-24 all 24 trim runs, the three main runs and the two runs with sound then finished,
+mismatch runs at the three corners (4 us runs of the whole circuit). In the first CI run of
+2026-12-24 (3871 s) all 24 trim runs, the three main runs and the two runs with sound then finished,
 with 8.6 mV as the worst offset after trim (slow_cold sample 7).
 
 A tone started off its zero crossing steps MIC
@@ -162,8 +167,18 @@ the 2 Hz high-pass takes seconds to remove it. The search trimmed that step toge
 tone. The bench now starts the tone at a zero crossing (phases 0 and 180), where the
 operating point is the tone's own steady state, and gives up the alignment of the peak with
 the last strobe; with phase 0 the second strobe, which decides the 16-code step, sees 0.97 of
-the peak. In the CI run of 2026-12-24 (typical, nominal circuit, schematic) phase 0 ended at
+the peak. In the first CI run of 2026-12-24 (3871 s; typical, nominal circuit, schematic) phase 0 ended at
 code 31 with 2.3 mV, the code of the quiet search, and phase 180 at code 32 with 13.5 mV, one
 code off and under the 25 mV limit. The review's alignment needs the search to start about
 0.64 ms later, so that the tone can begin at a zero crossing, and is still open.
+
+Trim runs timed out in the second CI run
+----------------------------------------
+
+The second CI run of 2026-12-24 (4465 s) stopped five of the eight slow_cold trim runs at the
+bench's 25-minute time-out; the three that finished took 23 to 24 minutes, against 19 to 23
+in the first run. The cause is the length of a slow_cold whole-circuit transient with eight
+runs sharing the machine. The time-out is now 45 minutes. The eight slow_cold trim runs were
+repeated on their own in a fresh clone and finished within 1775 s with the figures of the
+first run (schematic, 0.59 to 8.58 mV after trim); the whole CI was not rerun after the change.
 

@@ -36,8 +36,9 @@ xtailcas cs pcas tm VDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u
 xinp x MIC cs cs sg13_hv_pmos w=60u l=3u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u
 xinn y fbg cs cs sg13_hv_pmos w=60u l=3u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u
 vprobe_fol VF fbg dc 0 ac 0
-* pair n-well, 16 um x 40 um, as its junction capacitance to the substrate: the kit's area and
-* sidewall data give about 100 fF at 0 V and 60 fF at the 2 V that cs sits at. The kit's plain
+* pair n-well as its junction capacitance to the substrate: 60 fF is the kit's area and
+* sidewall data for 16 um x 40 um at the 2 V that cs sits at, but two 60 um single-finger
+* devices need about 64 um x 12 um, near 75 fF; layout sets the value. The kit's plain
 * n-well diode (ddnwpsub) is not among the devices that the sign-off accepts, and its isolbox
 * with the inner terminals tied stalled the transient with "timestep too small".
 cwell_pair cs VSS 60f

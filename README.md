@@ -22,7 +22,7 @@ Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G
 
 ## Results
 
-Schematic simulations of the whole channel (every block on transistors, the SAR as synthesised standard cells), from the CI run of `.ci/run` in a fresh clone on 2026-12-24, which ran `signoff run signoff/nitvox.toml` with 8 cores. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63. Nothing here is extracted yet.
+Schematic simulations of the whole channel (every block on transistors, the SAR as synthesised standard cells), from the first CI run of `.ci/run` in a fresh clone on 2026-12-24 (3871 s, commit "Operating point by 1000 direct iterations, follower pair well as capacitance, trim case with sound"), which ran `signoff run signoff/nitvox.toml` with 8 cores. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63. Nothing here is extracted yet.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ From the same CI run (8 cores, one ngspice thread a run, eight runs at a time), 
 
 The second CI run, on the next commit, took 4465 s and failed: five of the eight slow_cold trim runs were stopped by the bench's 25-minute time-out, while the three that finished took 23 to 24 minutes. Every other row was met or on the pending list. The trim bench's time-out is now 45 minutes; the slow_cold trim runs were then repeated in a fresh clone on their own (`signoff sim signoff/nitvox.toml trim --corner slow_cold -j 8`): all eight finished within 1775 s, with the same figures as the first CI run (offset after trim 0.59 to 8.58 mV, search 605 us). The whole CI has not been run again since that change.
 
-CI takes about twice the 30 minutes it aims at, and the bench that makes it so is trim: its 24 runs (8 mismatch samples at 3 corners) take 318 of the 472 core-minutes, so even perfectly packed on 8 cores the sign-off needs about an hour. Each trim run is a whole-circuit transient with the SAR as about 800 standard-cell transistors, every clock edge resolved in 0.5 ns steps because coarser steps lose the flops' state, and backward Euler integration, which was needed to run every sample, costs a factor of about 1.6 over second-order gear (doc/design_notes.rst). The two ways tried to make its steps cheaper (coarser clock-edge corners; a tighter truncation-error tolerance in place of the corners) lost the flops' state or stopped the run, so the trim bench is not shorter yet; the KLU solver ran one typical trim run in 411 s against 487 s with the default solver, with the same code and offset, but in op runs of the chain at slow_cold with the default iteration limit it failed codes that the default solver solved, so it is not used. A lighter model of the SAR's idle flops is the next step.
+CI takes about twice the 30 minutes it aims at, and the bench that makes it so is trim: its 24 runs (8 mismatch samples at 3 corners) take 318 of the 472 core-minutes, so even perfectly packed on 8 cores the sign-off needs about an hour. Each trim run is a whole-circuit transient with the SAR as about 800 standard-cell transistors, every clock edge resolved in 0.5 ns steps because coarser steps lose the flops' state, and backward Euler integration, which was needed to run every sample, costs a factor of about 1.6 over second-order gear (doc/design_notes.rst). The two ways tried to make its steps cheaper (coarser clock-edge corners; a tighter truncation-error tolerance in place of the corners) lost the flops' state or stopped the run, so the trim bench is not shorter yet; the KLU solver ran one typical trim run in 411 s against 487 s with the default solver (`signoff sim signoff/nitvox.toml trim --corner typical --samples 0` with and without `klu` in the options, the two side by side on 2026-12-24, schematic), with the same code and offset, but in op runs of the chain at slow_cold with the default iteration limit it failed codes that the default solver solved, so it is not used. A lighter model of the SAR's idle flops is the next step.
 
 ## Layout of the repository
 

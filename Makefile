@@ -7,9 +7,9 @@ BUILD := build
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all sar benches test main signoff clean
+.PHONY: all sar benches layout rules test main signoff crossings clean
 
-all: sar benches
+all: sar benches layout
 
 # SAR logic to sg13g2_stdcell, then to SPICE in the kit's port order
 sar: $(BUILD)/sar/nitvox_sar.spice
@@ -29,17 +29,38 @@ $(BUILD)/sar/nitvox_sar.spice: $(BUILD)/sar/nitvox_sar.json scripts/sar_spice.py
 benches: $(BUILD)/bench/clock.inc
 
 $(BUILD)/bench/clock.inc: scripts/clock_pwl.py
-	$(PYTHON) scripts/clock_pwl.py $@ --periods 40
+	$(PYTHON) scripts/clock_pwl.py $@ --periods 32
 
-test: sar benches
+# input conversion block, drawn by script; the project's own check of LU.b and wide-metal spacing
+layout: $(BUILD)/layout/nitvox_icb.gds
+
+$(BUILD)/layout/nitvox_icb.gds: layout/nitvox_icb.py
+	$(PYTHON) layout/nitvox_icb.py $@
+
+rules: layout
+	$(PYTHON) scripts/rules.py $(BUILD)/layout/nitvox_icb.gds
+
+test: sar benches layout rules
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at typical: calibrate, then amplify
-main: sar benches
+main: sar benches layout
 	signoff sim signoff/nitvox.toml main --corner typical
 
-signoff: sar benches
+signoff: sar benches layout
 	signoff run signoff/nitvox.toml
+
+# every block's shortest bench at the corner crossings, outside CI
+CROSSINGS := bench/crossings/crossings.toml
+CROSSING_BENCHES := ac span stab noise thd comp_shift
+SKEWED := typical,sf_wide_cold,sf_wide_hot,sf_narrow_cold,sf_narrow_hot,fs_wide_cold,fs_wide_hot,fs_narrow_cold,fs_narrow_hot
+
+crossings: sar benches layout
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2 --out $(BUILD)/crossings/corners \
+	  --corner slow_cold,slow_hot,ff_wcs_hot,ff_wcs_cold,ss_bcs_cold,ss_bcs_hot
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2 --out $(BUILD)/crossings/fast_hot_3v0 \
+	  --corner fast_hot --at vdd=3.0
+	signoff sim $(CROSSINGS) comp_shift -j 2 --out $(BUILD)/crossings/skewed --corner $(SKEWED)
 
 clean:
 	rm -rf $(BUILD)

@@ -12,6 +12,11 @@ vimic src srcm dc 0
 cmcm srcm mic 1p
 cp1 mic 0 0.1p
 
+* n-wells of the divider device on MIC and of the follower pair, from the drawn wells and the
+* kit's junction data at their bias, because the kit's extraction leaves wells out
+cwell_mic mic 0 12f
+cwell_pair xchain.xicb.cs 0 74f
+
 * trim code at VDDL levels through the host's 1 kOhm
 .param code=32 half=0
 vcode0 code0 0 {vddl*(floor(code/1)-2*floor(code/2))}

@@ -4,22 +4,25 @@ Nitvox stab: loop gain of every feedback loop in place, by series voltage inject
 .options gmin=1e-15
 vsrc src 0 dc 0 ac 0
 
-* Each loop has a zero-volt probe at the gate that closes it. T = -v(driving side)/v(gate side),
+* Each other loop has a zero-volt probe at the gate that closes it. T = -v(driving side)/v(gate side),
 * read at the first falling 0 dB crossing. The DM probes of a pair are driven in antiphase;
 * the S2D and gain stage print their DM and CM margins under one name, so the row holds the lower.
 .control
 op
 
-alter @v.xchain.xicb.vprobe_fol[acmag]=1
+* The follower's feedback is a plain wire inside the drawn block, where no probe can go,
+* so its loop gain comes from the closed loop: T = H/(1 - H) with H = VF/MIC.
+alter vsrc acmag=1
 ac dec 40 10 1g
-let loop = -v(xchain.vf) / v(xchain.xicb.fbg)
+let closed = v(xchain.vf) / v(mic)
+let loop = closed / (1 - closed)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * ph(loop)
 meas ac crossing_hz when loop_db=0 fall=1
 meas ac phase_deg find loop_deg at=crossing_hz
 let pm_follower_deg = 180 + phase_deg
 print pm_follower_deg crossing_hz
-alter @v.xchain.xicb.vprobe_fol[acmag]=0
+alter vsrc acmag=0
 
 alter @v.xchain.xbias.vprobe_vcm[acmag]=1
 ac dec 40 10 1g

@@ -12,7 +12,14 @@ vimic src srcm dc 0
 cmcm srcm mic 1p
 cp1 mic 0 0.1p
 
-* 50 kHz clock and reset from 1.2 V host pins, 5 ns edges through 50 Ohm
+* n-wells of the divider device on MIC and of the follower pair, from the drawn wells and the
+* kit's junction data at their bias, because the kit's extraction leaves wells out
+cwell_mic mic 0 12f
+cwell_pair xtop.xchain.xicb.cs 0 74f
+
+* 50 kHz clock and reset from 1.2 V host pins, 5 ns edges through 50 Ohm. Both start
+* search_delay late, and the clock stops after the search.
+.param search_delay=0
 .include build/bench/clock.inc
 rclock clock_host clk 50
 rreset reset_host rst_n 50
@@ -38,3 +45,6 @@ ctrim5 trim5 0 1p
 * solve gives up. With the direct solve skipped (noopiter), 2 or 3 of the 24 mismatch runs
 * failed every stepping method and stopped; after 1000 direct iterations all 24 reached it.
 .options itl1=1000
+
+* No start state is set on the comparator's NOR latch. An .ic on it stopped runs with
+* "timestep too small" at the first time point or at a later strobe (doc/design_notes.rst).

@@ -7,15 +7,17 @@ Nitvox trim with sound: a 1 kHz tone at the source during the offset search
 * 5 mV peak at 1 kHz at the source, a tenth of the THD level, during the whole search. The
 * tone starts at a zero crossing: the operating point charges C_MCM to the source's value at
 * t = 0, so a tone started anywhere else carries a DC step of k times that value into MIC,
-* and the search would trim the step as well. With phase 0 the tone adds +0.43, +0.97,
-* +0.88, +0.43, -0.19 and -0.64 of its peak at the strobes (70, 210, 330, 430, 530 and
-* 610 us), and with phase 180 the same with the sign turned.
+* and the search would trim the step as well. With phase 0 and no delay the tone adds +0.43,
+* +0.97, +0.88, +0.43, -0.19 and -0.64 of its peak at the strobes (70, 210, 330, 430, 530
+* and 610 us). A search_delay of 640 us moves the last strobe onto the tone's peak (phase 0)
+* or its trough (phase 180), where the smallest step is decided.
 .param tone_phase=0
 vsrc src 0 sin(0 5m 1k 0 0 {tone_phase})
+.tran 1u {1800u + search_delay} 0 2u
 
 * The offset after the search is the mean over one whole tone period, which holds no tone.
 .control
-tran 1u 1800u 0 2u
+run
 let vd = v(outp) - v(outn)
 meas tran t_reset when v(rst_n)=0.5 rise=1
 meas tran t_done when v(done)=0.5 rise=1
@@ -24,6 +26,7 @@ let mean_to = t_done + 1150u
 meas tran after_v avg vd from=$&mean_from to=$&mean_to
 let sound_offset_after_mv = 1000 * abs(after_v)
 let code = (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3) + 16*v(trim4) + 32*v(trim5)) / v(vddl)
-meas tran sound_final_code find code at=780u
+let code_at = t_done + 150u
+meas tran sound_final_code find code at=$&code_at
 print sound_offset_after_mv sound_final_code
 .endc

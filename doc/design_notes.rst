@@ -16,9 +16,9 @@ transparent. With a 50 ps edge the same chain toggled correctly, because the cor
 source is a breakpoint and the step restarts small there.
 
 Fix: the testbench clock and reset keep their 5 ns edges, but are written as PWL sources with
-a corner every 0.5 ns across each edge and a few short steps after it (``scripts/clock_pwl.py``
-writes ``build/bench/clock.inc``). The toggle chain then counts correctly with a 2 us step
-limit elsewhere. With 1 ns corners it still missed edges, so the margin is not large.
+a corner every 0.5 ns across each edge (``scripts/clock_pwl.py`` writes
+``build/bench/clock.inc``). The toggle chain then counts correctly with a 2 us step limit
+elsewhere. With 1 ns corners it still missed edges, so the margin is not large.
 
 SAR counter skipped states with the clock pin on every flop
 -----------------------------------------------------------
@@ -46,7 +46,9 @@ other methods also finished, so the configuration now sets it. It costs about 1.
 run time of second-order gear. The whole-circuit decks first added ``noopiter``, because with
 gear the transient operating point was found only by gmin stepping (replaced since, see
 below). The testbench clock also got 1 ns corners through the first 20 ns after each rising
-edge, where the strobe shifter, the comparator and the decision switch.
+edge, where the strobe shifter, the comparator and the decision switch. Second-order gear was
+later tried once more and given up, and the extra corners were dropped for a while and then
+restored (see the run time section below).
 
 Tightening ngspice's truncation-error tolerance (``trtol=1``) instead of adding corners made
 plain 5 ns edges work in a three-flop chain, but the whole circuit then stopped with
@@ -91,11 +93,10 @@ slow_cold with gmin at 1e-15 S and by 21.5 mV with all eight wells modelled, so 
 on MIC was kept. In the whole-circuit runs that well then caused most of the "timestep too
 small" stops (five of seven failed trim runs of the second sign-off run, at the operating
 point or 11 ns after a strobe), because the series resistance of its inner diodes adds an
-internal node beside a TOhm node. The diode is now left out and its junction capacitance
-(about 10 fF for 2.2 um x 8.4 um, from the kit's well-to-substrate data) is added to the
-wiring estimate at MIC, which becomes 30 fF. Cp2 reads 42.4 fF at typical. Extraction will
-return all the wells as capacitance, and Cp2 is expected near 66 fF, still under the 100 fF
-limit.
+internal node beside a TOhm node. The diode was then left out and its junction capacitance
+(about 10 fF for 2.2 um x 8.4 um, from the kit's well-to-substrate data) added to the
+wiring estimate at MIC, which became 30 fF, and Cp2 read 42.4 fF at typical. The drawn block
+replaced that estimate (see the section on extraction below).
 
 Comparator offset with a strong-inversion input pair
 ----------------------------------------------------
@@ -104,20 +105,26 @@ The first StrongARM sizing ran its input pair in strong inversion at 190 uA and 
 sigma of offset over 8 seeds, against the 3 mV sigma that the residual budget allows. The
 tail now sets 20 to 30 uA and the wide pair (20/1 um) sits near weak inversion, so the
 integration gain hides the latch mismatch: 1.78 mV sigma at typical, 1.68 at slow_cold and
-2.05 at fast_hot (8 seeds each, block bench with the strobe through nitvox_lsup). The NOR
-latch carries a ``.nodeset`` and ``.ic`` on Q, because one early sample came up at the
-latch's midpoint in the operating point and then stopped with "timestep too small". They
-only steer the simulator; in silicon the first strobe sets the latch.
+2.05 at fast_hot (8 seeds each, block bench with the strobe through nitvox_lsup). An early
+sample came up at the NOR latch's midpoint in the operating point and then stopped with
+"timestep too small", so a start state was put on Q (see the section on the comparator's
+start state below).
 
-Down-shifter overshoot (open)
------------------------------
+Down-shifter overshoot
+----------------------
 
 nitvox_lsdn is one hv inverter on VDDL. The fast VDD-level edge at its input couples through
 Cgd and overshoots the output by 160 to 210 mV above VDDL and 100 to 180 mV below VSS for
 under a nanosecond, over the corners. Narrower devices (0.3/0.6 um) brought it down from
 260 mV. The flop it feeds samples the decision 10 us later, so the SAR is not affected, but
 the overshoot stresses the standard-cell input. A buffered version (a small hv inverter on
-VDD ahead of it to slow the edge) is the planned fix.
+VDD ahead of it to slow the edge) was the planned fix.
+
+Those figures came from a block bench that is not kept in the repository, and its load is not
+known. The crossing bench (``bench/crossings/comp_shift.sp``, see the crossings below) loads
+the decision as ``nitvox_top`` does, with 20 fF of wiring and the SAR's ``sg13g2_nand2_1``, and
+reads 13 to 20 mV above VDDL and 21 to 30 mV below VSS at all 16 of its corners. With the load
+of the real circuit the overshoot is small, so the buffered version is not built.
 
 Shifters at their own worst supply pairs
 ----------------------------------------
@@ -127,7 +134,10 @@ VDDL 1.32 V, VDD 3.0 V (block bench, bit 5 into the real DAC and the strobe copy
 real comparator). Its DC trip point stays between 0.46 and 0.54 of VDDL and its delay at or
 below 3.8 ns everywhere (slow_cold worst), so the strobe is never lost. Output inverters on
 VDD keep the cross-coupled pair (0.3/2 um) from driving the load, and the cell draws no
-static current. nitvox_lsdn's delay stays below 0.56 ns at the same pairs.
+static current. nitvox_lsdn's delay stays below 0.56 ns at the same pairs. The crossing bench below measures
+both edges from 50% to 50% and reads the up-shifter's rising edge at up to 2.2 ns and its
+falling edge, which only ends the strobe, at up to 6.2 ns (slow_hot); the down-shifter rises
+in up to 3.9 ns from qn at VDD/2.
 
 Follower pair well stopped slow_cold samples
 --------------------------------------------
@@ -181,4 +191,305 @@ in the first run. The cause is the length of a slow_cold whole-circuit transient
 runs sharing the machine. The time-out is now 45 minutes. The eight slow_cold trim runs were
 repeated on their own in a fresh clone and finished within 1775 s with the figures of the
 first run (schematic, 0.59 to 8.58 mV after trim); the whole CI was not rerun after the change.
+The changes in the section on run time below took the slow_cold runs down to the length of the
+others, and the time-out is back at 30 minutes.
 
+
+Run time of the whole-circuit transients
+----------------------------------------
+
+The first CI runs took 64 to 74 minutes on 8 cores, 472 core-minutes, and the 24 trim runs
+were 318 of them. We profiled single trim runs with ``rusage all`` (``signoff sim
+signoff/nitvox.toml trim --samples 0``, schematic, one run alone unless said otherwise) and
+changed one thing at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Corner
+     - Time points
+     - Iterations
+     - Run (s)
+   * - first cut: backward Euler, 40 clock periods, 1 ns corners after each edge
+     - typical
+     -
+     -
+     - 487
+   * - second-order gear, clock stopped after 32 periods
+     - typical
+     - 8,611
+     - 28,715
+     - 239
+   * - and no corners after the edges
+     - typical
+     - 5,814
+     - 22,585
+     - 223
+   * - and the KLU solver
+     - typical
+     - 5,800
+     - 22,678
+     - 174
+   * - gear, 32 periods, default solver (samples 1 and 2, three runs at once)
+     - slow_cold
+     - 8,476 and 8,627
+     - 26,803 and 27,653
+     - 822 and 876
+   * - gear, 32 periods, no corners after the edges, KLU (samples 1 and 2)
+     - slow_cold
+     - 5,721 and 5,803
+     - 20,679 and 21,315
+     - 156 and 156
+
+Every variant ended at the same codes (31 at typical, 33 and 23 for the two slow_cold
+samples), with the offset after trim within 0.3 mV. The clock had run on for eight periods
+after DONE, and every clock edge costs about 170 time points, so the generated clock now
+stops after the 32nd period. The SAR is unchanged, DONE still rises on the 31st edge after
+RST_N, and the host may stop the clock once DONE is high. At slow_cold the default sparse
+solver spent 435 s of a 737 s transient factoring the matrix, against 33 s at typical. Some
+diagonal entries of the cold circuit fall below ngspice's default pivot floor (``pivtol``,
+1e-13), so the solver pivots off the diagonal and the factors fill in. On the first 150 us of
+slow_cold sample 1 (extracted input block, second-order gear) the factoring took 66 s with
+the default floor, 7.8 s with ``pivtol=1e-20`` and 2.8 s with KLU, and the whole run 201 s,
+68 s and 52 s.
+
+KLU and second-order gear did not hold up in the sign-off runs that followed, with all 24
+trim samples, the main runs and idd. Seven to nine of the 32 whole-circuit runs stopped in
+each of two runs. At slow_cold KLU found the matrix singular in the operating point of four
+samples, and gmin and source stepping both failed. The others stopped with "timestep too
+small" (a step of 2.5e-18 s) 1.5 to 4 ns into a clock edge, where the SAR's clock buffer
+switches. We reran the failing runs' own decks with one change at a time. Second-order gear
+with the default solver still stopped (fast_hot sample 1, at 190 us), as did backward Euler
+with KLU (typical sample 6, at 260 us), and dropping the PWL delay of the clock changed
+nothing. Backward Euler with the default solver and ``pivtol=1e-20`` finished all six decks
+that we tried (typical sample 6, fast_hot samples 1 and 6, slow_cold sample 2, and two of
+them again with the 1 ns corners after the edges, which gave the same codes to 0.1 mV). Each
+took about 6.3 minutes with six running at once. The next sign-off run with that set-up
+(2482 s, 304 core-minutes) finished 31 of the 32 whole-circuit runs. fast_hot sample 7
+stopped 11 ns after the rising edge at 210 us, inside the window that the 1 ns corners after
+each edge had covered, where the strobe shifter, the comparator and the decision switch. Its
+own deck finished with those corners back (code 38, 0.14 mV) and also with the default pivot
+floor and no corners (code 38, 0.14 mV). The corners went back into the generated clock, which
+costs about 9% (416 s against 383 s for typical sample 6). The sign-off run after that
+stopped slow_cold sample 5 at 70.02 us, 20 ns after the first strobe, a sample that the run
+before had finished. Its own deck stopped at the same point with ``itl4=50``, so more Newton
+iterations a step do not help, and it finished with the default pivot floor, with a floor of
+1e-15, and with a few other small changes (``reltol=5e-4``, ``trtol=3``, or the extracted
+block's floating node removed). Each stop so far came with a solver that accepts very small
+pivots (KLU, or ``pivtol=1e-20``) or with second-order gear, and the default floor with
+backward Euler stopped none of about 60 whole-circuit runs in the first two CI runs. So the
+whole-circuit decks keep the default floor and pay for the slow factoring at slow_cold. A
+floor of 1e-15 kept the fast ordering (184 s against 165 s with 1e-20 for the first 130 us of
+that sample) and finished it, but it has not been run over every sample, and it is the next
+step for the run time.
+
+The default floor did not hold either. In the final CI run of this set-up fast_hot sample 7
+stopped with "timestep too small" 11 ns into the first strobe (70.011 us, trouble at the bias
+block's reference node), the sample whose own deck had finished with the 1e-20 floor and the
+corners, and with the default floor without the corners (code 38 with 0.14 mV both times).
+The fast_hot main run stopped the same way 11 ns after the strobe at 210 us. ngspice is
+deterministic here (slow_cold sample 5 stopped at the same 70.0206 us in the sign-off run and
+in its own deck), so the same deck stops at the same point in every run on this machine. So the stops are not the pivot floor's alone: each set-up
+tried so far stops one or two of the 32 whole-circuit runs somewhere, always within about
+20 ns of a clock or strobe edge, and more Newton iterations a step do not help. The rows that
+such a run feeds stay on the pending list with the sample named, until the cause is found.
+Candidates are the extracted block's floating resistor-body node (tied to ground through
+1e15 Ohm), which is new since the first cut, and the standard cells' switching inside one
+solver step.
+
+The psrr bench also solved an operating point for each of its twelve ac analyses. It now
+sweeps 1 kHz to 100 kHz in one analysis for each source, six operating points in all (48 s at
+typical for one run alone).
+
+Poly resistor warnings during the operating point
+-------------------------------------------------
+
+A whole-circuit run prints r3_cmc warnings "V(i1,c) voltage is greater than specified by
+vmax" for the zero-nulling rppd resistors of the Miller loops. The kit's rppd model does not
+set vmax, so the r3_cmc default of 9.9e9 V applies, and the warning fires only when a
+terminal voltage exceeds 9.9 GV. In the typical trim run all 58 warnings lie between "Starting
+dynamic gmin stepping" and "Dynamic gmin stepping completed" of the operating point, on
+intermediate Newton iterates of the high-impedance first-stage output beside each resistor.
+No bias takes them out of range: in the solved operating point the follower's first-stage
+output and the resistor's other end both sit at 0.84 V, and no warning appears in the
+transient. They are harmless, and nothing was changed.
+
+The comparator's start state
+----------------------------
+
+``nitvox_comp`` carried ``.nodeset v(Q)=0`` and ``.ic v(Q)=0`` inside its subcircuit.
+ngspice dropped both with "Nodeset on non-existent node - xtop.q" (printed on stderr, so it
+never reached the run logs), and the comment described a start state that never existed.
+The subcircuit now carries none, and neither does the bench. An ``.ic v(xtop.q)=0
+v(xtop.qn)={vdd}`` in the whole-circuit fixture did take effect (run alone with stderr kept,
+no warning, and Q at 0 V at t = 0 where the deck without it found Q at 3.3 V), but in the next
+sign-off run it stopped 8 of the 32 whole-circuit runs with "timestep too small": two
+slow_cold trim samples at the first time point, the others at a clock edge (main and idd at
+typical 1.5 ns into the first strobe). Another run finished but ended fast_hot sample 6 at code
+40 with 18.1 mV left. The failing runs' own decks, rerun without the ``.ic`` and nothing else
+changed, finished: typical sample 5 at code 29 with 7.39 mV and slow_cold sample 1 at code 24
+with 2.13 mV. fast_hot sample 6 and main at typical were rerun without the ``.ic`` and with one
+more change each time, once without KLU and once without the extracted block's floating
+resistor-body node (about 1 fF, tied to ground through 1e15 Ohm by the extraction). Both
+versions ended fast_hot sample 6 at code 41 with 3.77 mV and main at code 31, so neither of
+those two changes mattered. With backward Euler and the ``.ic`` the typical sample ended at
+code 29 with 7.40 mV. So the
+operating point is left to settle the latch in one of its stable states, and the first strobe
+sets it.
+
+Follower loop gain without a probe
+----------------------------------
+
+The follower's feedback closes inside ``nitvox_icb``, and the zero-volt probe that the stab
+bench used there cannot stay in a drawn block (LVS refuses an ideal source). The feedback is
+a plain wire from VF to the inverting gate, so the loop gain follows from the closed loop,
+T = H/(1 - H) with H = VF/MIC. On the schematic with the probe still in place, the two
+methods gave 76.2 and 73.7 degrees at typical and 74.3 and 71.5 at fast_hot (probe first),
+so the closed-loop figure reads about 2.5 degrees lower. The stab bench now uses it.
+
+Extraction of the drawn input block
+-----------------------------------
+
+``nitvox_icb`` is drawn by ``layout/nitvox_icb.py`` and its own configuration
+(``signoff/nitvox_icb.toml``) checks DRC, LVS and a capacitance-only extraction. The models
+configuration simulates the extracted netlist. The kit's extraction rules leave n-well
+capacitance out, so the two wells that matter are added in the bench fixtures from the drawn
+sizes and the kit's junction data: 12 fF for the well of the divider device on MIC (1.94 um x
+9.12 um at 1.2 V) and 74 fF for the follower pair's shared well on its common source
+(44.4 um x 20.0 um at 2 V). The schematic had carried 60 fF there, about 20% low, as
+expected. Cp2 fell from 42.4 fF with the schematic's 30 fF wiring estimate to 26.2 fF
+extracted at typical, because 23 fF of the 31 fF of MIC wiring couples to the common source,
+which follows MIC. The block's own icb bench reads 26.2, 25.6 and 27.5 fF at typical,
+slow_cold and fast_hot.
+
+Crossings outside CI
+--------------------
+
+Before the corners count as closed, the shortest bench of each block runs once at the corner
+crossings that the specification's ranges allow. The crossings are corners of
+``bench/crossings/crossings.toml``, which includes the locked ``signoff/nitvox.limits.toml``
+and ``signoff/nitvox.toml`` (for the benches, cells, extraction and solver options) and adds
+corners of its own. CI runs only the configurations in ``signoff/``, so it does not run this
+one. signoff asks for a locked limits file of a configuration's own name only when the lock
+holds one, so ``signoff run bench/crossings/crossings.toml --only lock`` passes with the
+included ``nitvox.limits.toml`` alone. ``make crossings`` runs every crossing, two simulations
+at a time::
+
+    signoff sim bench/crossings/crossings.toml ac span stab noise thd comp_shift --samples 0 -j 2 \
+      --out build/crossings/corners --corner slow_cold,slow_hot,ff_wcs_hot,ff_wcs_cold,ss_bcs_cold,ss_bcs_hot
+    signoff sim bench/crossings/crossings.toml ac span stab noise thd comp_shift --samples 0 -j 2 \
+      --out build/crossings/fast_hot_3v0 --corner fast_hot --at vdd=3.0
+    signoff sim bench/crossings/crossings.toml comp_shift -j 2 --out build/crossings/skewed \
+      --corner typical,sf_wide_cold,sf_wide_hot,sf_narrow_cold,sf_narrow_hot,fs_wide_cold,fs_wide_hot,fs_narrow_cold,fs_narrow_hot
+
+The whole target took 882 s on two cores (1718 s of CPU). Every figure below comes from that
+run, with the nominal circuit (no mismatch), nitvox_icb extracted for capacitance, and the
+other blocks as schematics. It ran at commit "Drawn input block with its own sign-off, rule
+script, ...", whose configuration still set second-order gear for every bench. The
+configuration now sets backward Euler, and the crossings were not run again with it.
+
+====================  ===  =============  =====  ======  =========
+Crossing              MOS  res, cap, hbt  VDD    VDDL    Temp
+====================  ===  =============  =====  ======  =========
+slow_cold             ss   wcs            3.0 V  1.08 V  0 C
+fast_hot at 3.0 V     ff   bcs            3.0 V  1.32 V  70 C
+slow_hot              ss   wcs            3.0 V  1.08 V  70 C
+ff_wcs_hot            ff   wcs            3.6 V  1.32 V  70 C
+ff_wcs_cold           ff   wcs            3.6 V  1.32 V  0 C
+ss_bcs_cold           ss   bcs            3.0 V  1.08 V  0 C
+ss_bcs_hot            ss   bcs            3.0 V  1.08 V  70 C
+sf_wide_cold, _hot    sf   typ            3.6 V  1.08 V  0 C, 70 C
+sf_narrow_cold, _hot  sf   typ            3.0 V  1.32 V  0 C, 70 C
+fs_wide_cold, _hot    fs   typ            3.6 V  1.08 V  0 C, 70 C
+fs_narrow_cold, _hot  fs   typ            3.0 V  1.32 V  0 C, 70 C
+====================  ===  =============  =====  ======  =========
+
+fast_hot at 3.0 V is the locked fast_hot corner with ``--at vdd=3.0``. The deck's header then
+sets ``.param vdd=3.0`` in place of the corner's 3.6 V, and the comparator bench reads 3.0 V on
+the supply node (``qn_start_v``). The passive crossings start from fast_hot and slow_cold with
+the passives swapped, and each also runs at the other temperature. In the kit, mos_sf is the
+slow NMOS with the fast PMOS (its dphibo lies between mos_ss and mos_tt for the NMOS, and
+between mos_tt and mos_ff for the PMOS).
+
+Analog chain
+~~~~~~~~~~~~
+
+The chain benches cover nitvox_icb, nitvox_bias, nitvox_s2d, nitvox_gain, nitvox_lpf and
+nitvox_dac, with the trim bits held static through nitvox_lsup. Every row is met at every
+crossing. The psrr bench and the whole-circuit benches (trim, main and idd) were not run at the
+crossings. The phase margins are those of the follower, the VCM buffer, the S2D, the gain stage
+and the filter buffers, each the lowest of its loops.
+
+===========================  =============  ==================  ==================  ==================  ==================  ==================  ==================  ==================
+Figure                       Limit          slow_cold           fast_hot at 3.0 V   slow_hot            ff_wcs_hot          ff_wcs_cold         ss_bcs_cold         ss_bcs_hot
+===========================  =============  ==================  ==================  ==================  ==================  ==================  ==================  ==================
+Gain at 1 kHz (dB)           18.5 to 21.5   20.56               20.54               20.55               20.54               20.56               20.56               20.55
+f_L (Hz)                     at most 60     0.116               43.1                6.04                43.6                1.48                0.114               5.96
+f_H (kHz, stretch)           8 to 16        9.66                14.2                9.54                9.55                9.66                14.4                14.2
+r_DS (GOhm)                  at least 2.2   1230                3.28                23.5                3.24                96.3                1250                23.8
+Cp2 (fF)                     at most 100    25.6                27.5                26.8                27.4                26.1                25.7                26.8
+k                            at least 0.83  0.888               0.887               0.887               0.887               0.888               0.888               0.887
+f_L formula (%)              at most 10     0.58                0.32                0.54                0.23                0.62                0.48                0.58
+Noise, worst code (uV/rtHz)  at most 0.8    0.191               0.401               0.257               0.409               0.196               0.181               0.247
+THD (%)                      at most 0.1    0.00041             0.067               0.004               0.069               0.002               0.00043             0.0039
+Span up / down (V)           at least 0.4   0.536 / 0.553       0.444 / 0.458       0.542 / 0.560       0.543 / 0.560       0.536 / 0.554       0.438 / 0.453       0.444 / 0.458
+Phase margins (deg)          at least 45    75, 73, 72, 73, 90  71, 64, 67, 66, 82  75, 70, 72, 72, 87  75, 71, 72, 72, 88  75, 74, 72, 73, 90  71, 65, 66, 68, 83  71, 64, 67, 67, 82
+===========================  =============  ==================  ==================  ==================  ==================  ==================  ==================  ==================
+
+The closest figures are the trim span of 0.438 V at ss_bcs_cold against the 0.4 V floor, the
+THD of 0.069% and the noise of 0.409 uV/rtHz at ff_wcs_hot, and 64 deg in the VCM buffer at
+ss_bcs_hot and at fast_hot with 3.0 V. With fast MOS and slow passives, hot is the harsher
+temperature for every figure near its limit (f_L, r_DS, noise, THD and the margins). With slow
+MOS and fast passives, cold is harsher for the span (0.438 against 0.444 V) and hot for most
+margins (63.7 against 65.3 deg in the VCM buffer), though the S2D's is lower cold (66.3 against
+67.3 deg). The supply barely matters here. fast_hot at its own 3.6 V, run the same way
+(``signoff sim bench/crossings/crossings.toml ac span stab noise thd comp_shift --corner
+fast_hot --samples 0 -j 2 --out build/crossings_ref/fast_hot``), gives the same gain, f_L,
+noise and THD to four digits, a span 0.3 mV wider (0.444 / 0.459 V) and margins within 0.1 deg.
+
+Strobe path
+~~~~~~~~~~~
+
+``bench/crossings/comp_shift.sp`` drives the strobe from the 1.2 V domain (5 ns edges through
+50 Ohm) through nitvox_lsup and 50 fF of wiring into nitvox_comp. The comparator inputs sit at
+1.2 V and get +2 mV and then -2 mV of differential input, each side through 1 kOhm into 2 pF.
+The decision goes through nitvox_lsdn into 20 fF and the SAR's ``sg13g2_nand2_1``. A
+bench-level ``.ic`` starts the latch with Q low, so the first strobe must flip it. Every run
+prints ``q_start_v = 0``, and reversing the ``.ic`` at typical started it high instead. Delays
+run from 50% of the input's supply to 50% of the output's. The trip point comes from a DC sweep
+of a second nitvox_lsup, up and then down, since the latch has some hysteresis. No row judges
+this bench, so the table is its record.
+
+=================  ===============  =====================  =====================  =====================  ===============  =======================  ===========  ======================
+Crossing           Decisions + / -  lsup rise / fall (ns)  Comparator + / - (ns)  lsdn rise / fall (ns)  Path + / - (ns)  lsup trip up / down (V)  Trip / VDDL  lsdn over / under (mV)
+=================  ===============  =====================  =====================  =====================  ===============  =======================  ===========  ======================
+typical            right / right    1.43 / 4.44            9.8 / 7.9              1.97 / 0.16            13.1 / 9.6       0.600 / 0.592            0.50 / 0.49  18 / 25
+slow_cold          right / right    2.19 / 5.72            11.5 / 8.8             3.90 / 0.19            17.4 / 11.4      0.632 / 0.539            0.59 / 0.50  13 / 23
+fast_hot at 3.0 V  right / right    0.78 / 4.08            12.4 / 9.5             1.32 / 0.19            14.4 / 10.6      0.589 / 0.589            0.45 / 0.45  16 / 21
+slow_hot           right / right    2.11 / 6.16            18.3 / 10.8            3.51 / 0.22            23.7 / 13.3      0.589 / 0.553            0.54 / 0.51  15 / 24
+ff_wcs_hot         right / right    0.79 / 3.59            9.3 / 8.1              1.31 / 0.15            11.3 / 9.1       0.612 / 0.612            0.46 / 0.46  17 / 27
+ff_wcs_cold        right / right    0.85 / 3.28            7.3 / 6.5              1.21 / 0.13            9.2 / 7.6        0.626 / 0.624            0.47 / 0.47  18 / 25
+ss_bcs_cold        right / right    2.19 / 5.72            11.5 / 8.8             3.90 / 0.19            17.4 / 11.4      0.632 / 0.539            0.59 / 0.50  13 / 23
+ss_bcs_hot         right / right    2.11 / 6.16            18.3 / 10.8            3.51 / 0.22            23.7 / 13.3      0.589 / 0.553            0.54 / 0.51  15 / 24
+sf_wide_cold       right / right    1.99 / 4.47            7.8 / 6.8              2.30 / 0.14            12.0 / 9.1       0.589 / 0.567            0.54 / 0.52  15 / 28
+sf_wide_hot        right / right    1.91 / 4.75            10.5 / 8.5             2.24 / 0.16            14.5 / 10.7      0.587 / 0.578            0.54 / 0.53  17 / 28
+sf_narrow_cold     right / right    1.26 / 4.07            9.8 / 8.1              1.36 / 0.19            12.3 / 9.7       0.678 / 0.673            0.51 / 0.51  14 / 21
+sf_narrow_hot      right / right    1.21 / 4.53            14.4 / 10.0            1.45 / 0.23            16.9 / 11.6      0.684 / 0.683            0.52 / 0.52  20 / 21
+fs_wide_cold       right / right    1.68 / 4.72            8.2 / 6.8              3.31 / 0.12            13.1 / 8.8       0.553 / 0.499            0.51 / 0.46  14 / 29
+fs_wide_hot        right / right    1.60 / 4.99            12.7 / 8.4             3.07 / 0.15            17.2 / 10.4      0.520 / 0.510            0.48 / 0.47  13 / 29
+fs_narrow_cold     right / right    1.02 / 4.32            10.7 / 8.3             1.76 / 0.17            13.3 / 9.7       0.611 / 0.606            0.46 / 0.46  15 / 21
+fs_narrow_hot      right / right    0.97 / 4.77            17.1 / 10.2            1.83 / 0.20            19.7 / 11.5      0.615 / 0.615            0.47 / 0.47  18 / 22
+=================  ===============  =====================  =====================  =====================  ===============  =======================  ===========  ======================
+
+The comparator decided right for both signs at all 16 corners. The longest path from the strobe
+to the decision is 23.7 ns (slow_hot), far inside the 10 us half period of the 50 kHz clock.
+The up-shifter's slow edge is the falling one (3.3 to 6.2 ns, slowest at slow_hot), where nodeb
+rises through the 0.3/2 um cross-coupled PMOS alone. That edge only ends the strobe. The weak
+pull-down case (sf_wide_cold) rises in 1.99 ns, faster than slow_cold (2.19 ns). The trip point
+stays between 0.45 and 0.59 of VDDL, with up to 93 mV of hysteresis at slow_cold. The
+down-shifter rises in up to 3.9 ns from qn at VDD/2, because its PMOS on VDDL conducts only
+once qn is below about VDDL minus a threshold. Its falling delay is under 0.25 ns, because the
+NMOS turns on before qn reaches VDD/2. It overshoots by 13 to 20 mV above VDDL and 21 to 30 mV
+below VSS. With the strobe low, the three cells draw at most 0.37 nA from VDD and 1.08 nA from
+VDDL. The ss_bcs rows equal the slow rows because this bench holds no kit passive.

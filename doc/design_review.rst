@@ -108,3 +108,62 @@ is on the pending list (``signoff/pending``).
        released first, and RST_N stays low for about 5 tau after that, so the search sees
        MIC at its own tap.
      - not built yet, listed as pending
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was then read against its own runs and logs. Each repair below has
+its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - CI took 64 to 74 minutes on 8 cores (472 core-minutes), 318 of them in the 24 trim
+       runs, against 30 minutes and a later machine with fewer cores. A typical trim run
+       spent almost all of its 6,538 time points at clock edges, the clock ran on for eight
+       periods after DONE, and at slow_cold the default solver spent most of each run
+       factoring the matrix.
+     - high
+     - The clock stops after the 32nd period, and the psrr bench sweeps both frequencies in
+       one analysis. Second-order gear, KLU and a pivot floor of 1e-20 each made runs
+       faster but stopped some of them at clock edges or in the operating point, so they
+       were dropped, and CI still takes longer than 30 minutes (README). No row, corner,
+       sample or code was dropped, and the SAR and the clock frequency are unchanged.
+     - CI time and each bench's core-minutes in the README; profile in the design notes
+   * - C2
+     - ``nitvox_comp`` carried a ``.nodeset`` and ``.ic`` on Q that ngspice dropped as a
+       non-existent node, so its comment described a start state that never happened.
+     - low
+     - No start state in the product netlist. An ``.ic`` on the latch in the bench took
+       effect but stopped whole-circuit runs at slow_cold and at strobes, so the operating
+       point settles the latch and the first strobe sets it.
+     - trim, main and idd benches at every corner; reruns of the failing decks in the design
+       notes
+   * - C3
+     - 165 r3_cmc "vmax" warnings in a whole-circuit run, all on the Miller zero-nulling
+       rppd resistors.
+     - low
+     - None needed. They come from intermediate Newton iterates during gmin stepping of the
+       operating point, above the model's default vmax of 9.9e9 V. The solved operating
+       point is normal and the transient prints none.
+     - design notes, with the log positions and the solved voltages
+   * - C4
+     - The sound case with the tone's peak on the last strobe had not run cleanly.
+     - medium
+     - The clock and RST_N start 640 us late (``search_delay``), the tone starts at a zero
+       crossing, and the last strobe meets its peak (phase 0) or trough (phase 180).
+     - trim_sound row, four cases at typical
+   * - C5
+     - The follower pair's well stood as 60 fF on the schematic against about 75 fF for the
+       drawn devices.
+     - low
+     - The drawn well (44.4 um x 20.0 um) gives 74 fF from the kit's junction data, which
+       the fixtures now carry because the kit's extraction leaves wells out.
+     - ac and icb benches on the extracted block; ``well_diodes`` on the pending list

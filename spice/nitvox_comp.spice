@@ -26,12 +26,7 @@ xrdn dn clkb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xrop outp clkb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xron outn clkb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* NOR SR latch holds the decision while both outputs sit at their low reset.
-* Q is pinned low for ngspice's operating points only, because the latch is
-* symmetric and the solver can stop at its midpoint. Silicon wakes up either
-* way and the first strobe sets it.
-.nodeset v(Q)=0
-.ic v(Q)=0
+* NOR SR latch holds the decision while both outputs sit at their low reset
 * Q = NOR(outn, QN)
 xq1p qm1 outn VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xq2p Q QN qm1 VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -13,12 +13,6 @@ xdiv6 d6 d6 d5 d5 sg13_hv_pmos w=0.3u l=5.6u ng=1 as=0.102p ad=0.102p ps=1.28u p
 xdiv7 d7 d7 d6 d6 sg13_hv_pmos w=0.3u l=5.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xdiv8 VSS VSS d7 d7 sg13_hv_pmos w=0.3u l=5.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* estimated wiring at MIC, plus the n-well of xdiv5 (2.2 um x 8.4 um, about 10 fF from the
-* kit's well-to-substrate junction data). The well diode itself is left out of the schematic
-* because the series-resistance node of the kit's ddnwpsub model at this TOhm node stalls
-* ngspice's transient with "timestep too small". Extraction brings the well back.
-cwire_mic MIC VSS 30f
-
 * bias: 2 uA into the IB diode, 2 uA per unit (W/L = 2)
 xbias IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcasref nc IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -34,14 +28,7 @@ xtailcas cs pcas tm VDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u
 * input pair, bulk at the common source so gate-source and gate-well are bootstrapped
 * 180 um2 a device for 1/f noise, and only its 10 fF overlap Cgd loads MIC
 xinp x MIC cs cs sg13_hv_pmos w=60u l=3u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u
-xinn y fbg cs cs sg13_hv_pmos w=60u l=3u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u
-vprobe_fol VF fbg dc 0 ac 0
-* pair n-well as its junction capacitance to the substrate: 60 fF is the kit's area and
-* sidewall data for 16 um x 40 um at the 2 V that cs sits at, but two 60 um single-finger
-* devices need about 64 um x 12 um, near 75 fF; layout sets the value. The kit's plain
-* n-well diode (ddnwpsub) is not among the devices that the sign-off accepts, and its isolbox
-* with the inner terminals tied stalled the transient with "timestep too small".
-cwell_pair cs VSS 60f
+xinn y VF cs cs sg13_hv_pmos w=60u l=3u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u
 
 * mirror load, long L so its 1/f referred to the input stays small
 xloaddio y y VSS VSS sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -58,3 +58,23 @@ def test_time_never_runs_backwards(written):
 
 def test_reset_rises_once_at_25_us(written):
     assert crossings(points(written, "vreset"), True) == [pytest.approx(25e-6 + 2.5e-9, abs=1e-12)]
+
+
+def test_both_sources_start_late_by_the_search_delay(written):
+    for name in ("vclock", "vreset"):
+        line = next(line for line in written.splitlines() if line.startswith(name))
+        assert line.endswith(") td={search_delay}")
+
+
+def test_clock_stops_after_the_search_by_default(tmp_path):
+    path = tmp_path / "clock.inc"
+    clock_pwl.main([str(path)])
+    rises = crossings(points(path.read_text(), "vclock"), True)
+    assert len(rises) == 32
+    assert rises[-1] == pytest.approx(10e-6 + 31 * 20e-6 + 2.5e-9, abs=1e-12)
+
+
+def test_one_nanosecond_steps_follow_each_rising_edge(written):
+    after = [time for time, level in points(written, "vclock") if 10.005e-6 < time <= 10.020e-6 + 1e-15]
+    assert len(after) == 15
+    assert all(b - a == pytest.approx(1e-9, abs=1e-15) for a, b in zip(after, after[1:]))

@@ -1,6 +1,6 @@
 # Nitvox
 
-Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G2, made for an industrial noise dosimeter. It reads the microphone by constant charge: a stack of diode-connected sg13_hv PMOS in subthreshold holds the microphone node at half the reference, and a two-stage Miller OTA follows it at unity gain. A fully differential converter, a resistive gain stage and one Sallen-Key low-pass a side give about 20 dB from the acoustic source to a differential output. There are no coupling capacitors, so at start-up a SAR in sg13g2_stdcell logic strobes a StrongARM comparator on the output and sets a 6-bit current DAC in the gain stage's summing nodes until the output offset is trimmed.
+Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G2, made for an industrial noise dosimeter. It reads the microphone by constant charge: a stack of diode-connected sg13_hv PMOS in subthreshold holds the microphone node at half the reference, and a two-stage Miller OTA follows it at unity gain. A fully differential converter, a resistive gain stage and one Sallen-Key low-pass a side give about 20 dB from the acoustic source to a differential output. There are no coupling capacitors, so at start-up a SAR in sg13g2_stdcell logic strobes a StrongARM comparator on the output and sets a 6-bit current DAC in the gain stage's summing nodes until the output offset is trimmed. The input conversion block (nitvox_icb) is drawn by a klayout.db script, and every chain and whole-circuit bench simulates its extracted netlist.
 
 ```
                  VREF 2.4 V (host, 1 kOhm)           IBIAS 2 uA
@@ -22,31 +22,49 @@ Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G
 
 ## Results
 
-Schematic simulations of the whole channel (every block on transistors, the SAR as synthesised standard cells), from the first CI run of `.ci/run` in a fresh clone on 2026-12-24 (3871 s, commit "Operating point by 1000 direct iterations, follower pair well as capacitance, trim case with sound"), which ran `signoff run signoff/nitvox.toml` with 8 cores. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63. Nothing here is extracted yet.
+Simulations of the whole channel with the input conversion block extracted from its layout (capacitance only) and every other block as its schematic, the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone on 2026-12-24 named in the run-time section below (see the run-time section for the commit), which ran `signoff run signoff/nitvox.toml` with 8 cores. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Gain at 1 kHz (dB) | 18.5 to 21.5 | 20.44 | 20.44 | 20.42 | ac |
-| Low -3 dB corner (Hz) | at most 60 | 1.97 | 0.114 | 42.6 | ac |
-| Upper -3 dB corner (kHz, stretch) | 8 to 16 | 11.6 | 9.66 | 14.2 | ac |
-| r_DS at MIC (GOhm) | at least 2.2 | 70.9 | 1230 | 3.28 | ac |
-| Cp2 (fF) | at most 100 | 42.4 | 41.9 | 42.9 | ac |
-| k = C_MCM/(C_MCM+C_TOT) | at least 0.83 | 0.875 | 0.876 | 0.875 | ac |
-| f_L formula against simulation (%) | at most 10 | 0.33 | 0.32 | 0.36 | ac |
-| Input noise at 1 kHz, worst code (uV/rtHz) | at most 0.8 | 0.207 | 0.193 | 0.402 | noise |
-| THD, 50 mV peak at 1 kHz (%) | at most 0.1 | 0.0017 | 0.0004 | 0.065 | thd |
-| Supply rejection at 1 kHz, worst code and sample (dB) | at least 45 | 79.4 | 79.2 | 73.8 | psrr |
-| Supply rejection at 100 kHz, worst code (dB, stretch) | at least 30 | 62.9 | 62.5 | 63.3 | psrr |
+| Gain at 1 kHz (dB) | 18.5 to 21.5 | 20.56 | 20.56 | 20.54 | ac |
+| Low -3 dB corner (Hz) | at most 60 | 2 | 0.116 | 43.1 | ac |
+| Upper -3 dB corner (kHz, stretch) | 8 to 16 | 11.62 | 9.66 | 14.22 | ac |
+| r_DS at MIC (GOhm) | at least 2.2 | 70.9 | 1.23e+03 | 3.28 | ac |
+| Cp2 (fF) | at most 100 | 26.2 | 25.6 | 27.5 | ac |
+| k = C_MCM/(C_MCM+C_TOT) | at least 0.83 | 0.888 | 0.888 | 0.887 | ac |
+| f_L formula against simulation (%) | at most 10 | 0.34 | 0.58 | 0.32 | ac |
+| Input noise at 1 kHz, worst code (uV/rtHz) | at most 0.8 | 0.208 | 0.191 | 0.401 | noise |
+| THD, 50 mV peak at 1 kHz (%) | at most 0.1 | 0.00147 | 0.000409 | 0.0665 | thd |
+| Supply rejection at 1 kHz, worst code and sample (dB) | at least 45 | 79.7 | 79.7 | 74.0 | psrr |
+| Supply rejection at 100 kHz, worst code (dB, stretch) | at least 30 | 62.6 | 62.3 | 63.1 | psrr |
 | Trim span above / below mid code (V) | at least 0.4 | 0.490 / 0.505 | 0.536 / 0.553 | 0.444 / 0.459 | span |
-| Offset before trim, largest sample (mV, reported) | none | 151 | 150 | 152 | trim |
-| Offset after trim, worst sample (mV) | at most 25 | 6.8 | 8.6 | 6.4 | trim |
+| Offset before trim, largest sample (mV, reported) | none | 145 | 147 | 140 | trim |
+| Offset after trim, worst sample (mV) | at most 25 | 7.4 | 8.2 | 8.5 | trim |
 | Search time (us) | at most 1000 | 605 | 605 | 605 | trim |
-| Whole circuit: calibrate, then gain at 1 kHz (dB) | 18.5 to 21.5 | 20.43 | 20.43 | 20.41 | main |
-| Phase margin: follower, VCM buffer, S2D, gain stage, filter buffers (deg, worst loop of each) | at least 45 | 76, 69, 69, 70, 86 | 78, 73, 72, 73, 90 | 74, 64, 67, 66, 82 | stab |
-| Current from the 3.3 V rail (mA) | at most 1.5 | 0.654 | | | idd |
-| Offset after a search with a 5 mV peak 1 kHz tone, phases 0 and 180 (mV, project's own row) | at most 25 | 2.3, 13.5 | | | trim_sound |
+| Whole circuit: calibrate, then gain at 1 kHz (dB) | 18.5 to 21.5 | 20.55 | 20.56 | 20.53 | main |
+| Phase margin: follower, VCM buffer, S2D, gain stage, filter buffers (deg, worst loop of each) | at least 45 | 73, 69, 69, 70, 86 | 75, 73, 72, 73, 90 | 71, 64, 67, 66, 82 | stab |
+| Current from the 3.3 V rail (mA) | at most 1.5 | 0.654 |  |  | idd |
+| Offset after a search with a 5 mV peak 1 kHz tone: phases 0 and 180 from the start, then the last strobe on the peak and on the trough (mV, project's own row) | at most 25 | 2.5, 13.2, 13.1, 2.4 | | | trim_sound |
 
-In the main bench the whole circuit calibrates from its quiet operating point (code 31 at every corner, 2.4 mV left at typical, 3.4 mV at slow_cold, 0.5 mV at fast_hot) and then amplifies a 20 mV peak 1 kHz tone. The supply current is a row at typical only, as the specification states it. The rows not met yet (the model, the SAR's own bench and flow) and the parts not built yet are on the pending list, which CI prints.
+In the main bench the whole circuit calibrates from its quiet operating point (code 31 with 2.5 mV left at typical, code 31 with 3.3 mV left at slow_cold, code 31 with 0.8 mV left at fast_hot) and then amplifies a 20 mV peak 1 kHz tone. The supply current is a row at typical only, as the specification states it. The rows not met yet (the model, the SAR's own bench and flow) and the parts not built yet are on the pending list, which CI prints.
+
+The committed set-up (default pivot floor) was run once more as a whole CI in a fresh clone (commit "Default pivot floor for the whole-circuit runs"). There every trim run but one met its rows: offset after trim at most 7.4, 8.1 and 8.5 mV at typical, slow_cold and fast_hot, and 605 us of search. fast_hot sample 7 stopped with "timestep too small" 11 ns into the first strobe, and so did the fast_hot main run at the strobe at 210 us, so offset_after, search_time and main_every_corner are on the pending list with that reason. The main run at typical calibrated to code 31 with 2.5 mV left, idd read 0.654 mA, and the four trim_sound cases read 2.5, 13.3, 13.1 and 2.3 mV.
+
+Each block's shortest bench also ran once outside CI at the corner crossings (slow and hot, fast and hot at 3.0 V, MOS against passives, and skewed MOS for the shifters and the comparator), and every row was met there (`make crossings`, table in doc/design_notes.rst).
+
+## Input block layout
+
+![nitvox_icb](doc/nitvox_icb_layout.png)
+
+nitvox_icb is drawn by `layout/nitvox_icb.py` from the kit's PCells and checked in its own configuration, `signoff/nitvox_icb.toml` (kind analog): the kit's KLayout DRC deck, LVS against `spice/nitvox_icb.spice`, extraction of capacitance, and the icb bench, which loads the block with its bias and the S2D input. The eight divider devices sit in one row, each in its own n-well tied to its source, with the upper and lower halves interleaved about MIC (U L L U L U U L, the tap devices in the middle). MIC is one short Metal2 wire from the tap to the follower's gates. The input pair is interdigitated (dummy, A, B, B, A, dummy, four 15 um fingers a side) in one n-well on its common source with a tie ring, and the mirror load is matched the same way. The Miller capacitor and its nulling resistor sit at the far side from MIC. `scripts/rules.py` checks LU.b and the wide-metal spacing rules on the GDS as well.
+
+| Figure (CI run as above) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| Cp2 of the block alone, extracted (fF, at most 100) | 26.2 | 25.6 | 27.5 |
+| Area (um2, reported) | 10,268 (130.8 um x 78.5 um) | | |
+| DRC errors, LVS | 0, match | | |
+
+Of the 31 fF of MIC wiring, 23 fF couples to the pair's common source, which follows MIC, so Cp2 is lower than the schematic's 42 fF. The kit's extraction rules leave n-wells out, so the benches carry the two wells that load MIC and the common source as capacitors worked out from the drawn wells (12 fF and 74 fF), which the pending list records.
 
 ## Use
 
@@ -82,28 +100,32 @@ The tests (the SAR build, the testbench inputs and the measurement scripts' own 
 make test
 ```
 
+`make layout` writes the GDS of nitvox_icb to build/layout/ and `make rules` runs the project's own rule check on it; both are part of `make test`. `make crossings` runs the block benches at the corner crossings, outside CI (about 15 minutes on two cores).
+
 The sign-off is `signoff`, a command installed on the design machines that this project needs but does not contain. `make signoff` runs `signoff run signoff/nitvox.toml`, which simulates every bench at the typical, slow_cold and fast_hot corners with fixed-seed mismatch where the rows ask for it, and holds each figure to the specification's limits in `signoff/nitvox.limits.toml` (an exact copy of the locked limits). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
-Tools used from the machine: Yosys (with read_slang), ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest (installed by `.ci/run`).
+Tools used from the machine: Yosys (with read_slang), ngspice 45, KLayout and its Python module klayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, klayout and pytest (installed by `.ci/run`). The sign-off runs Magic and Netgen itself for extraction and LVS.
 
 ## Run times
 
-From the same CI run (8 cores, one ngspice thread a run, eight runs at a time), each run's time from its deck's start to the end of its log:
+These figures and the ones above are from the CI run of commit "Backward Euler with the default solver and a lower pivot floor" (2482 s), whose pivot floor of 1e-20 stopped one run (fast_hot trim sample 7, so the fast_hot trim figures are the worst of the seven samples that finished); the set-up now committed, with the default floor, differs from it only in the whole-circuit decks. From the same CI run (8 cores, one ngspice thread a run, eight runs at a time), each run's time from its deck's start to the end of its log:
 
 | Bench | Runs | Each (min) | Together (core-minutes) |
 |---|---|---|---|
-| trim, typical and fast_hot | 16 | 8 to 11 | 139 |
-| trim, slow_cold | 8 | 19 to 23 (over 25 for five runs in the second CI run) | 179 |
-| main | 3 | 9, 15 (slow_cold), 9 | 34 |
-| psrr | 27 | 1.7 to 6.3 | 81 |
-| trim_sound | 2 | 8 to 9 | 17 |
-| idd | 1 | 8 | 8 |
-| stab, noise, span, ac, thd | 15 | 0.5 to 2.3 | 14 |
-| whole CI (`.ci/run` in a fresh clone, tests and builds included) | | 64.5 min (3871 s); 74.4 min (4465 s) in the second run | |
+| trim | 24 | 2.7 to 9.6 | 183 |
+| psrr | 27 | 0.8 to 2.7 | 42 |
+| trim_sound | 4 | 7.6 to 8.1 | 32 |
+| main | 3 | 7.9 to 8.0 | 24 |
+| idd | 1 | 7.4 to 7.4 | 7 |
+| stab | 3 | 1.6 to 3.4 | 7 |
+| noise | 3 | 0.6 to 1.2 | 2 |
+| span | 3 | 0.6 to 1.4 | 3 |
+| ac | 3 | 0.4 to 0.7 | 2 |
+| thd | 3 | 0.5 to 1.1 | 2 |
+| all benches of signoff/nitvox.toml | | | 304 |
+| whole CI (`.ci/run` in a fresh clone: install, build, tests, both configurations) | | 41.4 min (2482 s) | |
 
-The second CI run, on the next commit, took 4465 s and failed: five of the eight slow_cold trim runs were stopped by the bench's 25-minute time-out, while the three that finished took 23 to 24 minutes. Every other row was met or on the pending list. The trim bench's time-out is now 45 minutes; the slow_cold trim runs were then repeated in a fresh clone on their own (`signoff sim signoff/nitvox.toml trim --corner slow_cold -j 8`): all eight finished within 1775 s, with the same figures as the first CI run (offset after trim 0.59 to 8.58 mV, search 605 us). The whole CI has not been run again since that change.
-
-CI takes about twice the 30 minutes it aims at, and the bench that makes it so is trim: its 24 runs (8 mismatch samples at 3 corners) take 318 of the 472 core-minutes, so even perfectly packed on 8 cores the sign-off needs about an hour. Each trim run is a whole-circuit transient with the SAR as about 800 standard-cell transistors, every clock edge resolved in 0.5 ns steps because coarser steps lose the flops' state, and backward Euler integration, which was needed to run every sample, costs a factor of about 1.6 over second-order gear (doc/design_notes.rst). The two ways tried to make its steps cheaper (coarser clock-edge corners; a tighter truncation-error tolerance in place of the corners) lost the flops' state or stopped the run, so the trim bench is not shorter yet; the KLU solver ran one typical trim run in 411 s against 487 s with the default solver (`signoff sim signoff/nitvox.toml trim --corner typical --samples 0` with and without `klu` in the options, the two side by side on 2026-12-24, schematic), with the same code and offset, but in op runs of the chain at slow_cold with the default iteration limit it failed codes that the default solver solved, so it is not used. A lighter model of the SAR's idle flops is the next step.
+In the final CI run with the default pivot floor the 24 trim runs took 335 core-minutes, up to 33 minutes each at slow_cold, where the solver factors slowly, and the whole CI took 68 minutes (4103 s, 8 cores). CI takes 41 minutes with the lower floor and 68 minutes without it, longer than the 30 minutes it aims at, and the runs that keep it there are the whole-circuit transients (trim, main, trim_sound and idd), the slow_cold ones most of all. Each is a transient of every block on transistors with the SAR as about 800 standard-cell transistors, and every clock edge is resolved in 0.5 ns steps, because coarser steps lose the flops' state. The first cut took 472 core-minutes; stopping the clock after the search, one sweep per source in the psrr bench and the extracted input block brought it to 304. Faster set-ups were tried and dropped because each stopped some whole-circuit runs with "timestep too small" (doc/design_notes.rst, run time): second-order gear (about 1.6 times fewer time points), the KLU solver, and a pivot floor of 1e-20, which cut the factoring time at slow_cold tenfold. A pivot floor of 1e-15 kept that speed-up and finished the one sample that 1e-20 stopped, and it is the next step once it has run over every sample. On a machine with fewer than 8 cores the sign-off takes proportionally longer, and with the default floor it needs about 8 cores to stay inside CI's 120 minutes.
 
 ## Layout of the repository
 
@@ -111,8 +133,9 @@ CI takes about twice the 30 minutes it aims at, and the bench that makes it so i
 |---|---|
 | spice/ | one hand-written subcircuit a block, and nitvox_chain and nitvox_top that only wire them |
 | rtl/ | the SAR in SystemVerilog |
-| bench/ | plain ngspice testbenches and their fixtures |
-| scripts/ | SAR netlist writer, testbench clock writer, tone fit for THD and gain |
+| bench/ | plain ngspice testbenches and their fixtures; crossings/ holds the configuration and bench that run outside CI |
+| scripts/ | SAR netlist writer, testbench clock writer, tone fit for THD and gain, rule check of the GDS |
+| layout/ | the layout script of nitvox_icb |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | design review table and design notes |
-| tests/ | tests of the scripts |
+| doc/ | design review table, design notes and the layout picture |
+| tests/ | tests of the scripts; faults/ holds the planted layout fault |

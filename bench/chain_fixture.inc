@@ -6,6 +6,8 @@ vddl vddl 0 {vddl}
 vrefhost vrefhost 0 2.4
 rrefhost vrefhost vref 1k
 ibias vdd ibias 2u
+* IBIAS pin: pad, ESD and bond capacitance
+cpinbias ibias 0 1p
 
 * microphone: the deck's source vsrc drives node src through C_MCM; Cp1 is pad and bond stray
 vimic src srcm dc 0
@@ -61,3 +63,8 @@ cloadn outn 0 2p
 .nodeset v(xchain.xls4.node)={vdd*(floor(code/16)-2*floor(code/32))} v(xchain.xls4.nodeb)={vdd*(1-(floor(code/16)-2*floor(code/32)))}
 .nodeset v(xchain.xls5.node)={vdd*(floor(code/32)-2*floor(code/64))} v(xchain.xls5.nodeb)={vdd*(1-(floor(code/32)-2*floor(code/64)))}
 .nodeset v(xchain.xlsh.node)={vdd*half} v(xchain.xlsh.nodeb)={vdd*(1-half)}
+
+* Some diagonal entries of the cold circuit fall below the default pivot floor of 1e-13, and
+* the sparse solver's off-diagonal pivots then fill the factors in (2.5 times the operating
+* point's time at slow_cold)
+.options pivtol=1e-15

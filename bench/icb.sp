@@ -7,6 +7,8 @@ vdd vdd 0 {vdd} ac 0
 vrefhost vrefhost 0 2.4
 rrefhost vrefhost vref 1k
 ibias vdd ibias 2u
+* IBIAS pin: pad, ESD and bond capacitance
+cpinbias ibias 0 1p
 
 * bias block, its other outputs drawn from diode loads as the chain's blocks would
 xbias vdd 0 vref ibias vcm ibicb ibs2d ibgain iblpfp iblpfn ibdac nitvox_bias

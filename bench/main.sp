@@ -2,6 +2,11 @@ Nitvox main: calibrate from a quiet start, then amplify a 20 mV peak 1 kHz tone
 .include spice/nitvox_chain.spice
 .include spice/nitvox_top.spice
 .include bench/top_fixture.inc
+
+* 50 kHz clock and reset, 5 ns edges, both starting search_delay late; the clock stops
+* after the search
+.param search_delay=0
+.include build/bench/clock.inc
 .options gmin=1e-15
 
 * The tone starts at its peak at 0.8 ms, after DONE; the gain is fitted over 1 to 3 ms.

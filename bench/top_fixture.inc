@@ -6,6 +6,10 @@ vddl vddl 0 {vddl}
 vrefhost vrefhost 0 2.4
 rrefhost vrefhost vref 1k
 ibias vdd ibias 2u
+* IBIAS pin: pad, ESD and bond capacitance. The ideal current source alone leaves the
+* bias input with only gate capacitance, and whole-circuit runs then stopped with "timestep
+* too small" 11 ns into a strobe.
+cpinbias ibias 0 1p
 
 * microphone: acoustic source through C_MCM, pad and bond stray Cp1
 vimic src srcm dc 0
@@ -17,10 +21,7 @@ cp1 mic 0 0.1p
 cwell_mic mic 0 12f
 cwell_pair xtop.xchain.xicb.cs 0 74f
 
-* 50 kHz clock and reset from 1.2 V host pins, 5 ns edges through 50 Ohm. Both start
-* search_delay late, and the clock stops after the search.
-.param search_delay=0
-.include build/bench/clock.inc
+* clock and reset from 1.2 V host pins through 50 Ohm; the deck drives clock_host and reset_host
 rclock clock_host clk 50
 rreset reset_host rst_n 50
 cpinclk clk 0 0.5p
@@ -48,3 +49,8 @@ ctrim5 trim5 0 1p
 
 * No start state is set on the comparator's NOR latch. An .ic on it stopped runs with
 * "timestep too small" at the first time point or at a later strobe (doc/design_notes.rst).
+
+* Some diagonal entries of the cold circuit fall below the default pivot floor of 1e-13, and
+* the sparse solver's off-diagonal pivots then fill the factors in (2.5 times the run time at
+* slow_cold)
+.options pivtol=1e-15

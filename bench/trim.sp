@@ -2,6 +2,11 @@ Nitvox trim: offset search from a quiet operating point
 .include spice/nitvox_chain.spice
 .include spice/nitvox_top.spice
 .include bench/top_fixture.inc
+
+* 50 kHz clock and reset, 5 ns edges, both starting search_delay late; the clock stops
+* after the search
+.param search_delay=0
+.include build/bench/clock.inc
 .options gmin=1e-15
 vsrc src 0 dc 0
 

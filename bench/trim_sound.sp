@@ -2,6 +2,11 @@ Nitvox trim with sound: a 1 kHz tone at the source during the offset search
 .include spice/nitvox_chain.spice
 .include spice/nitvox_top.spice
 .include bench/top_fixture.inc
+
+* 50 kHz clock and reset, 5 ns edges, both starting search_delay late; the clock stops
+* after the search
+.param search_delay=0
+.include build/bench/clock.inc
 .options gmin=1e-15
 
 * 5 mV peak at 1 kHz at the source, a tenth of the THD level, during the whole search. The

@@ -18,7 +18,9 @@ source is a breakpoint and the step restarts small there.
 Fix: the testbench clock and reset keep their 5 ns edges, but are written as PWL sources with
 a corner every 0.5 ns across each edge (``scripts/clock_pwl.py`` writes
 ``build/bench/clock.inc``). The toggle chain then counts correctly with a 2 us step limit
-elsewhere. With 1 ns corners it still missed edges, so the margin is not large.
+elsewhere. With 1 ns corners it still missed edges, so the margin is not large. Since then
+the 0.5 ns corners cover only the part of each edge where the SAR's clock buffer switches,
+which saves time points (see the run time section below).
 
 SAR counter skipped states with the clock pin on every flop
 -----------------------------------------------------------
@@ -301,6 +303,46 @@ solver step.
 The psrr bench also solved an operating point for each of its twelve ac analyses. It now
 sweeps 1 kHz to 100 kHz in one analysis for each source, six operating points in all (48 s at
 typical for one run alone).
+
+We then counted where the time points of a run fall. In the first 130 us of typical sample
+6 (backward Euler, default floor, 2,450 time points and 7,664 iterations), each rising edge
+took about 92 time points within its 5 ns and 96 more in the 20 ns of 1 ns corners after it,
+and each falling edge about 70. ngspice restarts its step at a tenth of the next segment
+after every breakpoint, so each 0.5 ns corner costs several steps whether or not anything
+switches there. The SAR's clock buffer switches when CLK is at 59 to 70% of VDDL on a rising
+edge and at 35 to 47% on a falling one (typical, slow_cold and fast_hot, one sample), and a
+later review measured 54 to 72% and 32 to 49% for the buffer's whole output transition over
+eleven process, temperature and VDDL combinations. The generated clock now keeps its 5 ns
+straight-line edges but has 0.5 ns corners only from 40% to 100% of a rising edge and from
+30% to 80% of the time of a falling one, and no corners after the edges. The first 130 us
+then took 1,791 time points and 6,280 iterations, and with a pivot floor of 1e-15 the
+factoring time fell from 30.7 s to 17.8 s. A normal clock period now costs about 160 time
+points, a period with a strobe about 300. At slow_cold (sample 5, whole trim run) the floor
+of 1e-15 finished in 13.9 minutes, where the same deck with the default floor had not
+finished after 23 minutes and was stopped. The operating point of the whole circuit takes
+3,000 to 3,800 iterations (1,000 direct ones, then dynamic gmin stepping), more than the
+first 50 us of the transient, and nodesets on the chain and the shifters did not shorten
+it. The chain benches solve the same kind of operating point, and the lower floor brings
+one at slow_cold from 47.8 s to 19.4 s with the same 3,556 iterations, so the chain fixture
+sets it too.
+
+The idd bench ran a whole search to read the rail current after it. It now holds the clock
+and RST_N low, so the SAR stays in reset at code 32, and reads the current over 60 to 100 us
+(0.7 minutes). The DAC steers a fixed total and the shifters and the comparator draw no
+static current in a latched state, so the result is the same 0.6544 mA as after the search.
+
+A sign-off run of the working tree with these changes (backward Euler, ``signoff run
+signoff/nitvox.toml -j 8`` with other simulations on the machine, 47 minutes and 317
+core-minutes) finished 30 of its 32 whole-circuit runs, among them fast_hot trim sample 7
+(0.14 mV) and the fast_hot main run, which the run before had stopped. The seven typical
+samples that finished ended at the codes that the old clock gave them (23, 34, 32, 29, 41, 37
+and 32). Typical trim sample 4 stopped 11 ns into the
+strobe at 530 us, and the trim_sound case with a delay of 640 us and phase 180 11 ns into the
+strobe at 850 us. ngspice named the IBIAS node and the VREF node. The IBIAS pin was an ideal
+current source with nothing but the bias block's gates on it, and both failing decks finished
+with a 1 pF capacitor from IBIAS to ground (the pin's pad, ESD and bond capacitance), with no
+other change. Typical sample 4 also finished with the default floor. All fixtures now carry
+the pin capacitance.
 
 Poly resistor warnings during the operating point
 -------------------------------------------------

@@ -167,3 +167,70 @@ its row.
      - The drawn well (44.4 um x 20.0 um) gives 74 fF from the kit's junction data, which
        the fixtures now carry because the kit's extraction leaves wells out.
      - ac and icb benches on the extracted block; ``well_diodes`` on the pending list
+
+Review of the clock changes
+---------------------------
+
+Stopping the testbench clock after the search, the fewer breakpoints on its edges and the
+idd bench with the clock held low change how the clock is used, so they were read by a
+reviewer who had not worked on the design. The reviewer traced the RTL, ran the synthesised
+SAR alone on the bench clock at eleven process, temperature and VDDL combinations, and ran
+the idd deck and the chain at several codes at typical. Whole-circuit runs with the new
+clock were not part of that review (see the design notes, run time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - A host that stops the clock after DONE and then repeats the search (RST_N low, then
+       high) leaves the SAR in reset at code 32 for good, with DONE low and the output
+       untrimmed. A floating CLK pin leaves the clock buffer's input near its threshold.
+     - medium
+     - The README's start-up rules now say that the clock runs, driven, from before RST_N
+       rises until DONE is seen high (31 rising edges, or 32 when RST_N rises close to an
+       edge), may then stop at either level but stays driven, and runs again before RST_N
+       is next raised. DONE is synchronised by the host.
+     - README (Use). A case in the SAR's own testbench is not built yet.
+   * - K2
+     - The generated clock has exactly the 31 rising edges after RST_N that a search needs.
+       A later reset or one more hold period would leave DONE low, which would look like a
+       failed simulation.
+     - low
+     - A test of the clock script checks that at least 31 rising edges follow the reset edge
+       and that the reset rises well away from a clock edge.
+     - ``tests/test_clock_pwl.py``
+   * - K3
+     - The 1 ns corners after each rising edge were dropped and the pivot floor lowered in
+       one change, and neither had run over every whole-circuit run.
+     - medium
+     - A sign-off run of the working tree with both changes ran all 32 whole-circuit runs.
+       Two stopped 11 ns into a strobe, and both of their own decks finished with a 1 pF
+       capacitor on the IBIAS pin, which the fixtures now carry.
+     - design notes (run time) and the CI run recorded in the README
+   * - K4
+     - The notes and the README still described a corner every 0.5 ns across each edge.
+     - low
+     - Both now describe the corners where the clock buffer switches, with the measured
+       switching points.
+     - documents
+   * - K5
+     - The idd deck's comment called the reset state a state after DONE. The architecture's
+       bench table has idd after the search.
+     - low
+     - The comment now says that the SAR is held in reset at code 32. The rail current was
+       the same within 14 nA over codes 0 to 63 and the half unit (chain at typical), and
+       the whole circuit after a search read the same 0.654 mA.
+     - idd bench
+   * - K6
+     - The idd deck never strobes, so the comparator's NOR latch is set only by the
+       operating point. A latch left midway draws about 120 uA and would read 0.776 mA.
+     - low
+     - The deck prints idd_ma only when Q and QN are more than VDD/2 apart, so an unsettled
+       latch leaves the row without a value, which fails.
+     - idd bench

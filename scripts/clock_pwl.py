@@ -2,12 +2,13 @@
 """Write the testbench clock and reset as PWL sources with closely spaced corners.
 
 ngspice does not shorten its step on its own through the 5 ns edges of the host clock,
-and with steps of a nanosecond the standard-cell flops lose their state. Every corner
-of a PWL is a breakpoint, so each edge is written as 0.5 ns segments, and 1 ns steps
-follow each rising edge for 15 ns, where the strobe shifter, the comparator and the
-decision switch. The clock stops low after the given number of periods, which a search
-needs, so the rest of a run is not slowed. Both sources start late by the deck's
-parameter search_delay.
+and with steps near a nanosecond the standard-cell flops lose their state. Every corner
+of a PWL is a breakpoint, and the step restarts at a tenth of the next segment there, so
+each edge has 0.5 ns segments across the part where the SAR's clock buffer switches (59 to
+70% of a rising edge, 53 to 65% of the time of a falling one, over the three corners) and
+one segment before and after it. The clock stops low after the given number of periods,
+which a search needs, so the rest of a run is not slowed. Both sources start late by the
+deck's parameter search_delay.
 """
 
 import argparse
@@ -17,30 +18,25 @@ from pathlib import Path
 PERIOD = 20e-6
 FIRST_RISE = 10e-6
 EDGE = 5e-9
-SEGMENTS = 10
 RESET_RISE = 25e-6
 
+# corners as fractions of the edge time
+RISE_CORNERS = (0.0, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
+FALL_CORNERS = (0.0, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0)
 
-def edge(start, rising, after=()):
-    points = []
-    for k in range(SEGMENTS + 1):
-        share = k / SEGMENTS
-        points.append((start + share * EDGE, share if rising else 1 - share))
-    level = 1.0 if rising else 0.0
-    time = start + EDGE
-    for step, count in after:
-        for _ in range(count):
-            time += step
-            points.append((time, level))
-    return points
+
+def edge(start, rising):
+    if rising:
+        return [(start + share * EDGE, share) for share in RISE_CORNERS]
+    return [(start + share * EDGE, 1.0 - share) for share in FALL_CORNERS]
 
 
 def clock(periods):
     points = [(0.0, 0.0)]
     for period in range(periods):
         rise = FIRST_RISE + period * PERIOD
-        points += edge(rise, True, [(1e-9, 15), (5e-9, 4)])
-        points += edge(rise + PERIOD / 2, False, [(1e-9, 2)])
+        points += edge(rise, True)
+        points += edge(rise + PERIOD / 2, False)
     return points
 
 

@@ -43,12 +43,38 @@ def test_clock_is_high_half_a_period(written):
     assert samples[-1][1] == 0.0
 
 
-def test_edges_take_five_nanoseconds_in_short_segments(written):
+def test_edges_take_five_nanoseconds(written):
     samples = points(written, "vclock")
-    ramp = [time for time, level in samples if 0 < level < 1]
-    first = [time for time in ramp if time < 11e-6]
-    assert max(first) - min(first) == pytest.approx(4e-9, abs=1e-12)
-    assert all(b - a <= 0.5e-9 + 1e-15 for a, b in zip(first, first[1:]))
+    first_rise = [time for time, level in samples if 10e-6 <= time <= 10.005e-6 + 1e-15]
+    first_fall = [time for time, level in samples if 20e-6 <= time <= 20.005e-6 + 1e-15]
+    assert max(first_rise) - min(first_rise) == pytest.approx(5e-9, abs=1e-12)
+    assert max(first_fall) - min(first_fall) == pytest.approx(5e-9, abs=1e-12)
+
+
+def level_at(samples, time):
+    for (t0, v0), (t1, v1) in zip(samples, samples[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    raise ValueError(time)
+
+
+def test_short_segments_where_the_clock_buffer_switches(written):
+    samples = points(written, "vclock")
+    for start, low, high in ((10e-6, 0.55, 0.75), (20e-6, 0.3, 0.5)):
+        corners = [time for time, _ in samples if start <= time <= start + 5e-9 + 1e-15]
+        window = [time for time in corners if low <= level_at(samples, time) <= high]
+        assert window, start
+        inside = [time for time in corners if min(window) - 0.5e-9 - 1e-15 <= time <= max(window) + 0.5e-9 + 1e-15]
+        assert all(b - a <= 0.5e-9 + 1e-15 for a, b in zip(inside, inside[1:]))
+
+
+def test_edges_are_straight_lines(written):
+    samples = points(written, "vclock")
+    for start, rising in ((10e-6, True), (20e-6, False)):
+        for time, level in samples:
+            if start <= time <= start + 5e-9 + 1e-15:
+                share = (time - start) / 5e-9
+                assert level == pytest.approx(share if rising else 1 - share, abs=1e-6)
 
 
 def test_time_never_runs_backwards(written):
@@ -74,7 +100,17 @@ def test_clock_stops_after_the_search_by_default(tmp_path):
     assert rises[-1] == pytest.approx(10e-6 + 31 * 20e-6 + 2.5e-9, abs=1e-12)
 
 
-def test_one_nanosecond_steps_follow_each_rising_edge(written):
-    after = [time for time, level in points(written, "vclock") if 10.005e-6 < time <= 10.020e-6 + 1e-15]
-    assert len(after) == 15
-    assert all(b - a == pytest.approx(1e-9, abs=1e-15) for a, b in zip(after, after[1:]))
+def test_no_corners_between_edges(written):
+    samples = points(written, "vclock")
+    between = [time for time, _ in samples if 10.005e-6 + 1e-15 < time < 20e-6 - 1e-15]
+    assert between == []
+
+
+def test_enough_rising_edges_after_reset_for_a_search(tmp_path):
+    path = tmp_path / "clock.inc"
+    clock_pwl.main([str(path)])
+    text = path.read_text()
+    reset = crossings(points(text, "vreset"), True)[0]
+    rises = [time for time in crossings(points(text, "vclock"), True) if time > reset]
+    assert len(rises) >= 31
+    assert rises[0] - reset > 2e-6

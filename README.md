@@ -82,9 +82,9 @@ Of the 31 fF of MIC wiring, 23 fF couples to the pair's common source, which fol
 | DONE | output | VDDL | high once the search has ended |
 | TRIM[5:0] | output | VDDL | trim code |
 
-At power-up the host holds RST_N low until MIC has settled on its divider, about 7 tau with tau = r_DS (C_MCM + C_TOT): 3.5 ms at fast_hot and of the order of seconds cold. It then raises RST_N. The SAR synchronises RST_N, tries code 32 at once, then steps by 16, 8, 4, 2 and 1 with holds of 6, 5, 4, 4 and 3 clock periods before each strobe, so DONE rises 31 clock edges after RST_N (605 us in the trim bench). When DONE rises, a half-size DAC unit moves across to centre the residual. The clock may stop once DONE is high; the strobe stays low from then on.
+At power-up the host holds RST_N low until MIC has settled on its divider, about 7 tau with tau = r_DS (C_MCM + C_TOT): 3.5 ms at fast_hot and of the order of seconds cold. It then raises RST_N. The SAR synchronises RST_N, tries code 32 at once, then steps by 16, 8, 4, 2 and 1 with holds of 6, 5, 4, 4 and 3 clock periods before each strobe, so DONE rises 31 clock edges after RST_N (605 us in the trim bench). When DONE rises, a half-size DAC unit moves across to centre the residual, and the strobe stays low from then on. The clock must run with clean, driven edges from before RST_N rises until the host has seen DONE high, which takes 31 rising edges after RST_N, or 32 when RST_N rises close to an edge. After that the clock may stop at either level, but it must stay driven (a floating CLK pin leaves the clock buffer's input near its threshold), and it must run again before RST_N is next raised, because RST_N low clears DONE and the code. DONE is not synchronous to the host's clock, so the host synchronises it.
 
-The search cannot tell sound from offset. While RST_N is high and DONE low, the sound at the source must stay below about 0.2 mV peak. After DONE the host should average the output and repeat the search (RST_N low, then high) if the offset exceeds 25 mV.
+The search cannot tell sound from offset. While RST_N is high and DONE low, the sound at the source must stay below about 0.2 mV peak. After DONE the host should average the output and repeat the search (clock running, RST_N low, then high) if the offset exceeds 25 mV.
 
 ## Build and run
 

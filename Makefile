@@ -7,7 +7,7 @@ BUILD := build
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all sar benches layout rules test main signoff crossings clean
+.PHONY: all sar benches layout rules test main signoff sar_bench sar_flow crossings clean
 
 all: sar benches layout
 
@@ -49,6 +49,14 @@ main: sar benches layout
 
 signoff: sar benches layout
 	signoff run signoff/nitvox.toml
+
+# SAR bench and reset test in Icarus, on the RTL and on the synthesised netlist
+sar_bench:
+	$(PYTHON) scripts/sar_bench.py
+
+# SAR place and route at the kit's slow and fast corners
+sar_flow:
+	$(PYTHON) scripts/sar_flow.py
 
 # every block's shortest bench at the corner crossings, outside CI
 CROSSINGS := bench/crossings/crossings.toml

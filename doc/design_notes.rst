@@ -344,6 +344,31 @@ with a 1 pF capacitor from IBIAS to ground (the pin's pad, ESD and bond capacita
 other change. Typical sample 4 also finished with the default floor. All fixtures now carry
 the pin capacitance.
 
+Second-order gear was tried once more with the new clock, the lower floor and the pin
+capacitance, in a sign-off run of a copy of the configuration. It halved the typical trim
+runs (4.0 to 4.9 minutes each with eight at once), and the eight typical samples finished,
+seven of them at the codes of backward Euler and sample 1 at code 24 (9.9 mV) instead of 23
+(6.8 mV). But four of the eight fast_hot samples stopped with "timestep too small" 3 ns into
+a clock edge (at 100, 230, 270 and 590 us), and slow_cold sample 2 ended with 29.2 mV left,
+where backward Euler leaves 5.4 mV, which points to a flop that lost its state. The run was
+stopped there, and the configuration keeps backward Euler.
+
+Host clock edges beyond the standard cells' slew limit
+------------------------------------------------------
+
+The host's clock and reset edges are 5 ns from 0 to 100% (3 ns from 20 to 80%), and the
+kit's standard-cell Liberty accepts at most 2.51 ns on an input. In the SAR's OpenROAD flow
+the clock buffer on CLK and the input buffer on RST_N are over that limit at the slow
+corner, so their delays there are extrapolated beyond the cell tables. The transistor-level
+runs resolve these edges directly and are not affected, and at 50 kHz the timing has about
+10 us of slack, so nothing fails. Still, either the host's edges must be 4 ns or faster from
+0 to 100%, or CLK and RST_N need an input buffer that accepts a slow edge (a Schmitt
+trigger on VDDL). This is open, and it is an architecture change when it is made.
+
+The flow times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners,
+which are wider than the project's 0 to 70 C. Its netlist also has its own clock tree, hold
+buffers and port buffers, which the netlist that the SPICE benches simulate does not have.
+
 Poly resistor warnings during the operating point
 -------------------------------------------------
 

@@ -133,9 +133,10 @@ In the final CI run with the default pivot floor the 24 trim runs took 335 core-
 |---|---|
 | spice/ | one hand-written subcircuit a block, and nitvox_chain and nitvox_top that only wire them |
 | rtl/ | the SAR in SystemVerilog |
-| bench/ | plain ngspice testbenches and their fixtures; crossings/ holds the configuration and bench that run outside CI |
-| scripts/ | SAR netlist writer, testbench clock writer, tone fit for THD and gain, rule check of the GDS |
+| bench/ | plain ngspice testbenches and their fixtures; sar/ holds the SAR's SystemVerilog testbench and reset test; crossings/ holds the configuration and bench that run outside CI |
+| scripts/ | SAR netlist writer, SAR bench and flow runners, testbench clock writer, tone fit for THD and gain, rule check of the GDS |
 | layout/ | the layout script of nitvox_icb |
+| flow/ | the SAR's OpenROAD flow settings and constraints |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | doc/ | design review table, design notes and the layout picture |
-| tests/ | tests of the scripts; faults/ holds the planted layout fault |
+| tests/ | tests of the scripts; faults/ holds the planted layout and logic faults |

@@ -353,6 +353,18 @@ a clock edge (at 100, 230, 270 and 590 us), and slow_cold sample 2 ended with 29
 where backward Euler leaves 5.4 mV, which points to a flop that lost its state. The run was
 stopped there, and the configuration keeps backward Euler.
 
+The CI run of the set-up with the pin capacitance (2541 s, 302 core-minutes) finished all
+24 trim runs and the three main runs, among them typical sample 4 (0.55 mV). The trim_sound
+case with a delay of 640 us and phase 0 stopped 12 ns into its first strobe (710.012 us),
+where the sign-off run before had finished it, with ngspice naming VREF. Its own deck
+finished with a 1 pF capacitor on VREF, with the default pivot floor, and with both. So each
+change to a whole-circuit deck moves these stops to other runs, one or two in 32. A pin
+capacitance or a pivot floor is not the cause, only a perturbation, and the cause is still
+not found. The decks were left as they ran, so that the next run repeats the same results,
+and the trim_sound row is on the pending list with that case named. The CI run that
+followed (2528 s, 295 core-minutes) gave every whole-circuit figure of that run again, and
+stopped the same case at the same 710.012 us.
+
 Host clock edges beyond the standard cells' slew limit
 ------------------------------------------------------
 

@@ -132,10 +132,13 @@ its row.
        factoring the matrix.
      - high
      - The clock stops after the 32nd period, and the psrr bench sweeps both frequencies in
-       one analysis. Second-order gear, KLU and a pivot floor of 1e-20 each made runs
-       faster but stopped some of them at clock edges or in the operating point, so they
-       were dropped, and CI still takes longer than 30 minutes (README). No row, corner,
-       sample or code was dropped, and the SAR and the clock frequency are unchanged.
+       one analysis. The clock's 0.5 ns corners now cover only the part of each edge where
+       the SAR's clock buffer switches, the pivot floor is 1e-15, and idd runs with the
+       clock stopped. Second-order gear, KLU and a pivot floor of 1e-20 each made runs
+       faster but stopped some of them at clock edges or in the operating point, or lost a
+       flop's state, so they were dropped. CI takes about 42 minutes and 300 core-minutes,
+       still longer than 30 minutes (README). No row, corner, sample or code was dropped,
+       and the SAR and the clock frequency are unchanged.
      - CI time and each bench's core-minutes in the README; profile in the design notes
    * - C2
      - ``nitvox_comp`` carried a ``.nodeset`` and ``.ic`` on Q that ngspice dropped as a

@@ -22,7 +22,7 @@ Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G
 
 ## Results
 
-Simulations of the whole channel with the input conversion block extracted from its layout (capacitance only) and every other block as its schematic, the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone on 2026-12-24 named in the run-time section below (see the run-time section for the commit), which ran `signoff run signoff/nitvox.toml` with 8 cores. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
+Simulations of the whole channel with the input conversion block extracted from its layout (capacitance only) and every other block as its schematic, the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone of commit "SAR testbench, reset test and OpenROAD flow as command benches, planted logic fault; pending rows from the CI run" on 2026-12-25, which ran `signoff run signoff/nitvox.toml` with 8 cores. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -39,16 +39,16 @@ Simulations of the whole channel with the input conversion block extracted from 
 | Supply rejection at 100 kHz, worst code (dB, stretch) | at least 30 | 62.6 | 62.3 | 63.1 | psrr |
 | Trim span above / below mid code (V) | at least 0.4 | 0.490 / 0.505 | 0.536 / 0.553 | 0.444 / 0.459 | span |
 | Offset before trim, largest sample (mV, reported) | none | 145 | 147 | 140 | trim |
-| Offset after trim, worst sample (mV) | at most 25 | 7.4 | 8.2 | 8.5 | trim |
+| Offset after trim, worst sample (mV) | at most 25 | 7.4 | 8.1 | 8.5 | trim |
 | Search time (us) | at most 1000 | 605 | 605 | 605 | trim |
 | Whole circuit: calibrate, then gain at 1 kHz (dB) | 18.5 to 21.5 | 20.55 | 20.56 | 20.53 | main |
 | Phase margin: follower, VCM buffer, S2D, gain stage, filter buffers (deg, worst loop of each) | at least 45 | 73, 69, 69, 70, 86 | 75, 73, 72, 73, 90 | 71, 64, 67, 66, 82 | stab |
 | Current from the 3.3 V rail (mA) | at most 1.5 | 0.654 |  |  | idd |
-| Offset after a search with a 5 mV peak 1 kHz tone: phases 0 and 180 from the start, then the last strobe on the peak and on the trough (mV, project's own row) | at most 25 | 2.5, 13.2, 13.1, 2.4 | | | trim_sound |
+| Offset after a search with a 5 mV peak 1 kHz tone: phases 0 and 180 from the start, then the last strobe on the peak and on the trough (mV, project's own row) | at most 25 | 2.5, 13.3, no value (run stopped), 2.4 | | | trim_sound |
 
-In the main bench the whole circuit calibrates from its quiet operating point (code 31 with 2.5 mV left at typical, code 31 with 3.3 mV left at slow_cold, code 31 with 0.8 mV left at fast_hot) and then amplifies a 20 mV peak 1 kHz tone. The supply current is a row at typical only, as the specification states it. The rows not met yet (the model, the SAR's own bench and flow) and the parts not built yet are on the pending list, which CI prints.
+In the main bench the whole circuit calibrates from its quiet operating point (code 31 with 2.5 mV left at typical, code 31 with 2.9 mV left at slow_cold, code 31 with 0.8 mV left at fast_hot) and then amplifies a 20 mV peak 1 kHz tone. The supply current is a row at typical only, as the specification states it. The rows not met yet (the model, and the trim_sound case below) and the parts not built yet are on the pending list, which CI prints.
 
-The committed set-up (default pivot floor) was run once more as a whole CI in a fresh clone (commit "Default pivot floor for the whole-circuit runs"). There every trim run but one met its rows: offset after trim at most 7.4, 8.1 and 8.5 mV at typical, slow_cold and fast_hot, and 605 us of search. fast_hot sample 7 stopped with "timestep too small" 11 ns into the first strobe, and so did the fast_hot main run at the strobe at 210 us, so offset_after, search_time and main_every_corner are on the pending list with that reason. The main run at typical calibrated to code 31 with 2.5 mV left, idd read 0.654 mA, and the four trim_sound cases read 2.5, 13.3, 13.1 and 2.3 mV.
+All 24 trim runs and the three main runs finished in this CI run. One of the four trim_sound cases, the last strobe on the tone's peak, stopped with "timestep too small" 12 ns into its first strobe (710.012 us), so the trim_sound row has no value there and is on the pending list. Its own deck finished with a 1 pF capacitor on VREF or with the default pivot floor. Such stops have come and gone with every change to the whole-circuit decks, always within about 20 ns of a clock or strobe edge, and their cause is not found yet (doc/design_notes.rst, run time).
 
 Each block's shortest bench also ran once outside CI at the corner crossings (slow and hot, fast and hot at 3.0 V, MOS against passives, and skewed MOS for the shifters and the comparator), and every row was met there (`make crossings`, table in doc/design_notes.rst).
 
@@ -65,6 +65,20 @@ nitvox_icb is drawn by `layout/nitvox_icb.py` from the kit's PCells and checked 
 | DRC errors, LVS | 0, match | | |
 
 Of the 31 fF of MIC wiring, 23 fF couples to the pair's common source, which follows MIC, so Cp2 is lower than the schematic's 42 fF. The kit's extraction rules leave n-wells out, so the benches carry the two wells that load MIC and the common source as capacitors worked out from the drawn wells (12 fF and 74 fF), which the pending list records.
+
+## SAR logic
+
+`make sar_bench` runs the SAR's self-checking testbench and its reset test in Icarus, on the RTL and on the netlist that the build synthesises, around a model of the chain (offset, LSB per code, 24 us settling, comparator threshold). It searches 1,292 offsets over the whole span, including points a tenth of an LSB either side of every code transition, with RST_N released at three phases of the clock, and checks the final code, the residual after the half-LSB move, DONE on the 31st rising edge after RST_N, six one-period strobes and none after DONE, and RST_N dropped in mid-search and raised again. The reset test samples TRIM, DONE and STROBE for unknown values from reset to the first strobe. `make sar_flow` takes the SAR through the kit's OpenROAD flow at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and reads the slack of each corner with that corner alone loaded. RST_N is asynchronous by design and enters the two-flop synchroniser, so its release is bounded to 10 ns instead of being timed against the clock, and the synchronised reset is timed for recovery and removal.
+
+| Figure (CI run as above) | Limit | Value |
+|---|---|---|
+| Failed checks, SAR testbench (RTL and gates) | 0 | 0 |
+| Unknown outputs after reset (RTL and gates) | 0 | 0 |
+| Setup / hold slack, slow corner (ns) | at least 0 | 9.16 / 0.367 |
+| Setup / hold slack, fast corner (ns) | at least 0 | 9.61 / 0.095 |
+| Routing violations | 0 | 0 |
+
+The setup figures are those of the bound on RST_N; every clocked path has about 10 us of slack at 50 kHz. The host's 5 ns clock and reset edges are slower than the cells' 2.5 ns input limit, so the flow extrapolates the input buffers' delays at the slow corner (doc/design_notes.rst).
 
 ## Use
 
@@ -108,24 +122,22 @@ Tools used from the machine: Yosys (with read_slang), ngspice 45, KLayout and it
 
 ## Run times
 
-These figures and the ones above are from the CI run of commit "Backward Euler with the default solver and a lower pivot floor" (2482 s), whose pivot floor of 1e-20 stopped one run (fast_hot trim sample 7, so the fast_hot trim figures are the worst of the seven samples that finished); the set-up now committed, with the default floor, differs from it only in the whole-circuit decks. From the same CI run (8 cores, one ngspice thread a run, eight runs at a time), each run's time from its deck's start to the end of its log:
+From the CI run named under Results (8 cores, one ngspice thread a run, eight runs at a time), each run's time from its deck's start to the end of its log:
 
 | Bench | Runs | Each (min) | Together (core-minutes) |
 |---|---|---|---|
-| trim | 24 | 2.7 to 9.6 | 183 |
-| psrr | 27 | 0.8 to 2.7 | 42 |
-| trim_sound | 4 | 7.6 to 8.1 | 32 |
-| main | 3 | 7.9 to 8.0 | 24 |
-| idd | 1 | 7.4 to 7.4 | 7 |
-| stab | 3 | 1.6 to 3.4 | 7 |
-| noise | 3 | 0.6 to 1.2 | 2 |
-| span | 3 | 0.6 to 1.4 | 3 |
-| ac | 3 | 0.4 to 0.7 | 2 |
-| thd | 3 | 0.5 to 1.1 | 2 |
-| all benches of signoff/nitvox.toml | | | 304 |
-| whole CI (`.ci/run` in a fresh clone: install, build, tests, both configurations) | | 41.4 min (2482 s) | |
+| trim | 24 | 7.0 to 10.2 | 191 |
+| psrr | 27 | 0.9 to 1.7 | 37 |
+| trim_sound | 4 | 1.6 to 9.0 (the short one stopped) | 28 |
+| main | 3 | 7.6 to 8.1 | 23 |
+| stab | 3 | 2.0 to 2.2 | 6 |
+| thd, span, noise, ac | 3 each | 0.5 to 0.9 | 8 |
+| idd | 1 | 0.6 | 1 |
+| sar_flow, sar_bench | 1 each | about 1, a few seconds | 1 |
+| all benches of signoff/nitvox.toml | | | 295 |
+| whole CI (`.ci/run` in a fresh clone: install, build, tests, both configurations) | | 42.1 min (2528 s) | |
 
-In the final CI run with the default pivot floor the 24 trim runs took 335 core-minutes, up to 33 minutes each at slow_cold, where the solver factors slowly, and the whole CI took 68 minutes (4103 s, 8 cores). CI takes 41 minutes with the lower floor and 68 minutes without it, longer than the 30 minutes it aims at, and the runs that keep it there are the whole-circuit transients (trim, main, trim_sound and idd), the slow_cold ones most of all. Each is a transient of every block on transistors with the SAR as about 800 standard-cell transistors, and every clock edge is resolved in 0.5 ns steps, because coarser steps lose the flops' state. The first cut took 472 core-minutes; stopping the clock after the search, one sweep per source in the psrr bench and the extracted input block brought it to 304. Faster set-ups were tried and dropped because each stopped some whole-circuit runs with "timestep too small" (doc/design_notes.rst, run time): second-order gear (about 1.6 times fewer time points), the KLU solver, and a pivot floor of 1e-20, which cut the factoring time at slow_cold tenfold. A pivot floor of 1e-15 kept that speed-up and finished the one sample that 1e-20 stopped, and it is the next step once it has run over every sample. On a machine with fewer than 8 cores the sign-off takes proportionally longer, and with the default floor it needs about 8 cores to stay inside CI's 120 minutes.
+CI takes 42 minutes, longer than the 30 minutes it aims at. The runs that keep it there are the 31 whole-circuit transients with a search (24 trim runs, three main runs and four trim_sound cases), each of every block on transistors with the SAR as about 800 standard-cell transistors, at 7 to 10 minutes each while eight run at once. Almost all of a search run is spent at the clock's 64 edges, which need 0.5 ns breakpoints where the SAR's clock buffer switches or the flops lose their state, and its operating point alone takes over 3,000 Newton iterations. Since the first cut (472 core-minutes) the clock stops after the search, the psrr bench sweeps both frequencies in one analysis, the breakpoints cover only the switching part of each edge, the pivot floor is 1e-15 (2.5 times faster at slow_cold), and idd runs with the clock stopped. Second-order gear would halve the search runs but stopped four fast_hot samples and lost a flop's state in one slow_cold sample, so it is not used (doc/design_notes.rst, run time). The sign-off is about 300 core-minutes, above the 240 it aims at: a machine with 4 cores would take about 80 minutes, and one with 2 cores would exceed CI's 120 minutes.
 
 ## Layout of the repository
 

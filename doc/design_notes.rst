@@ -2,7 +2,11 @@ Design notes
 ============
 
 Short records of what failed during design, why, and what was done about it. Figures are
-schematic simulations at the corner named, from the run given.
+simulations at the corner named, from the run given. Before nitvox_icb was drawn every block
+was simulated as its schematic. Since then every chain and whole-circuit run simulates the
+input block extracted from its layout (capacitance only) and every other block as its
+schematic, so the figures of the run time section from the profile runs on are of that kind.
+The SAR's own figures come from logic simulation and from its OpenROAD flow.
 
 Standard-cell flops lose their state in ngspice on slow clock edges
 --------------------------------------------------------------------
@@ -329,7 +333,8 @@ sets it too.
 The idd bench ran a whole search to read the rail current after it. It now holds the clock
 and RST_N low, so the SAR stays in reset at code 32, and reads the current over 60 to 100 us
 (0.7 minutes). The DAC steers a fixed total and the shifters and the comparator draw no
-static current in a latched state, so the result is the same 0.6544 mA as after the search.
+static current in a latched state, so the result is the same 0.6544 mA as after the search
+(typical, extracted input block, in the sign-off run of the working tree below).
 
 A sign-off run of the working tree with these changes (backward Euler, ``signoff run
 signoff/nitvox.toml -j 8`` with other simulations on the machine, 47 minutes and 317

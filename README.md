@@ -70,7 +70,7 @@ Of the 31 fF of MIC wiring, 23 fF couples to the pair's common source, which fol
 
 `make sar_bench` runs the SAR's self-checking testbench and its reset test in Icarus, on the RTL and on the netlist that the build synthesises, around a model of the chain (offset, LSB per code, 24 us settling, comparator threshold). It searches 1,292 offsets over the whole span, including points a tenth of an LSB either side of every code transition, with RST_N released at three phases of the clock, and checks the final code, the residual after the half-LSB move, DONE on the 31st rising edge after RST_N, six one-period strobes and none after DONE, and RST_N dropped in mid-search and raised again. The reset test samples TRIM, DONE and STROBE for unknown values from reset to the first strobe. `make sar_flow` takes the SAR through the kit's OpenROAD flow at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and reads the slack of each corner with that corner alone loaded. RST_N is asynchronous by design and enters the two-flop synchroniser, so its release is bounded to 10 ns instead of being timed against the clock, and the synchronised reset is timed for recovery and removal.
 
-| Figure (CI run as above) | Limit | Value |
+| Figure (CI run as above; logic simulation of the RTL and the synthesised netlist, and the flow's routed netlist) | Limit | Value |
 |---|---|---|
 | Failed checks, SAR testbench (RTL and gates) | 0 | 0 |
 | Unknown outputs after reset (RTL and gates) | 0 | 0 |

@@ -6,6 +6,8 @@ Nitvox icb: the input conversion block alone, with its bias and the S2D input as
 vdd vdd 0 {vdd} ac 0
 vrefhost vrefhost 0 2.4
 rrefhost vrefhost vref 1k
+* VREF pin: pad, ESD and bond capacitance, as on IBIAS
+cpinref vref 0 1p
 ibias vdd ibias 2u
 * IBIAS pin: pad, ESD and bond capacitance
 cpinbias ibias 0 1p

@@ -1,12 +1,28 @@
-Nitvox stab: loop gain of every feedback loop in place, by series voltage injection
+Nitvox stab: loop gain of every feedback loop in place, by voltage and current injection
 .include spice/nitvox_chain.spice
 .include bench/chain_fixture.inc
 .options gmin=1e-15
 vsrc src 0 dc 0 ac 0
 
-* Each other loop has a zero-volt probe at the gate that closes it. T = -v(driving side)/v(gate side),
-* read at the first falling 0 dB crossing. The DM probes of a pair are driven in antiphase;
-* the S2D and gain stage print their DM and CM margins under one name, so the row holds the lower.
+* current injection at each loop's probe, off unless a loop is measured
+iinjvcm 0 xchain.vcm dc 0 ac 0
+iinjs2dp 0 xchain.xs2d.sp dc 0 ac 0
+iinjs2dn 0 xchain.xs2d.sn dc 0 ac 0
+iinjs2dcm 0 xchain.xs2d.cms dc 0 ac 0
+iinjgainp 0 xchain.sump dc 0 ac 0
+iinjgainn 0 xchain.sumn dc 0 ac 0
+iinjgaincm 0 xchain.xgain.cms dc 0 ac 0
+iinjlpfp 0 outp dc 0 ac 0
+iinjlpfn 0 outn dc 0 ac 0
+
+* Every loop but the follower's has a zero-volt probe between its feedback node and the gate
+* that closes it. A voltage injected there alone misreads a loop whose gate side is not a far
+* higher impedance than its feedback side, as at the S2D's 6 pF input pair behind 50 kOhm, so
+* each loop is run twice: with the probe driven (Tv = -v(feedback)/v(gate)), and with a current
+* injected at the feedback node (Ti = (1 - i_gate)/i_gate, i_gate through the probe). Middlebrook's
+* double injection then gives T = (Tv Ti - 1)/(Tv + Ti + 2). The DM probes and currents of a pair
+* are driven in antiphase, and the S2D and gain stage print their DM and CM margins under one
+* name, so the row holds the lower. The margin is read at the first falling 0 dB crossing.
 .control
 op
 
@@ -26,20 +42,39 @@ alter vsrc acmag=0
 
 alter @v.xchain.xbias.vprobe_vcm[acmag]=1
 ac dec 40 10 1g
-let loop = -v(xchain.vcm) / v(xchain.xbias.fbg)
+let tv = -v(xchain.vcm) / v(xchain.xbias.fbg)
+set voltage_plot = $curplot
+alter @v.xchain.xbias.vprobe_vcm[acmag]=0
+alter @iinjvcm[acmag]=1
+ac dec 40 10 1g
+let i_gate = i(v.xchain.xbias.vprobe_vcm)
+let ti = (1 - i_gate) / i_gate
+let tv = {$voltage_plot}.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * ph(loop)
 meas ac crossing_hz when loop_db=0 fall=1
 meas ac phase_deg find loop_deg at=crossing_hz
 let pm_vcm_deg = 180 + phase_deg
 print pm_vcm_deg crossing_hz
-alter @v.xchain.xbias.vprobe_vcm[acmag]=0
+alter @iinjvcm[acmag]=0
 
 alter @v.xchain.xs2d.vprobe_dmp[acmag]=1
 alter @v.xchain.xs2d.vprobe_dmn[acmag]=1
 alter @v.xchain.xs2d.vprobe_dmn[acphase]=180
 ac dec 40 10 1g
-let loop = -v(xchain.xs2d.sp) / v(xchain.xs2d.gp)
+let tv = -v(xchain.xs2d.sp) / v(xchain.xs2d.gp)
+set voltage_plot = $curplot
+alter @v.xchain.xs2d.vprobe_dmp[acmag]=0
+alter @v.xchain.xs2d.vprobe_dmn[acmag]=0
+alter @iinjs2dp[acmag]=1
+alter @iinjs2dn[acmag]=1
+alter @iinjs2dn[acphase]=180
+ac dec 40 10 1g
+let i_gate = i(v.xchain.xs2d.vprobe_dmp)
+let ti = (1 - i_gate) / i_gate
+let tv = {$voltage_plot}.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * ph(loop)
 meas ac crossing_hz when loop_db=0 fall=1
@@ -47,12 +82,20 @@ meas ac phase_deg find loop_deg at=crossing_hz
 let pm_s2d_deg = 180 + phase_deg
 echo "s2d differential loop"
 print pm_s2d_deg crossing_hz
-alter @v.xchain.xs2d.vprobe_dmp[acmag]=0
-alter @v.xchain.xs2d.vprobe_dmn[acmag]=0
+alter @iinjs2dp[acmag]=0
+alter @iinjs2dn[acmag]=0
 
 alter @v.xchain.xs2d.vprobe_cm[acmag]=1
 ac dec 40 10 1g
-let loop = -v(xchain.xs2d.cms) / v(xchain.xs2d.cmg)
+let tv = -v(xchain.xs2d.cms) / v(xchain.xs2d.cmg)
+set voltage_plot = $curplot
+alter @v.xchain.xs2d.vprobe_cm[acmag]=0
+alter @iinjs2dcm[acmag]=1
+ac dec 40 10 1g
+let i_gate = i(v.xchain.xs2d.vprobe_cm)
+let ti = (1 - i_gate) / i_gate
+let tv = {$voltage_plot}.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * ph(loop)
 meas ac crossing_hz when loop_db=0 fall=1
@@ -60,13 +103,24 @@ meas ac phase_deg find loop_deg at=crossing_hz
 let pm_s2d_deg = 180 + phase_deg
 echo "s2d common-mode loop"
 print pm_s2d_deg crossing_hz
-alter @v.xchain.xs2d.vprobe_cm[acmag]=0
+alter @iinjs2dcm[acmag]=0
 
 alter @v.xchain.xgain.vprobe_dmp[acmag]=1
 alter @v.xchain.xgain.vprobe_dmn[acmag]=1
 alter @v.xchain.xgain.vprobe_dmn[acphase]=180
 ac dec 40 10 1g
-let loop = -v(xchain.sump) / v(xchain.xgain.gp)
+let tv = -v(xchain.sump) / v(xchain.xgain.gp)
+set voltage_plot = $curplot
+alter @v.xchain.xgain.vprobe_dmp[acmag]=0
+alter @v.xchain.xgain.vprobe_dmn[acmag]=0
+alter @iinjgainp[acmag]=1
+alter @iinjgainn[acmag]=1
+alter @iinjgainn[acphase]=180
+ac dec 40 10 1g
+let i_gate = i(v.xchain.xgain.vprobe_dmp)
+let ti = (1 - i_gate) / i_gate
+let tv = {$voltage_plot}.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * ph(loop)
 meas ac crossing_hz when loop_db=0 fall=1
@@ -74,12 +128,20 @@ meas ac phase_deg find loop_deg at=crossing_hz
 let pm_gain_deg = 180 + phase_deg
 echo "gain differential loop"
 print pm_gain_deg crossing_hz
-alter @v.xchain.xgain.vprobe_dmp[acmag]=0
-alter @v.xchain.xgain.vprobe_dmn[acmag]=0
+alter @iinjgainp[acmag]=0
+alter @iinjgainn[acmag]=0
 
 alter @v.xchain.xgain.vprobe_cm[acmag]=1
 ac dec 40 10 1g
-let loop = -v(xchain.xgain.cms) / v(xchain.xgain.cmg)
+let tv = -v(xchain.xgain.cms) / v(xchain.xgain.cmg)
+set voltage_plot = $curplot
+alter @v.xchain.xgain.vprobe_cm[acmag]=0
+alter @iinjgaincm[acmag]=1
+ac dec 40 10 1g
+let i_gate = i(v.xchain.xgain.vprobe_cm)
+let ti = (1 - i_gate) / i_gate
+let tv = {$voltage_plot}.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * ph(loop)
 meas ac crossing_hz when loop_db=0 fall=1
@@ -87,11 +149,19 @@ meas ac phase_deg find loop_deg at=crossing_hz
 let pm_gain_deg = 180 + phase_deg
 echo "gain common-mode loop"
 print pm_gain_deg crossing_hz
-alter @v.xchain.xgain.vprobe_cm[acmag]=0
+alter @iinjgaincm[acmag]=0
 
 alter @v.xchain.xlpfp.vprobe_buf[acmag]=1
 ac dec 40 10 1g
-let loop = -v(outp) / v(xchain.xlpfp.fbg)
+let tv = -v(outp) / v(xchain.xlpfp.fbg)
+set voltage_plot = $curplot
+alter @v.xchain.xlpfp.vprobe_buf[acmag]=0
+alter @iinjlpfp[acmag]=1
+ac dec 40 10 1g
+let i_gate = i(v.xchain.xlpfp.vprobe_buf)
+let ti = (1 - i_gate) / i_gate
+let tv = {$voltage_plot}.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * ph(loop)
 meas ac crossing_hz when loop_db=0 fall=1
@@ -99,11 +169,19 @@ meas ac phase_deg find loop_deg at=crossing_hz
 let pm_lpf_deg = 180 + phase_deg
 echo "filter buffer P"
 print pm_lpf_deg crossing_hz
-alter @v.xchain.xlpfp.vprobe_buf[acmag]=0
+alter @iinjlpfp[acmag]=0
 
 alter @v.xchain.xlpfn.vprobe_buf[acmag]=1
 ac dec 40 10 1g
-let loop = -v(outn) / v(xchain.xlpfn.fbg)
+let tv = -v(outn) / v(xchain.xlpfn.fbg)
+set voltage_plot = $curplot
+alter @v.xchain.xlpfn.vprobe_buf[acmag]=0
+alter @iinjlpfn[acmag]=1
+ac dec 40 10 1g
+let i_gate = i(v.xchain.xlpfn.vprobe_buf)
+let ti = (1 - i_gate) / i_gate
+let tv = {$voltage_plot}.tv
+let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * ph(loop)
 meas ac crossing_hz when loop_db=0 fall=1
@@ -111,4 +189,6 @@ meas ac phase_deg find loop_deg at=crossing_hz
 let pm_lpf_deg = 180 + phase_deg
 echo "filter buffer N"
 print pm_lpf_deg crossing_hz
+alter @iinjlpfn[acmag]=0
+
 .endc

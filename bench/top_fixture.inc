@@ -5,6 +5,8 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vrefhost vrefhost 0 2.4
 rrefhost vrefhost vref 1k
+* VREF pin: pad, ESD and bond capacitance, as on IBIAS
+cpinref vref 0 1p
 ibias vdd ibias 2u
 * IBIAS pin: pad, ESD and bond capacitance. The ideal current source alone leaves the
 * bias input with only gate capacitance, and whole-circuit runs then stopped with "timestep

@@ -7,7 +7,11 @@ Nitvox trim with sound: a 1 kHz tone at the source during the offset search
 * after the search
 .param search_delay=0
 .include build/bench/clock.inc
-.options gmin=1e-15
+
+* This row runs at typical alone, where the fixture's low pivot floor saves no time, so the
+* deck keeps ngspice's default. With the fixture's 1e-15 the case with the last strobe on
+* the tone's peak stopped with "timestep too small" 11 ns into a strobe (design notes).
+.options gmin=1e-15 pivtol=1e-13
 
 * 5 mV peak at 1 kHz at the source, a tenth of the THD level, during the whole search. The
 * tone starts at a zero crossing: the operating point charges C_MCM to the source's value at

@@ -2,7 +2,7 @@
 
 * One unit: cascoded sink steered to SUMP (T high) or SUMN (TN high)
 .subckt nitvox_dac_unit SUMP SUMN T TN VBN VBC VSS
-* long sink, W/L = 1/40 for 33 nA in moderate inversion, 40 um2 for about 2% sigma
+* long sink, W/L = 1/40 for 33 nA in moderate inversion, 40 um2 for about 1.2% sigma
 xsink src VBN VSS VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * cascode keeps the sink's drain fixed against the summing node and VDD
 xcasc casc VBC src VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -20,6 +20,12 @@ xrin2 in SN VSS rppd w=1u l=194.35u b=0
 xrfn1 SN fn VSS rppd w=1u l=194.35u b=0
 xrfn2 fn OUTN VSS rppd w=1u l=194.35u b=0
 
+* Feedforward capacitors across Rf, about the input pair's gate capacitance, so the feedback
+* factor stays near 1/2 up to the loop's crossing. Without them the 50k at each summing node
+* and the pair's gates put a pole near 1.3 MHz inside the differential loop (15 deg of margin).
+xcfp OUTP SP cap_cmim w=34u l=34u
+xcfn OUTN SN cap_cmim w=34u l=34u
+
 * loop probes
 vprobe_dmp SP gp dc 0 ac 0
 vprobe_dmn SN gn dc 0 ac 0

@@ -7,7 +7,8 @@ BUILD := build
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all sar benches layout rules test main signoff sar_bench sar_flow crossings clean
+.PHONY: all sar benches layout rules test main signoff sar_bench sar_flow crossings model-fit dynamic-range \
+  block-offsets calibration plots model-plots datasheet-table clean
 
 all: sar benches layout
 
@@ -70,5 +71,58 @@ crossings: sar benches layout
 	  --corner fast_hot --at vdd=3.0
 	signoff sim $(CROSSINGS) comp_shift -j 2 --out $(BUILD)/crossings/skewed --corner $(SKEWED)
 
+# each block's offset over 40 mismatch samples at typical, for the calibration model
+CALIBRATION := bench/calibration/calibration.toml
+OFFSET_SAMPLES := 40
+
+block-offsets: sar benches layout
+	signoff sim $(CALIBRATION) cal_offsets cal_comp cal_dac --corner typical --samples $(OFFSET_SAMPLES) -j 2 \
+	  --out $(BUILD)/calibration/runs
+	$(PYTHON) scripts/block_offsets.py $(BUILD)/calibration/runs --samples $(OFFSET_SAMPLES) \
+	  -o $(BUILD)/calibration/offsets_typical.json
+
+# the model fitted from its block benches at the three corners, as CI fits it, and the
+# records too long for CI, written to doc/
+MODEL_RUN := $(BUILD)/model
+MODEL_PARAMS := $(foreach corner,typical slow_cold fast_hot,$(MODEL_RUN)/spec/model/$(corner)/params.json)
+
+model-fit: sar benches layout
+	signoff sim signoff/nitvox.toml model --corner typical,slow_cold,fast_hot -j 3 --out $(MODEL_RUN)
+
+dynamic-range: model-fit
+	$(PYTHON) model/dynamic_range.py $(MODEL_PARAMS) \
+	  --json $(MODEL_RUN)/dynamic_range.json --record doc/dynamic_range.rst
+
+calibration: model-fit block-offsets
+	$(PYTHON) model/calibration.py $(MODEL_PARAMS) --spread $(BUILD)/calibration/offsets_typical.json \
+	  --seeds 200 --json $(BUILD)/calibration/calibration.json --record doc/calibration.rst
+
+# datasheet curves from transistor runs, outside CI: response at the three corners with
+# nitvox_icb extracted and as its schematic, then noise and one search at typical
+PLOTS_CONFIG := bench/plots/plots.toml
+PLOTS_RUNS := $(BUILD)/plots
+PLOTS_CORNERS := typical,slow_cold,fast_hot
+
+plots: sar benches layout
+	nice signoff sim $(PLOTS_CONFIG) response -j 2 --out $(PLOTS_RUNS)/extracted --corner $(PLOTS_CORNERS)
+	nice signoff sim $(PLOTS_CONFIG) response -j 2 --out $(PLOTS_RUNS)/schematic --corner $(PLOTS_CORNERS) --schematic
+	nice signoff sim $(PLOTS_CONFIG) noise_spectrum trim_search --samples 0 -j 2 --out $(PLOTS_RUNS)/typical \
+	  --corner typical
+	$(PYTHON) scripts/plots.py --runs $(PLOTS_RUNS) --only response,noise,trim_search
+
+# datasheet curves of the model records
+model-plots: dynamic-range calibration
+	$(PYTHON) scripts/plots.py --only dynamic_range,calibration --dynamic-range $(MODEL_RUN)/dynamic_range.json \
+	  --calibration $(BUILD)/calibration/calibration.json
+
 clean:
 	rm -rf $(BUILD)
+
+# the datasheet's specification table from a sign-off run's values (CI leaves them in build/signoff)
+SIGNOFF_VALUES ?= $(BUILD)/signoff/nitvox/spec/values.csv $(BUILD)/signoff/nitvox_icb/spec/values.csv
+datasheet-table:
+	$(PYTHON) scripts/datasheet_table.py --limits signoff/nitvox.limits.toml signoff/nitvox.toml \
+	  signoff/nitvox_icb.limits.toml --values $(SIGNOFF_VALUES) \
+	  --source "*=E" --source model_gain=M --source sar_bench=L --source sar_reset=L \
+	  --source sar_setup_slow=R --source sar_hold_slow=R --source sar_setup_fast=R --source sar_hold_fast=R \
+	  --source sar_route=R --source icb_cp2=X --source icb_area=X

@@ -467,11 +467,14 @@ at a time::
     signoff sim bench/crossings/crossings.toml comp_shift -j 2 --out build/crossings/skewed \
       --corner typical,sf_wide_cold,sf_wide_hot,sf_narrow_cold,sf_narrow_hot,fs_wide_cold,fs_wide_hot,fs_narrow_cold,fs_narrow_hot
 
-The whole target took 882 s on two cores (1718 s of CPU). Every figure below comes from that
-run, with the nominal circuit (no mismatch), nitvox_icb extracted for capacitance, and the
-other blocks as schematics. It ran at commit "Drawn input block with its own sign-off, rule
-script, ...", whose configuration still set second-order gear for every bench. The
-configuration now sets backward Euler, and the crossings were not run again with it.
+The whole target first took 882 s on two cores (1718 s of CPU), at a commit whose
+configuration still set second-order gear. The analog chain's crossings (the first two
+commands) were run again on the final tree, with backward Euler, the S2D's feedforward
+capacitors, the VREF pin capacitance, the thd bench's settled start and the stab bench's
+double injection, with six runs at a time (about 9 minutes). The chain table below is from
+that run. The strobe path's table is from the first run, because none of its cells or its
+bench changed. Every figure comes from the nominal circuit (no mismatch), with nitvox_icb
+extracted for capacitance and the other blocks as schematics.
 
 ====================  ===  =============  =====  ======  =========
 Crossing              MOS  res, cap, hbt  VDD    VDDL    Temp
@@ -516,21 +519,21 @@ Cp2 (fF)                     at most 100    25.6                27.5            
 k                            at least 0.83  0.888               0.887               0.887               0.887               0.888               0.888               0.887
 f_L formula (%)              at most 10     0.58                0.32                0.54                0.23                0.62                0.48                0.58
 Noise, worst code (uV/rtHz)  at most 0.8    0.191               0.401               0.257               0.409               0.196               0.181               0.247
-THD (%)                      at most 0.1    0.00041             0.067               0.004               0.069               0.002               0.00043             0.0039
-Span up / down (V)           at least 0.4   0.536 / 0.553       0.444 / 0.458       0.542 / 0.560       0.543 / 0.560       0.536 / 0.554       0.438 / 0.453       0.444 / 0.458
-Phase margins (deg)          at least 45    75, 73, 72, 73, 90  71, 64, 67, 66, 82  75, 70, 72, 72, 87  75, 71, 72, 72, 88  75, 74, 72, 73, 90  71, 65, 66, 68, 83  71, 64, 67, 67, 82
+THD (%)                      at most 0.1    0.000088            0.0034              0.0014              0.0034              0.00082             0.000095            0.0014
+Span up / down (V)           at least 0.4   0.535 / 0.553       0.444 / 0.458       0.542 / 0.560       0.543 / 0.560       0.536 / 0.554       0.439 / 0.453       0.444 / 0.458
+Phase margins (deg)          at least 45    75, 70, 64, 73, 89  70, 62, 58, 66, 81  74, 68, 63, 72, 87  74, 69, 63, 72, 88  75, 71, 65, 73, 90  71, 62, 59, 67, 82  70, 61, 58, 67, 81
 ===========================  =============  ==================  ==================  ==================  ==================  ==================  ==================  ==================
 
-The closest figures are the trim span of 0.438 V at ss_bcs_cold against the 0.4 V floor, the
-THD of 0.069% and the noise of 0.409 uV/rtHz at ff_wcs_hot, and 64 deg in the VCM buffer at
-ss_bcs_hot and at fast_hot with 3.0 V. With fast MOS and slow passives, hot is the harsher
-temperature for every figure near its limit (f_L, r_DS, noise, THD and the margins). With slow
-MOS and fast passives, cold is harsher for the span (0.438 against 0.444 V) and hot for most
-margins (63.7 against 65.3 deg in the VCM buffer), though the S2D's is lower cold (66.3 against
-67.3 deg). The supply barely matters here. fast_hot at its own 3.6 V, run the same way
-(``signoff sim bench/crossings/crossings.toml ac span stab noise thd comp_shift --corner
-fast_hot --samples 0 -j 2 --out build/crossings_ref/fast_hot``), gives the same gain, f_L,
-noise and THD to four digits, a span 0.3 mV wider (0.444 / 0.459 V) and margins within 0.1 deg.
+The closest figures are the trim span of 0.439 V at ss_bcs_cold against the 0.4 V floor, the
+noise of 0.409 uV/rtHz at ff_wcs_hot, and 58 deg in the S2D at fast_hot with 3.0 V and at
+ss_bcs_hot. The phase margins are those of the follower, the VCM buffer, the S2D, the gain
+stage and the filter buffers, each the lowest of its loops, by voltage and current injection.
+With fast MOS and slow passives, hot is the harsher temperature for f_L, r_DS, noise and THD.
+With slow MOS and fast passives, cold is harsher for the span and hot for the margins. The
+supply barely matters here: fast_hot at 3.0 V gives the figures of the CI run at 3.6 V to
+three digits (noise 0.401, span 0.444 / 0.459 V, margins within 0.2 deg). In the first run,
+with the old thd deck, the hot crossings read 0.067 to 0.069% THD, which was the high-pass's
+start-up and not distortion.
 
 Strobe path
 ~~~~~~~~~~~
@@ -577,3 +580,95 @@ once qn is below about VDDL minus a threshold. Its falling delay is under 0.25 n
 NMOS turns on before qn reaches VDD/2. It overshoots by 13 to 20 mV above VDDL and 21 to 30 mV
 below VSS. With the strobe low, the three cells draw at most 0.37 nA from VDD and 1.08 nA from
 VDDL. The ss_bcs rows equal the slow rows because this bench holds no kit passive.
+
+THD bench read the high-pass's start-up instead of distortion
+--------------------------------------------------------------
+
+The model's THD at fast_hot (0.0033% for a 50 mV peak, from the blocks' DC transfers and the
+divider's sinh) was 20 times below the thd bench's 0.0665%. The bench's harmonics fell as
+1/n (HD2 to HD5 of 5.6, 2.8, 1.6 and 1.1 times 1e-4), the mark of a baseline that the DC and
+trend terms do not remove, and the output's mean over each period moved from -348 mV to -62 mV
+between 1 and 8 ms with the input's time constant (3.7 ms). A longer record of the same deck
+read 0.0665, 0.0509, 0.0299 and 0.0178% with the window starting at 1, 2, 4 and 6 ms.
+
+Cause: ngspice solves the transient's operating point with a sine source at its value at time
+zero. Started at its peak, the tone put 50 mV on the source in the operating point, so MIC
+sat at the tap with C_MCM charged to 50 mV, and the whole k A (44 mV at MIC) then decayed
+with tau. The bench did not do what the design review's fix meant (R2), which assumed a
+zero-mean source in the operating point and a tone that steps to its peak.
+
+Fix: a second bench source in series (``vhold``) cancels the peak in the operating point and
+steps away in 1 ns, so the tone starts at its peak with MIC settled, and only k A (f_L/f)^2
+is left to decay. The thd bench then read 0.00090, 0.000088 and 0.0034% at typical, slow_cold
+and fast_hot (``signoff sim signoff/nitvox.toml thd --corner typical,slow_cold,fast_hot``),
+with the output's mean steady at 7 mV at fast_hot. The model bench's chain deck starts its
+tone the same way. The first crossings run, with the old deck, read 0.067 to 0.069% at the
+hot crossings. The rerun with the new deck reads 0.0034% there (crossings table above).
+
+Model of the channel
+--------------------
+
+``model/nitvox_model.py`` computes the chain from each block's parameters at one corner, and
+the command bench ``model`` (``model/model_bench.py``) fits them from block benches in
+``bench/model/`` at the same corner and compares the result with the chain on transistors.
+Each block bench drives its block from a bench source and loads it with its next stage. The
+input block runs with the microphone model and with MIC held by a source, the S2D with VF
+from a quiet source at VCM's level (so VCM's noise reaches one input, as in the chain), the
+gain stage with the DAC at codes 0, 32 and 63, and one filter section is swept for its DC
+gain, f_c (at -90 degrees) and Q. Each block's noise is the sum of its own devices'
+contributions in ngspice's noise summary, referred to its input, and the divider's eight
+devices are found in the extracted netlist by their size. The chain deck is the ac, noise and
+thd decks at code 32 in one run.
+
+The first fit left the model's noise 13 to 18% low. Two causes showed up. VCM's noise was
+cancelled in the S2D bench because its input source sat on VCM, and the follower's noise had
+been measured with MIC held by a source, which hides the noise that the tail and the common
+source couple back onto a floating MIC through the pair's capacitance and its well. The
+follower's noise now comes from the bench with the microphone, less the divider's devices.
+The divider's transistor noise against the formula (n/2) 4kT/r_DS (n from the stack current
+and r_DS) is 0.080 against 0.069 uV/rtHz at typical and 0.348 against 0.341 at fast_hot (model
+bench, ``signoff sim signoff/nitvox.toml model --corner typical,slow_cold,fast_hot``, extracted
+input block, with the same figures in the CI run named in the README).
+
+S2D differential loop near oscillation, hidden by the stab bench
+----------------------------------------------------------------
+
+A planted slip in the S2D's Miller capacitors (0.24 pF in place of 2.4 pF) left the pm_s2d
+row met in the stab bench (256 and 49 deg printed), while a 10 mV step at the source made the
+S2D oscillate from rail to rail. The unpatched S2D rang at 1.9 MHz with 37% overshoot on the
+same step, so the bench's 69 deg could not be right either.
+
+Cause: the stab bench injected a voltage alone at each probe. That reads the loop gain only
+where the gate side of the probe is a far higher impedance than the feedback side. At the
+S2D's summing nodes the feedback side is Rin || Rf = 50 kOhm and the gate side is the input
+pair's 1250 um2 gates (about 2 pF), which are comparable near the 1.9 MHz crossing. The same
+method on a two-pole test loop with 6 pF behind 50 kOhm read 117 deg where the exact return
+ratio gives 4 deg (``tests/cases/loop_injection.sp``).
+
+Fix, in two parts. The stab bench now runs each probe twice, with the voltage and with a
+current injected at the feedback node, and combines them by Middlebrook's double injection,
+T = (Tv Ti - 1)/(Tv + Ti + 2), which gives the exact return ratio of the test loop to within
+0.01 deg. With it the S2D's differential loop read 14.7, 15.7 and 13.9 deg at typical,
+slow_cold and fast_hot (1.8 to 1.9 MHz), and every other loop stayed above 60 deg (the gain
+stage's differential loop rose from 70 to 83 deg). Then the S2D got a feedforward capacitor
+across each Rf, which keeps the feedback factor near 1/2 past the gate pole. 2.4, 3.6 and
+1.7 pF gave 60.3, 56.0 and 61.5 deg at typical and 57.8, 53.8 and 58.1 deg at fast_hot, and
+1.7 pF (34 um x 34 um cap_cmim) was kept: 61.5, 64.1 and 58.1 deg at typical, slow_cold and
+fast_hot (``signoff sim signoff/nitvox.toml stab --corner typical,slow_cold,fast_hot``). The
+capacitor puts a pole at 0.9 MHz in the S2D's signal path, far above the filter.
+
+The sound case with the last strobe on the tone's peak
+------------------------------------------------------
+
+The trim_sound case with a search delay of 640 us and phase 0 stopped with "timestep too
+small" 12 ns into a strobe in three sign-off runs in a row: at 710.012 us in the two CI runs
+of the set-up with the IBIAS pin capacitance, and at 850.011 us in the sign-off run of the
+tree with the VREF pin capacitance, the S2D's feedforward capacitors and the double-injection
+stab bench (``signoff run signoff/nitvox.toml -j 8``, 2026-12-25, where all 24 trim runs,
+the three main runs and the other three cases finished). ngspice named VREF each time. Its
+own deck, run alone, stopped at the same 850.011 us, so the stop is repeatable. The same deck
+with one option changed each time finished with ngspice's default pivot floor (1e-13, code
+32, 13.08 mV) and with ``abstol=1e-13`` (code 32, 13.10 mV). The row runs at typical alone,
+where the fixtures' floor of 1e-15 saves no time (it was lowered for the factoring time at
+slow_cold), so the trim_sound deck now sets the default floor again. The cause of the stop is
+still not known.

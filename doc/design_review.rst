@@ -30,7 +30,10 @@ is on the pending list (``signoff/pending``).
        output, which a one-period Fourier reads as 0.2 % THD at fast_hot.
      - high
      - The thd bench runs the chain without a clock, starts the tone at its peak and fits
-       two whole periods after 1 ms with DC and trend in the same least-squares fit.
+       two whole periods after 1 ms with DC and trend in the same least-squares fit. A
+       series bench source cancels the peak in the operating point, because ngspice solves
+       it with the sine at its time-zero value; without it the bench read the decay of the
+       whole k A as 0.067 % at fast_hot (design notes, THD bench).
      - thd row; ``tests/test_tonefit.py`` (a pure tone with a 2 mV offset decaying with
        tau = 3.5 ms reads below 0.01 %, a doubled second harmonic reads double)
    * - R3
@@ -237,3 +240,38 @@ clock were not part of that review (see the design notes, run time).
      - The deck prints idd_ma only when Q and QN are more than VDD/2 apart, so an unsettled
        latch leaves the row without a value, which fails.
      - idd bench
+
+Review of the model and the faults
+----------------------------------
+
+Fitting the model and planting the circuit faults turned up two benches that did not measure
+what they claimed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The stab bench injected a voltage alone, which misreads a loop whose gate side is not
+       a far higher impedance than its feedback side. The S2D's differential loop read 69
+       deg and had 14 to 16 deg, and a planted Miller-capacitor slip that oscillated left the
+       row met.
+     - high
+     - Every probed loop is measured by voltage and current injection (Middlebrook), and the
+       S2D has a 1.7 pF feedforward capacitor across each Rf (58 to 64 deg).
+     - stab bench, pm_s2d row at three corners; ``tests/test_loop_injection.py`` (exact
+       return ratio of a test loop, voltage injection off by 113 deg, a swapped current sign
+       caught)
+   * - M2
+     - The thd bench's operating point held the source at the tone's peak, so the whole k A
+       decayed through the window and read as 0.067 % THD at fast_hot, against 0.0034 % of
+       distortion.
+     - medium
+     - A series bench source cancels the peak in the operating point (R2).
+     - thd row; model THD against the chain in the model bench
+

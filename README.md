@@ -22,7 +22,7 @@ Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G
 
 ## Results
 
-Simulations of the whole channel with the input conversion block extracted from its layout (capacitance only) and every other block as its schematic, the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone of commit "SAR testbench, reset test and OpenROAD flow as command benches, planted logic fault; pending rows from the CI run" on 2026-12-25, which ran `signoff run signoff/nitvox.toml` with 8 cores. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
+Simulations of the whole channel with the input conversion block extracted from its layout (capacitance only) and every other block as its schematic, the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone of commit "Datasheet: harmonic coefficients" on 2026-12-25, which ran `signoff run signoff/nitvox.toml` with 8 cores and ended with SIGNOFF PASS for both configurations; the commits after it changed documents only. The release run below gave the same values to the last digit. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -34,21 +34,22 @@ Simulations of the whole channel with the input conversion block extracted from 
 | k = C_MCM/(C_MCM+C_TOT) | at least 0.83 | 0.888 | 0.888 | 0.887 | ac |
 | f_L formula against simulation (%) | at most 10 | 0.34 | 0.58 | 0.32 | ac |
 | Input noise at 1 kHz, worst code (uV/rtHz) | at most 0.8 | 0.208 | 0.191 | 0.401 | noise |
-| THD, 50 mV peak at 1 kHz (%) | at most 0.1 | 0.00147 | 0.000409 | 0.0665 | thd |
-| Supply rejection at 1 kHz, worst code and sample (dB) | at least 45 | 79.7 | 79.7 | 74.0 | psrr |
-| Supply rejection at 100 kHz, worst code (dB, stretch) | at least 30 | 62.6 | 62.3 | 63.1 | psrr |
-| Trim span above / below mid code (V) | at least 0.4 | 0.490 / 0.505 | 0.536 / 0.553 | 0.444 / 0.459 | span |
-| Offset before trim, largest sample (mV, reported) | none | 145 | 147 | 140 | trim |
-| Offset after trim, worst sample (mV) | at most 25 | 7.4 | 8.1 | 8.5 | trim |
+| THD, 50 mV peak at 1 kHz (%) | at most 0.1 | 0.00090 | 0.000088 | 0.0034 | thd |
+| Supply rejection at 1 kHz, worst code and sample (dB) | at least 45 | 79.7 | 79.7 | 74.1 | psrr |
+| Supply rejection at 100 kHz, worst code (dB, stretch) | at least 30 | 62.7 | 62.3 | 63.2 | psrr |
+| Trim span above / below mid code (V) | at least 0.4 | 0.490 / 0.505 | 0.535 / 0.553 | 0.444 / 0.459 | span |
+| Offset before trim, largest sample (mV, reported) | none | 134 | 137 | 129 | trim |
+| Offset after trim, worst sample (mV) | at most 25 | 6.5 | 10.2 | 8.9 | trim |
 | Search time (us) | at most 1000 | 605 | 605 | 605 | trim |
 | Whole circuit: calibrate, then gain at 1 kHz (dB) | 18.5 to 21.5 | 20.55 | 20.56 | 20.53 | main |
-| Phase margin: follower, VCM buffer, S2D, gain stage, filter buffers (deg, worst loop of each) | at least 45 | 73, 69, 69, 70, 86 | 75, 73, 72, 73, 90 | 71, 64, 67, 66, 82 | stab |
+| Phase margin: follower, VCM buffer, S2D, gain stage, filter buffers (deg, worst loop of each, voltage and current injection) | at least 45 | 73, 66, 61, 70, 85 | 75, 70, 64, 73, 89 | 70, 62, 58, 66, 81 | stab |
 | Current from the 3.3 V rail (mA) | at most 1.5 | 0.654 |  |  | idd |
 | Offset after a search with a 5 mV peak 1 kHz tone: phases 0 and 180 from the start, then the last strobe on the peak and on the trough (mV, project's own row) | at most 25 | 2.5, 13.3, no value (run stopped), 2.4 | | | trim_sound |
+| Model gain at 1 kHz against the chain on transistors (dB, model) | at most 0.3 | 0.0005 | 0.0006 | 0.0005 | model |
 
-In the main bench the whole circuit calibrates from its quiet operating point (code 31 with 2.5 mV left at typical, code 31 with 2.9 mV left at slow_cold, code 31 with 0.8 mV left at fast_hot) and then amplifies a 20 mV peak 1 kHz tone. The supply current is a row at typical only, as the specification states it. The rows not met yet (the model, and the trim_sound case below) and the parts not built yet are on the pending list, which CI prints.
+In the main bench the whole circuit calibrates from its quiet operating point (code 31 with 2.5 mV left at typical, 3.4 mV at slow_cold and 0.8 mV at fast_hot) and then amplifies a 20 mV peak 1 kHz tone. The supply current is a row at typical only, as the specification states it. The datasheet (doc/datasheet.md) has every row with its margin at each corner, the model's agreement with the transistors, the curves and the host's start-up sequence.
 
-All 24 trim runs and the three main runs finished in this CI run. One of the four trim_sound cases, the last strobe on the tone's peak, stopped with "timestep too small" 12 ns into its first strobe (710.012 us), so the trim_sound row has no value there and is on the pending list. Its own deck finished with a 1 pF capacitor on VREF or with the default pivot floor. Such stops have come and gone with every change to the whole-circuit decks, always within about 20 ns of a clock or strobe edge, and their cause is not found yet (doc/design_notes.rst, run time).
+All 24 trim runs, the three main runs and the four trim_sound cases finish. The trim_sound case with the last strobe on the tone's peak had stopped with "timestep too small" 11 to 12 ns into a strobe in three sign-off runs in a row, always naming VREF; the trim_sound deck now keeps ngspice's default pivot floor, with which it finishes (doc/design_notes.rst). The S2D's differential loop had only 14 to 16 degrees of phase margin, which the stab bench's voltage injection had read as 69; the bench now injects voltage and current, and the S2D has a feedforward capacitor across each feedback resistor (doc/design_notes.rst, doc/design_review.rst M1).
 
 Each block's shortest bench also ran once outside CI at the corner crossings (slow and hot, fast and hot at 3.0 V, MOS against passives, and skewed MOS for the shifters and the comparator), and every row was met there (`make crossings`, table in doc/design_notes.rst).
 
@@ -80,6 +81,23 @@ Of the 31 fF of MIC wiring, 23 fF couples to the pair's common source, which fol
 
 The setup figures are those of the bound on RST_N; every clocked path has about 10 us of slack at 50 kHz. The host's 5 ns clock and reset edges are slower than the cells' 2.5 ns input limit, so the flow extrapolates the input buffers' delays at the slow corner (doc/design_notes.rst).
 
+## Model
+
+`model/nitvox_model.py` computes the channel from each block's parameters: k, the stage gains, f_L = 1/(2 pi r_DS (C_MCM + C_TOT)), the filter's f_c and Q, the noise of each block referred through the gains ahead of it and the divider's (n/2) 4kT/r_DS, the blocks' static transfers and the divider's sinh for distortion, the offsets of each block, the SAR's own trials with the filter settling between them, the DAC step and the half-LSB move, and MIC's settling, which gives the host's wait before RST_N. The command bench `model` (`model/model_bench.py`) fits these parameters at each corner from block benches in `bench/model/` through the corner's models and cells, simulates the chain at 1 kHz, and prints the model's gain against the transistors for the model_gain row, with f_L, f_H, noise, THD and the comparator's noise estimate beside it. In the CI run named under Results the gains agree within 0.0006 dB, f_L within 0.6%, noise within 5% and THD at fast_hot within 3%; the datasheet has the table.
+
+Two records are too long for CI and are make targets that write their results into doc/: `make dynamic-range` (signal to noise and distortion from 1 uV to 0.2 V peak, doc/dynamic_range.rst) and `make calibration` (the start-up search over 200 mismatch seeds at each corner, with each block's offset spread from its own mismatch bench, `make block-offsets`, doc/calibration.rst).
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each patch's first lines say that it is a deliberate test bug. The figures that catch them are from the fault runs of the CI run named under Results (input block extracted, other blocks schematic).
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| gain_rin_slip | the gain stage's input resistors drawn at two unit lengths, so Rf/Rin is about 6; the model's gain falls with it (14.56 dB at typical, model, `signoff sim` of the model bench on a patched copy) | gain_1k (14.54 to 14.56 dB) |
+| dac_unit_slip | the DAC's unit sinks lengthened to 80 um against the 40 um reference array, so each unit carries half its current | span_up (0.22 to 0.27 V) |
+| sar_hold_short | one hold of the SAR one period short | sar_bench |
+| icb_cut_mic | the MIC wire to the follower's gates cut in the layout script | LVS of nitvox_icb |
+
 ## Use
 
 | Pin | Direction | Level | Function |
@@ -96,7 +114,7 @@ The setup figures are those of the bound on RST_N; every clocked path has about 
 | DONE | output | VDDL | high once the search has ended |
 | TRIM[5:0] | output | VDDL | trim code |
 
-At power-up the host holds RST_N low until MIC has settled on its divider, about 7 tau with tau = r_DS (C_MCM + C_TOT): 3.5 ms at fast_hot and of the order of seconds cold. It then raises RST_N. The SAR synchronises RST_N, tries code 32 at once, then steps by 16, 8, 4, 2 and 1 with holds of 6, 5, 4, 4 and 3 clock periods before each strobe, so DONE rises 31 clock edges after RST_N (605 us in the trim bench). When DONE rises, a half-size DAC unit moves across to centre the residual, and the strobe stays low from then on. The clock must run with clean, driven edges from before RST_N rises until the host has seen DONE high, which takes 31 rising edges after RST_N, or 32 when RST_N rises close to an edge. After that the clock may stop at either level, but it must stay driven (a floating CLK pin leaves the clock buffer's input near its threshold), and it must run again before RST_N is next raised, because RST_N low clears DONE and the code. DONE is not synchronous to the host's clock, so the host synchronises it.
+At power-up the host holds RST_N low until MIC has settled on its divider, 7.1 tau with tau = r_DS (C_MCM + C_TOT): 27 ms at fast_hot, 0.57 s at typical and 9.7 s at slow_cold (model, from the divider's knee to a tenth of an LSB). It then raises RST_N. The SAR synchronises RST_N, tries code 32 at once, then steps by 16, 8, 4, 2 and 1 with holds of 6, 5, 4, 4 and 3 clock periods before each strobe, so DONE rises 31 clock edges after RST_N (605 us in the trim bench). When DONE rises, a half-size DAC unit moves across to centre the residual, and the strobe stays low from then on. The clock must run with clean, driven edges from before RST_N rises until the host has seen DONE high, which takes 31 rising edges after RST_N, or 32 when RST_N rises close to an edge. After that the clock may stop at either level, but it must stay driven (a floating CLK pin leaves the clock buffer's input near its threshold), and it must run again before RST_N is next raised, because RST_N low clears DONE and the code. DONE is not synchronous to the host's clock, so the host synchronises it.
 
 The search cannot tell sound from offset. While RST_N is high and DONE low, the sound at the source must stay below about 0.2 mV peak. After DONE the host should average the output and repeat the search (clock running, RST_N low, then high) if the offset exceeds 25 mV.
 
@@ -118,7 +136,23 @@ make test
 
 The sign-off is `signoff`, a command installed on the design machines that this project needs but does not contain. `make signoff` runs `signoff run signoff/nitvox.toml`, which simulates every bench at the typical, slow_cold and fast_hot corners with fixed-seed mismatch where the rows ask for it, and holds each figure to the specification's limits in `signoff/nitvox.limits.toml` (an exact copy of the locked limits). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
-Tools used from the machine: Yosys (with read_slang), ngspice 45, KLayout and its Python module klayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, klayout and pytest (installed by `.ci/run`). The sign-off runs Magic and Netgen itself for extraction and LVS.
+Tools used from the machine: Yosys (with read_slang), ngspice 45, KLayout and its Python module klayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, klayout and pytest (installed by `.ci/run`). The sign-off runs Magic and Netgen itself for extraction and LVS. The datasheet's plots (`make plots`, `make model-plots`) also need matplotlib, which CI does not use or install (`python3 -m pip install matplotlib`).
+
+Records and plots outside CI:
+
+| Target | What it runs | Time |
+|---|---|---|
+| `make model-fit` | the model bench at the three corners, into build/model | about 2 minutes on three cores |
+| `make dynamic-range` | the model's SINAD against amplitude, doc/dynamic_range.rst | seconds after the fit |
+| `make block-offsets` | each block's offset over 40 mismatch samples at typical | about 11 minutes on two cores |
+| `make calibration` | the search over 200 seeds a corner, doc/calibration.rst | seconds after the two above |
+| `make plots` | response, noise and trim curves on transistors, doc/*.png | about 7 minutes on two cores |
+| `make model-plots` | the dynamic range and calibration plots | after the records |
+| `make crossings` | the block benches at the corner crossings | about 15 minutes on two cores |
+
+## Release sign-off
+
+`signoff run signoff/nitvox.toml --release -j 8` was run once on commit "Model bench prints each block's harmonic coefficients; datasheet and README text" on 2026-12-25 (8 cores; commits since then changed documents only) and ended with **SIGNOFF PASS**: lock, all 30 rows (2014 s) and the three faults passed, and the checks that need a Liberty or goals were not applicable. `signoff run signoff/nitvox_icb.toml --release` also ended with SIGNOFF PASS (DRC, LVS, extraction, its row and the layout fault). The project's own list, signoff/pending, still holds two items that signoff does not judge: the precharge mode, which is beyond the specification and not built, and the n-well diodes that signoff does not accept from the kit (a 'tool:' row, with the wells carried as capacitors in the fixtures).
 
 ## Run times
 
@@ -126,18 +160,21 @@ From the CI run named under Results (8 cores, one ngspice thread a run, eight ru
 
 | Bench | Runs | Each (min) | Together (core-minutes) |
 |---|---|---|---|
-| trim | 24 | 7.0 to 10.2 | 191 |
-| psrr | 27 | 0.9 to 1.7 | 37 |
-| trim_sound | 4 | 1.6 to 9.0 (the short one stopped) | 28 |
-| main | 3 | 7.6 to 8.1 | 23 |
-| stab | 3 | 2.0 to 2.2 | 6 |
-| thd, span, noise, ac | 3 each | 0.5 to 0.9 | 8 |
-| idd | 1 | 0.6 | 1 |
+| trim | 24 | 5.2 to 7.2 | 136 |
+| psrr | 27 | 0.9 to 1.2 | 29 |
+| trim_sound | 4 | 5.4 to 5.7 | 22 |
+| main | 3 | 5.8 to 6.2 | 18 |
+| stab | 3 | 1.6 to 2.9 | 7 |
+| model | 3 | 1.4 to 1.5 | 4 |
+| thd, span, noise, ac | 3 each | 0.2 to 0.5 | 5 |
+| idd | 1 | 0.5 | 1 |
 | sar_flow, sar_bench | 1 each | about 1, a few seconds | 1 |
-| all benches of signoff/nitvox.toml | | | 295 |
-| whole CI (`.ci/run` in a fresh clone: install, build, tests, both configurations) | | 42.1 min (2528 s) | |
+| all benches of signoff/nitvox.toml | | | 223 |
+| whole CI (`.ci/run` in a fresh clone: install, build, tests, both configurations) | | 31.5 min (1891 s) | |
 
-CI takes 42 minutes, longer than the 30 minutes it aims at. The runs that keep it there are the 31 whole-circuit transients with a search (24 trim runs, three main runs and four trim_sound cases), each of every block on transistors with the SAR as about 800 standard-cell transistors, at 7 to 10 minutes each while eight run at once. Almost all of a search run is spent at the clock's 64 edges, which need 0.5 ns breakpoints where the SAR's clock buffer switches or the flops lose their state, and its operating point alone takes over 3,000 Newton iterations. Since the first cut (472 core-minutes) the clock stops after the search, the psrr bench sweeps both frequencies in one analysis, the breakpoints cover only the switching part of each edge, the pivot floor is 1e-15 (2.5 times faster at slow_cold), and idd runs with the clock stopped. Second-order gear would halve the search runs but stopped four fast_hot samples and lost a flop's state in one slow_cold sample, so it is not used (doc/design_notes.rst, run time). The sign-off is about 300 core-minutes, above the 240 it aims at: a machine with 4 cores would take about 80 minutes, and one with 2 cores would exceed CI's 120 minutes.
+The release run took 2014 s for the rows of signoff/nitvox.toml against 1808 s in CI, with other work on the machine. A second CI run, of the commit "Review: comparator bisection fails on an undecided trial, S2D model bench comment, figures name their runs and kinds", passed in 1876 s with the same values.
+
+CI takes 31.5 minutes, just over the 30 minutes it aims at. The runs that keep it there are the 31 whole-circuit transients with a search (24 trim runs, three main runs and four trim_sound cases), each of every block on transistors with the SAR as about 800 standard-cell transistors, at 6 to 8 minutes each while eight run at once, so on 8 cores they alone take four rounds of about 7 minutes. Almost all of a search run is spent at the clock's 64 edges, which need 0.5 ns breakpoints where the SAR's clock buffer switches or the flops lose their state, and its operating point alone takes over 3,000 Newton iterations. Since the first cut (472 core-minutes) the clock stops after the search, the psrr bench sweeps both frequencies in one analysis, the breakpoints cover only the switching part of each edge, the pivot floor is 1e-15 (2.5 times faster at slow_cold), and idd runs with the clock stopped. Second-order gear would halve the search runs but stopped four fast_hot samples and lost a flop's state in one slow_cold sample, so it is not used (doc/design_notes.rst, run time). The sign-off is about 225 core-minutes, within the 240 it aims at: a machine with 4 cores would take about an hour, and one with 2 cores close to CI's 120-minute stop.
 
 ## Layout of the repository
 
@@ -145,10 +182,11 @@ CI takes 42 minutes, longer than the 30 minutes it aims at. The runs that keep i
 |---|---|
 | spice/ | one hand-written subcircuit a block, and nitvox_chain and nitvox_top that only wire them |
 | rtl/ | the SAR in SystemVerilog |
-| bench/ | plain ngspice testbenches and their fixtures; sar/ holds the SAR's SystemVerilog testbench and reset test; crossings/ holds the configuration and bench that run outside CI |
-| scripts/ | SAR netlist writer, SAR bench and flow runners, testbench clock writer, tone fit for THD and gain, rule check of the GDS |
+| bench/ | plain ngspice testbenches and their fixtures; sar/ holds the SAR's SystemVerilog testbench and reset test; model/ the model's block benches; crossings/, calibration/ and plots/ hold the configurations and benches that run outside CI |
+| scripts/ | SAR netlist writer, SAR bench and flow runners, testbench clock writer, tone fit for THD and gain, rule check of the GDS, block offset reader, datasheet table and plots |
 | layout/ | the layout script of nitvox_icb |
 | flow/ | the SAR's OpenROAD flow settings and constraints |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | design review table, design notes and the layout picture |
-| tests/ | tests of the scripts; faults/ holds the planted layout and logic faults |
+| model/ | the model of the channel, its command bench, and the dynamic range and calibration records' scripts |
+| doc/ | datasheet, design review table, design notes, the model's records and the plots |
+| tests/ | tests of the scripts and the model; cases/ holds the loop-gain test deck; faults/ holds the planted circuit, layout and logic faults |

@@ -1,0 +1,133 @@
+# Nitvox: MEMS microphone read-out front end
+
+Nitvox reads out a 1 pF MEMS capacitive microphone by constant charge on IHP SG13G2. A stack of diode-connected sg13_hv PMOS in subthreshold holds the microphone node (MIC) at half the reference, and a unity-gain follower buffers it. A fully differential converter, a x12.02 resistive gain stage and one Sallen-Key low-pass a side give 20.5 dB from the acoustic source to a differential output, from a few hertz (43 Hz at fast_hot) to about 11.6 kHz. There are no coupling capacitors, so at start-up a 6-bit SAR in sg13g2_stdcell logic strobes a StrongARM comparator on the output and trims the chain's offset with a current DAC in the gain stage's summing nodes. The input conversion block (nitvox_icb) is drawn and extracted.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | analog supply, shared with the host's logic |
+| VDDL | supply | 1.08 to 1.32 V | SAR logic |
+| VSS | ground | 0 V | substrate and return |
+| VREF | input | 2.40 V | clean reference from the host through 1 kOhm |
+| IBIAS | input | 2 uA into the pin | bias reference from the host, drawn from VDD |
+| MIC | input | VREF/2 | microphone node: C_MCM driven by the acoustic source, Cp1 = 0.1 pF to VSS |
+| OUTP, OUTN | output | VCM +/- 0.5 V | differential output, 2 pF a side |
+| CLK | input | VDDL | calibration clock, 50 kHz, 5 ns edges |
+| RST_N | input | VDDL | low holds the trim at code 32, rising starts the search |
+| DONE | output | VDDL | high once the search has ended |
+| TRIM[5:0] | output | VDDL | trim code, for test |
+
+## Specification
+
+Every row of the specification, with the worst value at each corner over its mismatch samples, trim codes and cases, and in brackets its margin to the limit in the row's unit. The table is written by `make datasheet-table` (scripts/datasheet_table.py) from the values of the sign-off run named below, and pasted here. From: E is a simulation of the whole channel with nitvox_icb extracted from its layout (capacitance only) and every other block as its schematic, the SAR as synthesised standard cells; X is nitvox_icb alone, extracted; M is the model against E; L is logic simulation of the SAR's RTL and synthesised netlist in Icarus; R is the SAR routed by the kit's OpenROAD flow.
+
+The run is the CI run of `.ci/run` in a fresh clone of commit "Datasheet: harmonic coefficients" on 2026-12-25 (`signoff run` of both configurations with 8 cores, fixed mismatch seeds 1 to 8 where a row asks for samples, SIGNOFF PASS for both). The release run of the same code gave the same values.
+
+| Row | Limit | Unit | typical (margin) | slow_cold (margin) | fast_hot (margin) | From |
+|---|---|---|---|---|---|---|
+| Gain at 1 kHz, source to differential output (gain_1k) | 18.5 to 21.5 | dB | 20.56 (0.9401) | 20.56 (0.9355) | 20.54 (0.9596) | E |
+| Low -3 dB corner (f_low) | at most 60 | Hz | 2.001 (58) | 0.1156 (59.88) | 43.12 (16.88) | E |
+| Input-referred noise at 1 kHz, at the source (noise_1k) | at most 0.8 | uV/rtHz | 0.2079 (0.5921) | 0.1908 (0.6092) | 0.4013 (0.3987) | E |
+| THD, 50 mV peak 1 kHz source (thd) | at most 0.1 | % | 0.000902 (0.0991) | 8.77e-05 (0.09991) | 0.00339 (0.09661) | E |
+| Supply ripple rejection at 1 kHz, referred to the source, under mismatch (psrr_1k) | at least 45 | dB | 79.71 (34.71) | 79.72 (34.72) | 74.05 (29.05) | E |
+| Differential output offset after trim, comparator offset included (offset_after) | at most 25 | mV | 6.508 (18.49) | 10.19 (14.81) | 8.949 (16.05) | E |
+| Search time from the settled operating point (search_time) | at most 1000 | us | 605 (395) | 605 (395) | 605 (395) | E |
+| Trim reach above the mid code, differential output (span_up) | at least 0.4 | V | 0.4895 (0.08948) | 0.535 (0.135) | 0.4444 (0.04444) | E |
+| Trim reach below the mid code, differential output (span_down) | at least 0.4 | V | 0.5053 (0.1053) | 0.5533 (0.1533) | 0.4588 (0.05878) | E |
+| Current from the 3.3 V rail (idd) | at most 1.5 | mA | 0.6544 (0.8456) |  |  | E |
+| Divider resistance at the microphone node (rds) | at least 2.2 | GOhm | 70.87 (68.67) | 1.23e+03 (1.23e+03) | 3.285 (1.085) | E |
+| Cp2: follower input, divider and wiring at the microphone node (cp2) | at most 100 | fF | 26.17 (73.83) | 25.62 (74.38) | 27.48 (72.52) | E |
+| k = C_MCM/(C_MCM+C_TOT) (k_ratio) | at least 0.83 |  | 0.888 (0.05796) | 0.8884 (0.0584) | 0.8869 (0.05693) | E |
+| f_L from r_DS and C_TOT against the simulated corner (f_low_formula) | at most 10 | % | 0.3394 (9.661) | 0.5783 (9.422) | 0.3214 (9.679) | E |
+| Whole circuit calibrates, then amplifies a 1 kHz tone (typical) (main_typical) | 18.5 to 21.5 | dB | 20.55 (0.9472) |  |  | E |
+| Whole circuit calibrates, then amplifies a 1 kHz tone (main_every_corner) | 18.5 to 21.5 | dB | 20.55 (0.9472) | 20.56 (0.944) | 20.53 (0.9742) | E |
+| Phase margin, input follower (pm_follower) | at least 45 | deg | 72.65 (27.65) | 74.75 (29.75) | 70.38 (25.38) | E |
+| Phase margin, VCM buffer with its load (pm_vcm) | at least 45 | deg | 66.08 (21.08) | 70.08 (25.08) | 61.55 (16.55) | E |
+| Phase margin, S2D converter, DM and CM loops (pm_s2d) | at least 45 | deg | 61.48 (16.48) | 64.07 (19.07) | 58.13 (13.13) | E |
+| Phase margin, gain stage, DM and CM loops (pm_gain) | at least 45 | deg | 69.93 (24.93) | 72.6 (27.6) | 66.21 (21.21) | E |
+| Phase margin, filter buffers in place (pm_lpf) | at least 45 | deg | 85.38 (40.38) | 88.92 (43.92) | 81.4 (36.4) | E |
+| Model gain at 1 kHz against the transistors (model_gain) | at most 0.3 | dB | 0.000512 (0.2995) | 0.000589 (0.2994) | 0.000458 (0.2995) | M |
+| SAR self-checking bench, failed checks (sar_bench) | at most 0 |  | 0 (0) |  |  | L |
+| SAR outputs unknown after reset (Icarus) (sar_reset) | at most 0 |  | 0 (0) |  |  | L |
+| SAR setup slack, slow corner, 5% derate (sar_setup_slow) | at least 0 | ns | 9.164 (9.164) |  |  | R |
+| SAR hold slack, slow corner, 5% derate (sar_hold_slow) | at least 0 | ns | 0.3673 (0.3673) |  |  | R |
+| SAR setup slack, fast corner, 5% derate (sar_setup_fast) | at least 0 | ns | 9.607 (9.607) |  |  | R |
+| SAR hold slack, fast corner, 5% derate (sar_hold_fast) | at least 0 | ns | 0.0953 (0.0953) |  |  | R |
+| SAR routing violations (sar_route) | at most 0 |  | 0 (0) |  |  | R |
+| Upper -3 dB corner (f_high, stretch) | 8 to 16 | kHz | 11.61 (3.615) | 9.656 (1.656) | 14.22 (1.778) | E |
+| Supply ripple rejection at 100 kHz (psrr_100k, stretch) | at least 30 | dB | 62.69 (32.69) | 62.3 (32.3) | 63.19 (33.19) | E |
+| Differential output offset before trim (reported) (offset_before, stretch) | reported | mV | 134.4 | 136.7 | 128.7 | E |
+| Offset after a search with a 5 mV peak 1 kHz tone at the source, two phases, two alignments (trim_sound) | at most 25 | mV | 13.24 (11.76) |  |  | E |
+| Cp2 of the block alone: follower input, divider and wiring at MIC (icb_cp2) | at most 100 | fF | 26.17 (73.83) | 25.62 (74.38) | 27.48 (72.52) | X |
+| Area of the drawn input conversion block (reported) (icb_area, stretch) | reported | um2 | 1.03e+04 |  |  | X |
+
+
+The trim_sound row is the project's own: the search with a 5 mV peak 1 kHz tone at the source, at phases 0 and 180 from the start (2.5 and 13.2 mV), and with the last strobe on the tone's peak and trough (13.1 and 2.4 mV). Rows marked stretch and the reported rows gate nothing. The offset before trim is reported only.
+
+## Model against transistors
+
+The model (model/nitvox_model.py) computes the chain from block parameters that the command bench `model` fits at each corner from the blocks' own benches (bench/model/), and the same bench then simulates the chain at code 32. Figures from the CI run named above. Gain is at 1 kHz; noise is input-referred at 1 kHz, code 32; THD is for a 50 mV peak 1 kHz tone.
+
+| Figure | typical: model / transistors | slow_cold: model / transistors | fast_hot: model / transistors |
+|---|---|---|---|
+| Gain at 1 kHz (dB) | 20.561 / 20.560 | 20.565 / 20.565 | 20.541 / 20.540 |
+| f_L (Hz) | 1.994 / 2.001 | 0.1149 / 0.1156 | 42.98 / 43.12 |
+| f_H (kHz) | 11.63 / 11.61 | 9.671 / 9.656 | 14.22 / 14.22 |
+| Noise at 1 kHz (uV/rtHz) | 0.184 / 0.193 | 0.167 / 0.172 | 0.385 / 0.394 |
+| Divider noise at the source, (n/2) 4kT/r_DS / its devices (uV/rtHz) | 0.069 / 0.080 | 0.016 / 0.019 | 0.341 / 0.348 |
+| THD, 50 mV peak (%) | 0.00026 / 0.00090 | 0.00015 / 0.000088 | 0.0033 / 0.0034 |
+
+The model's noise at 1 kHz splits as follows (uV/rtHz at the source, model): divider 0.069, 0.016 and 0.341; follower 0.105, 0.101 and 0.113; VCM path 0.054, 0.053 and 0.057; S2D 0.108, 0.107 and 0.112; gain stage 0.049, 0.048 and 0.051; DAC 0.013, 0.014 and 0.012; filters 0.028, 0.027 and 0.028 (typical, slow_cold, fast_hot). Below 0.001% the model and the chain differ by up to a factor of 3.5 (typical); the cause was not looked into. At fast_hot, where the divider's sinh sets the distortion, they agree within 3%.
+
+| Figure (model; the model bench in the CI run, the dynamic range from `make dynamic-range` of the same code) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| k = C_MCM/(C_MCM+C_TOT) | 0.888 | 0.888 | 0.887 |
+| Divider slope factor n | 1.59 | 1.62 | 1.59 |
+| tau = r_DS (C_MCM + C_TOT) (ms) | 80 | 1,385 | 3.7 |
+| Host wait before RST_N (ms) | 570 | 9,650 | 27 |
+| DAC step at the output (mV a code) | 15.8 | 17.3 | 14.3 |
+| Comparator noise, an estimate from .noise (uV rms at the output) | 191 | 175 | 220 |
+| Dynamic range, 20 Hz to 20 kHz unweighted (dB, `make dynamic-range`) | 75.9 | 78.9 | 67.7 |
+
+Each block's static transfer is fitted with a cubic over its input swing for a 0.1 V peak at the source (0.6 V for a filter section), y = a1 (x + (a2/a1) x^2 + (a3/a1) x^3):
+
+| Block | a2/a1 (1/V): typical, slow_cold, fast_hot | a3/a1 (1/V^2): typical, slow_cold, fast_hot |
+|---|---|---|
+| Follower | -1.3e-4, -1.1e-4, -1.7e-4 | 1.5e-4, 1.3e-4, 2.1e-4 |
+| S2D | 5.7e-5, 4.4e-5, 8.6e-5 | -7.5e-5, -4.8e-5, -1.5e-4 |
+| Gain stage | 7.3e-7, 6.8e-7, 9.3e-7 | -8.0e-4, -6.7e-4, -1.2e-3 |
+| Filter section | 1.4e-5, 1.3e-5, 1.8e-5 | -1.3e-5, -1.0e-5, -1.7e-5 |
+
+At 50 mV peak these give third harmonics below 4e-7 of the fundamental, so the chain's distortion at fast_hot comes from the divider, whose net current -2 I sinh(v/(N n U_T)) gives HD3 = v^2/(72 (N n U_T)^2) f_L/f at MIC.
+
+The comparator's noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench takes the input pair's white noise density from .noise with the strobe high and both drains held at 0.3 V, and integrates it over the noise bandwidth 1/(2 T) of the integration time T (3.2 to 4.9 ns from a strobe with equal inputs). The dynamic range runs from the source amplitude whose SNR is 0 dB (16 to 58 uV rms) to 0.2 V peak, the top of the sweep, where THD is still within 1% (doc/dynamic_range.rst).
+
+Over 200 mismatch seeds a corner (model, `make calibration` of the same code on 2026-12-25, doc/calibration.rst), with each block's offset drawn from its own mismatch bench at typical (40 samples: tap 5.3 mV, VCM path 1.0 mV, filters 1.5 mV, comparator 1.6 mV sigma, DAC unit 1.2%), the model's untrimmed offset has a sigma of 61.9 mV, against 65.9 mV for the chain itself (extracted input block, other blocks schematic) over the same 40 samples of the block offset bench. No seed ends above 25 mV: the worst are 10.4, 11.9 and 10.3 mV at typical, slow_cold and fast_hot, against 6.5, 10.2 and 8.9 mV for the worst of the 8 samples of the trim row in the CI run (extracted input block, other blocks schematic). Every search takes 605 us.
+
+## Curves
+
+![Frequency response](response.png)
+
+![Noise at the source](noise.png)
+
+![Dynamic range](dynamic_range.png)
+
+![Start-up search](trim_search.png)
+
+![Calibration over 200 seeds](calibration.png)
+
+![nitvox_icb layout](nitvox_icb_layout.png)
+
+## Integration
+
+### Start-up
+
+1. Bring up VDD, VDDL, VREF and IBIAS, and start CLK. MIC reaches the tap quickly on the divider's large-signal current and then settles with tau = r_DS (C_MCM + C_TOT).
+2. Hold RST_N low for the host wait of the model table: MIC settles from the divider's knee (N n U_T, about 0.16 V) to a tenth of an LSB referred to MIC, 7.1 tau. That is 27 ms at fast_hot, 0.57 s at typical and 9.7 s at slow_cold. A host that cannot wait that long cold will trim against a moving MIC. A precharge mode that holds MIC at VCM while RST_N is low is not built.
+3. Raise RST_N with the source quiet. DONE rises 31 clock edges later (605 us in the trim bench), and the half-LSB unit then moves across. The search cannot tell sound from offset: a 5 mV peak tone at the source left 2.5 and 13.2 mV after the search (phases 0 and 180 from the start), against 6.5 mV for the worst quiet typical sample, so sound during the search should stay below about 0.2 mV peak.
+4. After DONE, average the differential output over a few milliseconds. If it is above 25 mV, repeat the search: clock running, RST_N low, then high. The clock must run, driven, from before RST_N rises until DONE is seen high, and may then stop at either level but must stay driven. DONE is asynchronous to the host and must be synchronised.
+
+### Supplies and load
+
+VDD draws 0.654 mA at typical (with the SAR held in reset at code 32; the DAC steers a fixed total). VREF must be clean: it feeds the divider and the VCM divider directly, and ripple on it reaches MIC almost undivided. VDD ripple is rejected by at least 74 dB at 1 kHz (worst code and mismatch sample, fast_hot), referred to the source. The outputs are designed for 2 pF a side, the input of the next stage, around VCM = VREF/2 with +/-0.5 V of swing for signal and residual offset. The untrimmed offset reached 137 mV in the sign-off samples and the trim reaches at least +/-0.44 V.

@@ -8,7 +8,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: all sar benches layout rules test main signoff sar_bench sar_flow crossings model-fit dynamic-range \
-  block-offsets calibration plots model-plots datasheet-table clean
+  block-offsets calibration plots model-plots datasheet-table nodesets clean
 
 all: sar benches layout
 
@@ -58,6 +58,16 @@ sar_bench:
 # SAR place and route at the kit's slow and fast corners
 sar_flow:
 	$(PYTHON) scripts/sar_flow.py
+
+# starting guesses for the fixtures' operating points (bench/nodeset_*.inc, committed), from
+# their operating points at the three corners; a stale guess costs time, not accuracy, so
+# they are rerun after a change to a block or a fixture
+NODESET_RUN := $(BUILD)/nodeset
+
+nodesets: sar benches layout
+	signoff sim bench/nodeset/nodeset.toml op_chain op_top --corner typical,slow_cold,fast_hot --samples 0 -j 6 \
+	  --out $(NODESET_RUN)
+	$(PYTHON) scripts/nodeset.py $(NODESET_RUN)/spec --chain bench/nodeset_chain.inc --top bench/nodeset_top.inc
 
 # every block's shortest bench at the corner crossings, outside CI
 CROSSINGS := bench/crossings/crossings.toml

@@ -370,6 +370,53 @@ and the trim_sound row is on the pending list with that case named. The CI run t
 followed (2528 s, 295 core-minutes) gave every whole-circuit figure of that run again, and
 stopped the same case at the same 710.012 us.
 
+Operating points from starting guesses
+--------------------------------------
+
+CI still took 31.5 minutes after the changes above (1876 and 1891 s). Profiled with
+``rusage all`` (typical trim sample 1 and psrr sample 1, extracted input block, own decks
+of a ``signoff sim`` run), the whole circuit's operating point took 3,146 Newton iterations
+(the 1,000 direct ones of ``itl1``, then 2,146 of dynamic gmin stepping down to 1e-15), 29 s
+of a 431 s run, and the psrr run's six operating points took 6,758 iterations, nearly all of
+its 59 s; its twelve ac sweeps took 0.1 s. Started from every node's own voltage (844
+nodes, ``.nodeset``) the whole circuit's operating point took 13 iterations. Guesses for
+only the chain, only the SAR or only the bias block left it at 3,180 to 3,260, so a guess
+has to cover every node. Typical guesses served fast_hot (41 iterations) and another
+typical sample (27), but at slow_cold, 0.3 V lower, the direct solve gave up again, so the
+guesses are taken at each corner. Per-corner guesses served mismatch samples 1 to 3 at every
+corner in 15 to 49 iterations, and slow_cold sample 2 in 743.
+
+The solution moved within ngspice's tolerances only: at typical sample 1 MIC by 0.2 uV and
+the output by 2 uV, at slow_cold sample 1 MIC by 13 uV and the output by 0.16 mV, where the
+voltage tolerance is reltol 1e-3 of about 1.2 V. A tighter solve (reltol 1e-5, vntol 1e-8)
+did not converge within 42,000 iterations, so neither start is the more accurate. The psrr
+figures of typical sample 1 agreed to seven digits.
+
+The first CI run with guesses in both fixtures (1268 s in all) stopped two of its 24 trim
+runs with "timestep too small" 10 ns into a strobe: typical sample 5 at 210.010 us, naming
+IBIAS, and typical sample 7 at 610.011 us, naming the gain stage's summing node. This is the
+stop described above, moved by the new start to other samples. Sample 5's own deck stops at
+the same time. Over its last accepted steps the comparator's NOR latch is half switched (Q
+from 1.80 to 1.51 V, QN from 0.16 to 0.32 V over the last three points, 7 to 56 ps apart)
+while the StrongARM's outputs are still regenerating near 1.83 V, and IBIAS has not moved
+(0.875334 V), so the node that ngspice names is not where the circuit moves. The same deck
+finished with one option changed at a time (``abstol=1e-11``, ``vntol=1e-5``,
+``rshunt=1e15``, ``pivrel=1e-2``, or the default pivot floor) and stopped again with
+``itl4=50``. None of these is known to remove the cause, so the whole-circuit fixture keeps
+ngspice's own start, with which its decks are the ones of the CI runs that finished, and
+only the chain fixture takes the guesses (``bench/nodeset_chain.inc``, written by
+``scripts/nodeset.py`` from ``make nodesets``). A chain node that moves by more than 20 mV
+between codes 0, 32 and 63 or with the half unit gets no guess, and the hand-written guesses
+for the up-shifters' latches and the signal path stay. The chain fixture's operating point
+now takes 7 to 18 iterations a code.
+
+The CI run of this set-up (``.ci/run`` in a fresh clone, 1457 s, 179 core-minutes, of which
+psrr took 4 against 29 before) finished all 31 whole-circuit runs and gave every figure of
+the CI runs before to the digits in the README but three, which moved within the operating
+point's tolerance: the span at slow_cold by 0.85 mV above the mid code and 0.3 mV below it,
+each the difference of two operating points, and THD at typical from 0.000902 to 0.000903%.
+The stop at a strobe is still not understood; the whole-circuit fixture is left as it ran.
+
 Host clock edges beyond the standard cells' slew limit
 ------------------------------------------------------
 

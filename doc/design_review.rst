@@ -139,8 +139,10 @@ its row.
        the SAR's clock buffer switches, the pivot floor is 1e-15, and idd runs with the
        clock stopped. Second-order gear, KLU and a pivot floor of 1e-20 each made runs
        faster but stopped some of them at clock edges or in the operating point, or lost a
-       flop's state, so they were dropped. CI takes about 42 minutes and 300 core-minutes,
-       still longer than 30 minutes (README). No row, corner, sample or code was dropped,
+       flop's state, so they were dropped. With these CI took about 42 minutes and 300
+       core-minutes. The chain fixture's operating points now start from generated guesses
+       (design notes, operating points), and CI takes 24.3 minutes and 179 core-minutes
+       (README). No row, corner, sample or code was dropped,
        and the SAR and the clock frequency are unchanged.
      - CI time and each bench's core-minutes in the README; profile in the design notes
    * - C2

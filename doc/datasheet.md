@@ -22,19 +22,19 @@ Nitvox reads out a 1 pF MEMS capacitive microphone by constant charge on IHP SG1
 
 Every row of the specification, with the worst value at each corner over its mismatch samples, trim codes and cases, and in brackets its margin to the limit in the row's unit. The table is written by `make datasheet-table` (scripts/datasheet_table.py) from the values of the sign-off run named below, and pasted here. From: E is a simulation of the whole channel with nitvox_icb extracted from its layout (capacitance only) and every other block as its schematic, the SAR as synthesised standard cells; X is nitvox_icb alone, extracted; M is the model against E; L is logic simulation of the SAR's RTL and synthesised netlist in Icarus; R is the SAR routed by the kit's OpenROAD flow.
 
-The run is the CI run of `.ci/run` in a fresh clone of commit "Datasheet: harmonic coefficients" on 2026-12-25 (`signoff run` of both configurations with 8 cores, fixed mismatch seeds 1 to 8 where a row asks for samples, SIGNOFF PASS for both). The release run of the same code gave the same values.
+The run is the CI run of `.ci/run` in a fresh clone of commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" on 2026-12-25 (`signoff run` of both configurations with 8 cores, fixed mismatch seeds 1 to 8 where a row asks for samples, SIGNOFF PASS for both).
 
 | Row | Limit | Unit | typical (margin) | slow_cold (margin) | fast_hot (margin) | From |
 |---|---|---|---|---|---|---|
 | Gain at 1 kHz, source to differential output (gain_1k) | 18.5 to 21.5 | dB | 20.56 (0.9401) | 20.56 (0.9355) | 20.54 (0.9596) | E |
 | Low -3 dB corner (f_low) | at most 60 | Hz | 2.001 (58) | 0.1156 (59.88) | 43.12 (16.88) | E |
 | Input-referred noise at 1 kHz, at the source (noise_1k) | at most 0.8 | uV/rtHz | 0.2079 (0.5921) | 0.1908 (0.6092) | 0.4013 (0.3987) | E |
-| THD, 50 mV peak 1 kHz source (thd) | at most 0.1 | % | 0.000902 (0.0991) | 8.77e-05 (0.09991) | 0.00339 (0.09661) | E |
+| THD, 50 mV peak 1 kHz source (thd) | at most 0.1 | % | 0.000903 (0.0991) | 8.77e-05 (0.09991) | 0.0034 (0.0966) | E |
 | Supply ripple rejection at 1 kHz, referred to the source, under mismatch (psrr_1k) | at least 45 | dB | 79.71 (34.71) | 79.72 (34.72) | 74.05 (29.05) | E |
 | Differential output offset after trim, comparator offset included (offset_after) | at most 25 | mV | 6.508 (18.49) | 10.19 (14.81) | 8.949 (16.05) | E |
 | Search time from the settled operating point (search_time) | at most 1000 | us | 605 (395) | 605 (395) | 605 (395) | E |
-| Trim reach above the mid code, differential output (span_up) | at least 0.4 | V | 0.4895 (0.08948) | 0.535 (0.135) | 0.4444 (0.04444) | E |
-| Trim reach below the mid code, differential output (span_down) | at least 0.4 | V | 0.5053 (0.1053) | 0.5533 (0.1533) | 0.4588 (0.05878) | E |
+| Trim reach above the mid code, differential output (span_up) | at least 0.4 | V | 0.4895 (0.08949) | 0.5358 (0.1358) | 0.4444 (0.04444) | E |
+| Trim reach below the mid code, differential output (span_down) | at least 0.4 | V | 0.5053 (0.1053) | 0.553 (0.153) | 0.4588 (0.05878) | E |
 | Current from the 3.3 V rail (idd) | at most 1.5 | mA | 0.6544 (0.8456) |  |  | E |
 | Divider resistance at the microphone node (rds) | at least 2.2 | GOhm | 70.87 (68.67) | 1.23e+03 (1.23e+03) | 3.285 (1.085) | E |
 | Cp2: follower input, divider and wiring at the microphone node (cp2) | at most 100 | fF | 26.17 (73.83) | 25.62 (74.38) | 27.48 (72.52) | E |
@@ -80,7 +80,7 @@ The model (model/nitvox_model.py) computes the chain from block parameters that 
 
 The model's noise at 1 kHz splits as follows (uV/rtHz at the source, model): divider 0.069, 0.016 and 0.341; follower 0.105, 0.101 and 0.113; VCM path 0.054, 0.053 and 0.057; S2D 0.108, 0.107 and 0.112; gain stage 0.049, 0.048 and 0.051; DAC 0.013, 0.014 and 0.012; filters 0.028, 0.027 and 0.028 (typical, slow_cold, fast_hot). Below 0.001% the model and the chain differ by up to a factor of 3.5 (typical); the cause was not looked into. At fast_hot, where the divider's sinh sets the distortion, they agree within 3%.
 
-| Figure (model; the model bench in the CI run, the dynamic range from `make dynamic-range` of the same code) | typical | slow_cold | fast_hot |
+| Figure (model; the model bench in the CI run, the dynamic range from `make dynamic-range` on 2026-12-25, fitted by the same model bench before the chain fixture's starting guesses, with the figures that the CI run gives) | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | k = C_MCM/(C_MCM+C_TOT) | 0.888 | 0.888 | 0.887 |
 | Divider slope factor n | 1.59 | 1.62 | 1.59 |
@@ -103,9 +103,11 @@ At 50 mV peak these give third harmonics below 4e-7 of the fundamental, so the c
 
 The comparator's noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench takes the input pair's white noise density from .noise with the strobe high and both drains held at 0.3 V, and integrates it over the noise bandwidth 1/(2 T) of the integration time T (3.2 to 4.9 ns from a strobe with equal inputs). The dynamic range runs from the source amplitude whose SNR is 0 dB (16 to 58 uV rms) to 0.2 V peak, the top of the sweep, where THD is still within 1% (doc/dynamic_range.rst).
 
-Over 200 mismatch seeds a corner (model, `make calibration` of the same code on 2026-12-25, doc/calibration.rst), with each block's offset drawn from its own mismatch bench at typical (40 samples: tap 5.3 mV, VCM path 1.0 mV, filters 1.5 mV, comparator 1.6 mV sigma, DAC unit 1.2%), the model's untrimmed offset has a sigma of 61.9 mV, against 65.9 mV for the chain itself (extracted input block, other blocks schematic) over the same 40 samples of the block offset bench. No seed ends above 25 mV: the worst are 10.4, 11.9 and 10.3 mV at typical, slow_cold and fast_hot, against 6.5, 10.2 and 8.9 mV for the worst of the 8 samples of the trim row in the CI run (extracted input block, other blocks schematic). Every search takes 605 us.
+Over 200 mismatch seeds a corner (model, `make calibration` on 2026-12-25, doc/calibration.rst, run before the chain fixture got its generated operating-point starting guesses, which change where a solve starts and not the circuit), with each block's offset drawn from its own mismatch bench at typical (40 samples: tap 5.3 mV, VCM path 1.0 mV, filters 1.5 mV, comparator 1.6 mV sigma, DAC unit 1.2%), the model's untrimmed offset has a sigma of 61.9 mV, against 65.9 mV for the chain itself (extracted input block, other blocks schematic) over the same 40 samples of the block offset bench. No seed ends above 25 mV: the worst are 10.4, 11.9 and 10.3 mV at typical, slow_cold and fast_hot, against 6.5, 10.2 and 8.9 mV for the worst of the 8 samples of the trim row in the CI run (extracted input block, other blocks schematic). Every search takes 605 us.
 
 ## Curves
+
+Made by `make plots` (transistor runs: the response with nitvox_icb extracted and as its schematic, the noise spectrum and one search at typical) and `make model-plots` (the model's records), both scripts/plots.py, on 2026-12-25 before the chain fixture's starting guesses. Each plot's title says whether it is a transistor simulation, with the netlist of nitvox_icb, or the model.
 
 ![Frequency response](response.png)
 

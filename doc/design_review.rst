@@ -141,8 +141,9 @@ its row.
        faster but stopped some of them at clock edges or in the operating point, or lost a
        flop's state, so they were dropped. With these CI took about 42 minutes and 300
        core-minutes. The chain fixture's operating points now start from generated guesses
-       (design notes, operating points), and CI takes 24.3 minutes and 179 core-minutes
-       (README). No row, corner, sample or code was dropped,
+       (design notes, operating points). Two CI runs of the same decks then took 24.3
+       and 30.8 minutes (179 and 228 core-minutes) as the machine's speed varied, so CI
+       is at its 30 minutes on a slow run (README). No row, corner, sample or code was dropped,
        and the SAR and the clock frequency are unchanged.
      - CI time and each bench's core-minutes in the README; profile in the design notes
    * - C2

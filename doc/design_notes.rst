@@ -415,9 +415,9 @@ psrr took 4 against 29 before) finished all 31 whole-circuit runs and gave every
 the CI runs before to the digits in the README but three, which moved within the operating
 point's tolerance: the span at slow_cold by 0.85 mV above the mid code and 0.3 mV below it,
 each the difference of two operating points, and THD at typical from 0.000902 to 0.000903%.
-The next CI run, of a commit that changed documents only, gave the same figures but took
-1846 s (228 core-minutes): every whole-circuit run took about 28% longer with nothing else
-on the machine, so the machine's speed varies that much between runs. The stop at a strobe
+The next two CI runs, of commits that changed documents only, gave the same figures but took
+1846 s and 1930 s (228 and 235 core-minutes): every whole-circuit run took 28 to 35% longer
+with nothing else on the machine, so the machine's speed varies that much between runs. The stop at a strobe
 is still not understood; the whole-circuit fixture is left as it ran, and a shorter CI
 needs that cause found first, so that the whole-circuit fixture can take the guesses too.
 

@@ -29,6 +29,12 @@ def write_chain(root, corner, values):
         (folder / f"nodes_{code}.txt").write_text(text)
 
 
+def write_top(root, corner, nodes):
+    folder = root / "op_top" / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "nodes.txt").write_text("".join(f"{name} = {volts:.10e}\n" for name, volts in nodes.items()))
+
+
 def chain_runs(root, moving=0.03):
     for corner, base in CORNER_VOLTS.items():
         write_chain(root, corner, {
@@ -59,6 +65,13 @@ def test_chain_keeps_a_node_just_under_the_step(tmp_path):
     assert "xchain.sump" in nodeset.chain_guesses(tmp_path)
 
 
+def test_top_keeps_every_node_at_its_corner(tmp_path):
+    for corner, base in CORNER_VOLTS.items():
+        write_top(tmp_path, corner, {"mic": base, "xtop.xsar.q": 2 * base})
+    guesses = nodeset.top_guesses(tmp_path)
+    assert guesses["xtop.xsar.q"] == {corner: 2 * base for corner, base in CORNER_VOLTS.items()}
+
+
 def test_written_file_names_its_generator(tmp_path):
     out = tmp_path / "guesses.inc"
     nodeset.write(out, {"mic": CORNER_VOLTS}, "chain fixture")
@@ -87,13 +100,13 @@ def test_garbled_line_fails(tmp_path):
 
 
 def test_empty_operating_point_fails(tmp_path):
-    chain_runs(tmp_path)
-    (tmp_path / "op_chain" / "slow_cold" / "nodes_32.txt").write_text("\n")
+    for corner in CORNER_VOLTS:
+        write_top(tmp_path, corner, {})
     with pytest.raises(ValueError, match="no node voltages"):
-        nodeset.chain_guesses(tmp_path)
+        nodeset.top_guesses(tmp_path)
 
 
 def test_command_fails_without_runs(tmp_path, capsys):
-    code = nodeset.main([str(tmp_path), "-o", str(tmp_path / "c.inc")])
+    code = nodeset.main([str(tmp_path), "--chain", str(tmp_path / "c.inc"), "--top", str(tmp_path / "t.inc")])
     assert code == 1 and not (tmp_path / "c.inc").exists()
     assert "no operating point" in capsys.readouterr().err

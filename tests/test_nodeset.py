@@ -29,12 +29,6 @@ def write_chain(root, corner, values):
         (folder / f"nodes_{code}.txt").write_text(text)
 
 
-def write_top(root, corner, nodes):
-    folder = root / "op_top" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "nodes.txt").write_text("".join(f"{name} = {volts:.10e}\n" for name, volts in nodes.items()))
-
-
 def chain_runs(root, moving=0.03):
     for corner, base in CORNER_VOLTS.items():
         write_chain(root, corner, {
@@ -65,13 +59,6 @@ def test_chain_keeps_a_node_just_under_the_step(tmp_path):
     assert "xchain.sump" in nodeset.chain_guesses(tmp_path)
 
 
-def test_top_keeps_every_node_at_its_corner(tmp_path):
-    for corner, base in CORNER_VOLTS.items():
-        write_top(tmp_path, corner, {"mic": base, "xtop.xsar.q": 2 * base})
-    guesses = nodeset.top_guesses(tmp_path)
-    assert guesses["xtop.xsar.q"] == {corner: 2 * base for corner, base in CORNER_VOLTS.items()}
-
-
 def test_written_file_names_its_generator(tmp_path):
     out = tmp_path / "guesses.inc"
     nodeset.write(out, {"mic": CORNER_VOLTS}, "chain fixture")
@@ -100,13 +87,13 @@ def test_garbled_line_fails(tmp_path):
 
 
 def test_empty_operating_point_fails(tmp_path):
-    for corner in CORNER_VOLTS:
-        write_top(tmp_path, corner, {})
+    chain_runs(tmp_path)
+    (tmp_path / "op_chain" / "slow_cold" / "nodes_32.txt").write_text("\n")
     with pytest.raises(ValueError, match="no node voltages"):
-        nodeset.top_guesses(tmp_path)
+        nodeset.chain_guesses(tmp_path)
 
 
 def test_command_fails_without_runs(tmp_path, capsys):
-    code = nodeset.main([str(tmp_path), "--chain", str(tmp_path / "c.inc"), "--top", str(tmp_path / "t.inc")])
+    code = nodeset.main([str(tmp_path), "-o", str(tmp_path / "c.inc")])
     assert code == 1 and not (tmp_path / "c.inc").exists()
     assert "no operating point" in capsys.readouterr().err

@@ -1,16 +1,0 @@
-Nitvox operating point of the whole-circuit fixture, clock and RST_N low, read by scripts/nodeset.py
-.include spice/nitvox_chain.spice
-.include spice/nitvox_top.spice
-.include bench/top_fixture.inc
-.param search_delay=0
-.include build/bench/clock.inc
-.options gmin=1e-15
-vsrc src 0 dc 0
-
-* Every node voltage, in the run's folder
-.control
-set width=1000
-op
-print all > nodes.txt
-rusage totiter
-.endc

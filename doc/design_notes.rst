@@ -421,6 +421,19 @@ with nothing else on the machine, so the machine's speed varies that much betwee
 is still not understood; the whole-circuit fixture is left as it ran, and a shorter CI
 needs that cause found first, so that the whole-circuit fixture can take the guesses too.
 
+One candidate was tried after these runs. With the sparse solver's relative pivot threshold
+raised from 1e-3 to 1e-2 (``pivrel``), the three decks known to stop finished, each run
+alone: typical trim samples 5 and 7 with the guesses (codes 30 and 37, with 0.42 and 6.48 mV,
+where the runs without the guesses end at codes 30 and 37 with 0.43 and 6.51 mV), and the
+trim_sound case with a delay of 640 us and phase 0 at the fixture's pivot floor of 1e-15,
+which had stopped at 850.011 us (code 32, 13.10 mV, against 13.08 mV at the deck's floor of
+1e-13). A CI run with the guesses and the threshold both in the whole-circuit fixture then
+stopped slow_cold trim sample 2 in its operating point ("Transient op failed, timestep too
+small", naming CLK), the sample whose operating point had needed 743 iterations from the
+guesses. That run was stopped there, and the fixture went back to what it was, so the last
+CI runs above stand. Whether the threshold alone, without the guesses, removes the stops at
+a strobe has not been run over the 31 whole-circuit runs.
+
 Host clock edges beyond the standard cells' slew limit
 ------------------------------------------------------
 

@@ -431,7 +431,8 @@ which had stopped at 850.011 us (code 32, 13.10 mV, against 13.08 mV at the deck
 stopped slow_cold trim sample 2 in its operating point ("Transient op failed, timestep too
 small", naming CLK), the sample whose operating point had needed 743 iterations from the
 guesses. That run was stopped there, and the fixture went back to what it was, so the last
-CI runs above stand. Whether the threshold alone, without the guesses, removes the stops at
+CI runs above stand; the CI run after it, of the same decks, took 1922 s and gave the same
+figures. Whether the threshold alone, without the guesses, removes the stops at
 a strobe has not been run over the 31 whole-circuit runs.
 
 Host clock edges beyond the standard cells' slew limit

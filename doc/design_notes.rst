@@ -373,11 +373,12 @@ stopped the same case at the same 710.012 us.
 Operating points from starting guesses
 --------------------------------------
 
-CI still took 31.5 minutes after the changes above (1876 and 1891 s). Profiled with
-``rusage all`` (typical trim sample 1 and psrr sample 1, extracted input block, own decks
-of a ``signoff sim`` run), the whole circuit's operating point took 3,146 Newton iterations
-(the 1,000 direct ones of ``itl1``, then 2,146 of dynamic gmin stepping down to 1e-15), 29 s
-of a 431 s run, and the psrr run's six operating points took 6,758 iterations, nearly all of
+CI still took 31.5 minutes after the changes above (1876 and 1891 s). Every run in this
+section simulates nitvox_icb extracted and the other blocks as their schematics, with the
+SAR as standard cells. Profiled with ``rusage all`` (typical trim sample 1 and psrr sample
+1, own decks of a ``signoff sim`` run, with other simulations on the machine), the whole
+circuit's operating point took 3,146 Newton iterations (the 1,000 direct ones of ``itl1``,
+then 2,146 of dynamic gmin stepping down to 1e-15), 29 s of a 431 s run, and the psrr run's six operating points took 6,758 iterations, nearly all of
 its 59 s; its twelve ac sweeps took 0.1 s. Started from every node's own voltage (844
 nodes, ``.nodeset``) the whole circuit's operating point took 13 iterations. Guesses for
 only the chain, only the SAR or only the bias block left it at 3,180 to 3,260, so a guess
@@ -402,7 +403,8 @@ while the StrongARM's outputs are still regenerating near 1.83 V, and IBIAS has 
 (0.875334 V), so the node that ngspice names is not where the circuit moves. The same deck
 finished with one option changed at a time (``abstol=1e-11``, ``vntol=1e-5``,
 ``rshunt=1e15``, ``pivrel=1e-2``, or the default pivot floor) and stopped again with
-``itl4=50``. None of these is known to remove the cause, so the whole-circuit fixture keeps
+``itl4=50``; a run with ``chgtol=1e-16`` was slower, was stopped unfinished and gave no
+result. None of these is known to remove the cause, so the whole-circuit fixture keeps
 ngspice's own start, with which its decks are the ones of the CI runs that finished, and
 only the chain fixture takes the guesses (``bench/nodeset_chain.inc``, written by
 ``scripts/nodeset.py`` from ``make nodesets``). A chain node that moves by more than 20 mV

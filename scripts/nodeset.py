@@ -4,7 +4,7 @@
 The operating point of the chain fixture takes ngspice about 3,300 Newton iterations from
 its own start (the direct solve gives up, then dynamic gmin stepping down to the benches'
 1e-15), about 10 s a solve, and the psrr bench solves six. Started from every node's
-voltage it takes 7 to 10. `make nodesets` solves the chain fixture at codes 0, 32 and 63
+voltage it takes 7 to 18. `make nodesets` solves the chain fixture at codes 0, 32 and 63
 and with the half unit moved, at the three corners, and this script writes each node's
 voltage at the corner nearest the run's supply. A node that moves with the code (the trim
 bits, the DAC's switches, the signal path that the DAC offsets) is left to the solver, and

@@ -59,16 +59,15 @@ sar_bench:
 sar_flow:
 	$(PYTHON) scripts/sar_flow.py
 
-# starting guesses for the fixtures' operating points (bench/nodeset_*.inc, committed), from
-# their operating points at the three corners; a stale guess costs time, not accuracy, so
-# they are rerun after a change to a block or a fixture
+# starting guesses for the chain fixture's operating point (bench/nodeset_chain.inc,
+# committed), from its operating points at the three corners; a stale guess costs time, not
+# accuracy, so they are rerun after a change to a block or to the fixture
 NODESET_RUN := $(BUILD)/nodeset
 
 nodesets: sar benches layout
-	signoff sim bench/nodeset/nodeset.toml op_chain op_top --corner typical,slow_cold,fast_hot --samples 0 -j 6 \
+	signoff sim bench/nodeset/nodeset.toml op_chain --corner typical,slow_cold,fast_hot --samples 0 -j 3 \
 	  --out $(NODESET_RUN)
-	$(PYTHON) scripts/nodeset.py $(NODESET_RUN)/spec --chain bench/nodeset_chain.inc --top bench/nodeset_top.inc \
-	  --netlists spice/*.spice
+	$(PYTHON) scripts/nodeset.py $(NODESET_RUN)/spec -o bench/nodeset_chain.inc
 
 # every block's shortest bench at the corner crossings, outside CI
 CROSSINGS := bench/crossings/crossings.toml

@@ -2,7 +2,6 @@ Nitvox idd: current from the 3.3 V rail, clock stopped
 .include spice/nitvox_chain.spice
 .include spice/nitvox_top.spice
 .include bench/top_fixture.inc
-.include bench/top_solver.inc
 .options gmin=1e-15
 vsrc src 0 dc 0
 

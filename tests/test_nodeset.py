@@ -1,4 +1,4 @@
-"""Tests of scripts/nodeset.py: corner choice, code-dependent nodes, nodes that KLU cannot hold, bad inputs."""
+"""Tests of scripts/nodeset.py: corner choice, code-dependent nodes, and bad operating points."""
 
 import re
 import sys
@@ -29,30 +29,6 @@ def write_chain(root, corner, values):
         (folder / f"nodes_{code}.txt").write_text(text)
 
 
-def write_top(root, corner, nodes):
-    folder = root / "op_top" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "nodes.txt").write_text("".join(f"{name} = {volts:.10e}\n" for name, volts in nodes.items()))
-
-
-# a divider of three kit resistors inside a block, one tap loaded by a capacitor and one
-# by a zero-volt probe alone; the block sits in a top cell beside a resistor of its own
-NETLIST = """* test cells
-.subckt cell VDD VSS OUT
-xr1 VDD mid1 VSS rppd w=1u l=10u b=0
-xr2 mid1 mid2 VSS rppd w=1u l=10u b=0
-xr3 mid2 OUT VSS rppd w=1u l=10u b=0
-cfilt mid2 VSS 1p
-vprobe mid1 probe dc 0
-xm1 probe OUT VSS VSS sg13_hv_nmos w=1u l=1u
-.ends
-.subckt nitvox_top VDD VSS OUT
-xblock VDD VSS inner cell
-xrout inner OUT VSS rsil w=1u l=2u b=0
-.ends
-"""
-
-
 def chain_runs(root, moving=0.03):
     for corner, base in CORNER_VOLTS.items():
         write_chain(root, corner, {
@@ -81,34 +57,6 @@ def test_chain_keeps_steady_nodes_and_drops_moving_ones(tmp_path):
 def test_chain_keeps_a_node_just_under_the_step(tmp_path):
     chain_runs(tmp_path, moving=0.015)
     assert "xchain.sump" in nodeset.chain_guesses(tmp_path)
-
-
-def test_top_keeps_every_node_at_its_corner(tmp_path):
-    for corner, base in CORNER_VOLTS.items():
-        write_top(tmp_path, corner, {"mic": base, "xtop.xsar.q": 2 * base, "vdd": 3.3,
-                                     "xtop.xchain.xbias.xrdiv1.dt": 0, "xtop.x.mid": base})
-    guesses = nodeset.top_guesses(tmp_path, {"xtop.x.mid"})
-    assert guesses["xtop.xsar.q"] == {corner: 2 * base for corner, base in CORNER_VOLTS.items()}
-    # a host source node, a resistor's thermal node and a node between resistors get none
-    assert set(guesses) == {"mic", "xtop.xsar.q"}
-
-
-def test_nodes_between_kit_resistors(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST)
-    nodes = nodeset.resistor_only_nodes(nodeset.read_subcircuits([netlist]), "nitvox_top", "xtop")
-    # mid1 meets a probe only, mid2 a capacitor, inner the MOS gate through the port OUT
-    assert nodes == {"xtop.xblock.mid1"}
-
-
-def test_netlist_without_the_top_cell_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST.replace("nitvox_top", "other_top"))
-    with pytest.raises(ValueError, match="no subcircuit nitvox_top"):
-        nodeset.resistor_only_nodes(nodeset.read_subcircuits([netlist]), "nitvox_top", "xtop")
-    netlist.write_text("* nothing here\n")
-    with pytest.raises(ValueError, match="no subcircuits"):
-        nodeset.read_subcircuits([netlist])
 
 
 def test_written_file_names_its_generator(tmp_path):
@@ -146,17 +94,6 @@ def test_empty_operating_point_fails(tmp_path):
 
 
 def test_command_fails_without_runs(tmp_path, capsys):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST)
-    code = nodeset.main([str(tmp_path), "--chain", str(tmp_path / "c.inc"), "--top", str(tmp_path / "t.inc"),
-                         "--netlists", str(netlist)])
-    assert code == 1 and not (tmp_path / "c.inc").exists() and not (tmp_path / "t.inc").exists()
-    assert "no operating point" in capsys.readouterr().err
-
-
-def test_command_fails_without_netlist(tmp_path, capsys):
-    chain_runs(tmp_path)
-    code = nodeset.main([str(tmp_path), "--chain", str(tmp_path / "c.inc"), "--top", str(tmp_path / "t.inc"),
-                         "--netlists", str(tmp_path / "missing.spice")])
+    code = nodeset.main([str(tmp_path), "-o", str(tmp_path / "c.inc")])
     assert code == 1 and not (tmp_path / "c.inc").exists()
-    assert "missing.spice" in capsys.readouterr().err
+    assert "no operating point" in capsys.readouterr().err

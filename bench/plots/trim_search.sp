@@ -2,7 +2,6 @@ Nitvox trim_search: one offset search from a quiet operating point, written for 
 .include spice/nitvox_chain.spice
 .include spice/nitvox_top.spice
 .include bench/top_fixture.inc
-.include bench/top_solver.inc
 
 * 50 kHz clock and reset, 5 ns edges, both starting search_delay late; the clock stops
 * after the search

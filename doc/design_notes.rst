@@ -437,6 +437,130 @@ CI runs above stand; the CI run after it, of the same decks, took 1922 s and gav
 figures. Whether the threshold alone, without the guesses, removes the stops at
 a strobe has not been run over the 31 whole-circuit runs.
 
+KLU for the whole-circuit decks
+-------------------------------
+
+The CI runs above spent 169 to 223 of their 179 to 236 core-minutes in the 31
+whole-circuit transients. A typical trim run (sample 1, sparse solver, ngspice's own start,
+profiled with ``rusage all`` beside one other run) took 353 s: 10,113 time points, of which
+2,740 were rejected, and 36,303 Newton iterations, with 240 s loading the devices, 56 s
+factoring and 11 s solving. 4,599 of its 7,373 accepted points lie within 5 ns of a clock
+edge. An edge where only the clock tree switches costs about 75 points, and one with a strobe
+or a DAC step 180 to 260. Fewer clock corners do not help. Over the first 250 us, six corners
+an edge in place of eight saved 5% of the points, and corners 1 ns apart, or none, stopped
+the run with "timestep too small" at 50.0035 us (an up-shifter output) and at 230 us (CLK).
+
+The factoring is the part that a solver can shorten. With KLU and backward Euler (the
+earlier KLU runs above were with second-order gear) the first 250 us took 114 s against
+169 s. A ``signoff sim`` of all 32 whole-circuit runs with KLU finished 30 of them, but the
+operating points of slow_cold samples 1 and 6 failed: KLU found the matrix singular at a PSP
+internal node, and every node went to NaN. KLU pivots by a relative threshold alone, where
+the sparse solver also has the absolute floor that the cold circuit needs.
+
+Starting guesses avoid most of that path, but KLU can hold a ``.nodeset`` only on a node
+whose diagonal matrix entry a device has made ("KLU mode cannot create a new element").
+Bisecting the guesses found 48 such nodes, all where only the ends of kit resistors (r3_cmc)
+and zero-volt probes meet. ``scripts/nodeset.py`` now finds them from the netlists and leaves
+them out, with the host's source nodes and the resistors' thermal nodes (in that commit; the
+generator went back with the decks). How well the KLU
+operating point then converges depends on the guesses in a way that we cannot predict. We
+ran the operating point alone on the sign-off decks of slow_cold mismatch seeds 1 to 32:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Solver
+     - Failed seeds
+     - Iterations, median and largest
+   * - ngspice's own, as in the CI runs above
+     - sparse
+     - 11, 14 and 26
+     - 3,472 and 4,117
+   * - guesses regenerated from runs that started at the earlier guesses
+     - sparse
+     - none
+     - 67 and 437
+   * - the same guesses
+     - KLU
+     - 2, 5, 9 and 14
+     - 54 and 656
+   * - the same guesses
+     - KLU, ``pivrel=0.1``
+     - none
+     - 69 and 839
+   * - the guesses generated before (earlier section)
+     - KLU
+     - none
+     - 114 and 4,748
+   * - guesses from ngspice's own start with the sparse solver (the set of the CI run below)
+     - KLU
+     - none
+     - 70 and 3,862
+
+So from ngspice's own start 3 of 32 seeds fail at slow_cold, though not the eight that the
+sign-off runs. The relative pivot threshold of 0.1 cannot be used: in a sign-off simulation of the
+whole-circuit runs it stopped six of the nineteen that had started with "timestep too small" 3.5 ns into
+a clock edge (typical samples 1, 5 and 6, slow_cold samples 1 and 4, fast_hot sample 1),
+each naming the gain stage's common-mode probe. The guesses of the CI run below came from
+ngspice's own start with the sparse solver (an operating-point deck of its own), so that
+regenerating them gives the same file. With them the operating point also converged at typical and fast_hot for seeds
+1 to 16 (at most 23 iterations), in the three main runs (12 to 798) and in the four
+trim_sound cases (16).
+
+Two runs of each kind, four to six at a time, compare the solvers over a whole trim run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Sparse, own start (s)
+     - KLU, guesses (s)
+     - Factoring (s)
+     - Offset after trim (mV)
+   * - typical sample 1
+     - 401
+     - 268
+     - 88 and 15
+     - 4.156 and 4.176
+   * - slow_cold sample 1
+     - 425
+     - 274
+     - 107 and 15
+     - 1.147 and 1.650
+
+The operating point took 35 s from ngspice's own start and under a second from the guesses,
+and the loading (232 to 247 s) did not change. Both runs ended at the same codes. At
+slow_cold sample 1 MIC settled at 1.19958 V from one start and 1.19962 V from the other,
+both within the operating point's tolerance at a node of 1.2 TOhm, and the output before and
+after trim moved by 0.5 mV with it. A ``signoff sim`` of all 32 whole-circuit runs with KLU
+and the earlier guesses took 19.3 minutes and 141 core-minutes on 8 cores, finished every
+run, and gave every code of the CI runs, with the largest offset after trim at 6.54, 10.06
+and 8.95 mV (typical, slow_cold, fast_hot). Neither KLU simulation stopped at a strobe.
+
+The CI run of that set-up (``.ci/run`` in a fresh clone, commit "Whole-circuit decks on the
+KLU solver, started from generated operating-point guesses") took
+1074 s in all, against 1457 to 1930 s for the CI runs above, but three of its 24 trim runs
+stopped with "timestep too small" 10 to 11 ns into a strobe: typical samples 4 and 8 (at
+530.011 and 210.010 us) and fast_hot sample 7 (210.011 us), each naming VREF. So KLU does not
+remove the stop at a strobe either. It only moves it, as every other change to the
+whole-circuit decks has done, and the decks went back to the sparse solver from ngspice's own
+start, the set-up of the CI runs above.
+
+The run of typical sample 8 stops at the same 210.010 us when its deck is run alone. Over its
+last accepted points the comparator decides cleanly (its regenerating output at 1.83 V and
+rising, the other at 8 mV), QN falls through 1.7 V and Q rises, and VREF has not moved. The
+steps were 6, 13, 25 and 51 ps before the stop, and ngspice's ``where`` finds no
+unconverged node after it, which points to the truncation-error test cutting the step rather
+than a failed Newton solve. The same deck passes the stop with one option changed at a
+time: ``trtol=20``, ``abstol=1e-10``, ``vntol=1e-5``, ``reltol=2e-4``, or a 2 fF capacitor on
+each of the 48 nodes between kit resistors. It still stops with ``itl4=100``, with 0.1 fF
+on those nodes, and with ``newtrunc``, and stops at 50 us with ``chgtol=1e-13``. Every one of
+these changes the whole trajectory, so a pass does not show the cause. Which device's state
+defeats the truncation-error test at the strobe is still open, and until it is found no
+change to the whole-circuit decks can be relied on to finish all 31 runs without a full
+sign-off run of them.
+
 Host clock edges beyond the standard cells' slew limit
 ------------------------------------------------------
 

@@ -173,7 +173,7 @@ Four CI runs (`.ci/run` in a fresh clone, 8 cores, one ngspice thread a run, eig
 | all benches of signoff/nitvox.toml | | | 179 / 236 |
 | whole CI (install, build, tests, both configurations) | | 24.3 min (1457 s) / 32.0 min (1922 s); the two between 30.8 min (1846 s) and 32.2 min (1930 s) | |
 
-The runs had the same decks and nothing else on the machine, yet every whole-circuit run took 28 to 35% longer in the last three, so this machine's speed varies by that much from one run to the next, and CI takes 24 to 32 minutes on it against the 30 it aims at: within it on a fast run, over it by up to 2.2 minutes on a slow one. The sign-off is 179 to 236 core-minutes, within the 240: a machine with 4 cores would take 50 to 60 minutes, and one with 2 cores 95 to 120, at CI's 120-minute stop. The 31 whole-circuit transients with a search (24 trim runs, three main runs and four trim_sound cases) keep CI this long: they are 169 of the 179 core-minutes. Each simulates every block on transistors with the SAR as about 800 standard-cell transistors, and almost all of a run is spent at the clock's 64 edges, which need 0.5 ns breakpoints where the SAR's clock buffer switches or the flops lose their state. Since the first cut (472 core-minutes) the clock stops after the search, the psrr bench sweeps both frequencies in one analysis, the breakpoints cover only the switching part of each edge, the pivot floor is 1e-15 (2.5 times faster at slow_cold), and idd runs with the clock stopped. The chain fixture now starts each operating point from generated guesses (`make nodesets`, bench/nodeset_chain.inc), which brought a solve from about 3,300 Newton iterations to 7 to 18 and the psrr runs from about a minute to 10 s, with the same figures within the operating point's tolerance. The whole-circuit fixture keeps ngspice's own start (3,100 to 3,300 iterations, about 30 s a run): with the guesses there, two of the 24 trim runs stopped with "timestep too small" 10 ns into a strobe, the stop that any change to a whole-circuit deck has moved onto one or two runs in 32. Second-order gear would halve the search runs but stopped four fast_hot samples and lost a flop's state in one slow_cold sample, so it is not used (doc/design_notes.rst, run time and operating points). A shorter CI needs the cause of that stop found first.
+The runs had the same decks and nothing else on the machine, yet every whole-circuit run took 28 to 35% longer in the last three, so this machine's speed varies by that much from one run to the next, and CI takes 24 to 32 minutes on it against the 30 it aims at: within it on a fast run, over it by up to 2.2 minutes on a slow one. The sign-off is 179 to 236 core-minutes, within the 240: a machine with 4 cores would take 50 to 60 minutes, and one with 2 cores 95 to 120, at CI's 120-minute stop. The 31 whole-circuit transients with a search (24 trim runs, three main runs and four trim_sound cases) keep CI this long: they are 169 of the 179 core-minutes. Each simulates every block on transistors with the SAR as about 800 standard-cell transistors, and almost all of a run is spent at the clock's 64 edges, which need 0.5 ns breakpoints where the SAR's clock buffer switches or the flops lose their state. Since the first cut (472 core-minutes) the clock stops after the search, the psrr bench sweeps both frequencies in one analysis, the breakpoints cover only the switching part of each edge, the pivot floor is 1e-15 (2.5 times faster at slow_cold), and idd runs with the clock stopped. The chain fixture now starts each operating point from generated guesses (`make nodesets`, bench/nodeset_chain.inc), which brought a solve from about 3,300 Newton iterations to 7 to 18 and the psrr runs from about a minute to 10 s, with the same figures within the operating point's tolerance. The whole-circuit fixture keeps ngspice's own start (3,100 to 3,300 iterations, about 30 s a run): with the guesses there, two of the 24 trim runs stopped with "timestep too small" 10 ns into a strobe, the stop that any change to a whole-circuit deck has moved onto one or two runs in 32. Second-order gear would halve the search runs but stopped four fast_hot samples and lost a flop's state in one slow_cold sample, so it is not used (doc/design_notes.rst, run time and operating points). The KLU solver, started from generated guesses, factors the matrix six times faster and took a trim run from about 410 s to 270 s. Its CI run took 17.9 minutes (1074 s) but stopped three of the 24 trim runs 10 to 11 ns into a strobe, so the whole-circuit decks went back to the sparse solver (doc/design_notes.rst, KLU). A shorter CI needs the cause of that stop found first: it is a collapse of the time step at a clean comparator decision, which one option or another moves from run to run but none has removed.
 
 ## Layout of the repository
 

@@ -561,6 +561,16 @@ defeats the truncation-error test at the strobe is still open, and until it is f
 change to the whole-circuit decks can be relied on to finish all 31 runs without a full
 sign-off run of them.
 
+The CI run of the decks as they went back (commit "Design notes, README and review: the KLU
+solver for the whole-circuit decks, its CI run and the stop at a strobe") finished all 31
+runs with the same worst and best figure of every row, and took 2256 s and 279 core-minutes,
+the slowest so far. The typical trim run of sample 1, rerun alone beside one other run on
+that day, took 462 s against 353 s before, with about the same time points (7,496 accepted
+against 7,373) and iterations (36,552 against 36,303), so the machine was slower, not the
+work larger. Beside it the same deck keeping only the eleven vectors that the bench measures
+(``.save``) took the same 10,163 time points, 113 MB against 544 MB, and 489 s, so saving
+fewer vectors does not shorten a run, and the benches keep every vector.
+
 Host clock edges beyond the standard cells' slew limit
 ------------------------------------------------------
 

@@ -22,7 +22,7 @@ Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G
 
 ## Results
 
-Simulations of the whole channel with the input conversion block extracted from its layout (capacitance only) and every other block as its schematic, the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone of commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" on 2026-12-25 (1457 s), which ran `signoff run signoff/nitvox.toml` with 8 cores and ended with SIGNOFF PASS for both configurations; the commits after it changed documents only, apart from a change to the whole-circuit fixture that was tried and taken back (doc/design_notes.rst, operating points). Against the CI runs before the chain fixture's operating-point guesses, every figure is the same to the digits shown but three, which moved within the operating point's tolerance: the span at slow_cold (0.535 to 0.536 V above the mid code, 0.5533 to 0.5530 V below) and THD at typical (0.000902 to 0.000903%). Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
+Simulations of the whole channel with the input conversion block extracted from its layout (capacitance only) and every other block as its schematic, the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone of commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" on 2026-12-25 (1457 s), which ran `signoff run signoff/nitvox.toml` with 8 cores and ended with SIGNOFF PASS for both configurations; the commits after it changed documents only, apart from a change to the whole-circuit fixture that was tried and taken back (doc/design_notes.rst, operating points). Against the CI runs before the chain fixture's operating-point guesses, every figure is the same to the digits shown but three, which moved within the operating point's tolerance: the span at slow_cold (0.535 to 0.536 V above the mid code, 0.5533 to 0.5530 V below) and THD at typical (0.000902 to 0.000903%). The fifth CI run of the same benches (Run times) gave the same worst and best figure of every row to the digits shown. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -157,23 +157,23 @@ Records and plots outside CI:
 
 ## Run times
 
-Four CI runs (`.ci/run` in a fresh clone, 8 cores, one ngspice thread a run, eight runs at a time) ran the same benches and gave the same figures: the one named under Results, two of later commits that changed documents only, and the last, of commit "Design notes: the relative pivot threshold tried against the stops at a strobe", after a change to the whole-circuit fixture had been tried and taken back. Each run's time from its deck's start to the end of its log, in the first and the last of them:
+Five CI runs (`.ci/run` in a fresh clone, 8 cores, one ngspice thread a run, eight runs at a time) ran the same benches and gave the same figures: the one named under Results, two of later commits that changed documents only, the fourth, of commit "Design notes: the relative pivot threshold tried against the stops at a strobe", after a change to the whole-circuit fixture had been tried and taken back, and the fifth, of commit "Design notes, README and review: the KLU solver for the whole-circuit decks, its CI run and the stop at a strobe", after the KLU solver had been tried and taken back. Each run's time from its deck's start to the end of its log, in the first, the fourth and the fifth of them:
 
-| Bench | Runs | Each (min), first / last CI run | Together (core-minutes), first / last |
+| Bench | Runs | Each (min), first / fourth / fifth CI run | Together (core-minutes), first / fourth / fifth |
 |---|---|---|---|
-| trim | 24 | 5.0 to 6.9 / 6.6 to 9.2 | 133 / 175 |
-| trim_sound | 4 | 5.0 to 5.2 / 6.6 to 7.1 | 20 / 28 |
-| main | 3 | 5.0 to 5.3 / 6.5 to 6.8 | 16 / 20 |
-| psrr | 27 | 0.13 to 0.19 / 0.14 to 0.27 | 4 / 5 |
-| model | 3 | 0.9 to 1.0 / 1.1 to 1.2 | 3 / 3 |
-| stab | 3 | 0.3 to 0.4 / 0.3 to 0.4 | 1 / 1 |
-| thd, span, noise, ac | 3 each | 0.05 to 0.3 / 0.05 to 0.4 | 2 / 2 |
-| idd | 1 | 0.5 / 0.6 | 0.5 / 0.6 |
-| sar_flow, sar_bench | 1 each | 0.8 / 1.0, a few seconds | 1 / 1 |
-| all benches of signoff/nitvox.toml | | | 179 / 236 |
-| whole CI (install, build, tests, both configurations) | | 24.3 min (1457 s) / 32.0 min (1922 s); the two between 30.8 min (1846 s) and 32.2 min (1930 s) | |
+| trim | 24 | 5.0 to 6.9 / 6.6 to 9.2 / 7.6 to 10.2 | 133 / 175 / 204 |
+| trim_sound | 4 | 5.0 to 5.2 / 6.6 to 7.1 / 8.1 to 8.6 | 20 / 28 / 33 |
+| main | 3 | 5.0 to 5.3 / 6.5 to 6.8 / 8.7 to 8.8 | 16 / 20 / 26 |
+| psrr | 27 | 0.13 to 0.19 / 0.14 to 0.27 / 0.16 to 0.24 | 4 / 5 / 5 |
+| model | 3 | 0.9 to 1.0 / 1.1 to 1.2 / 1.4 to 1.6 | 3 / 3 / 4 |
+| stab | 3 | 0.3 to 0.4 / 0.3 to 0.4 / 0.4 to 0.5 | 1 / 1 / 1.5 |
+| thd, span, noise, ac | 3 each | 0.05 to 0.3 / 0.05 to 0.4 / 0.06 to 0.4 | 2 / 2 / 2 |
+| idd | 1 | 0.5 / 0.6 / 0.7 | 0.5 / 0.6 / 0.7 |
+| sar_flow, sar_bench | 1 each | 0.8 / 1.0 / 1.2, a few seconds | 1 / 1 / 1.3 |
+| all benches of signoff/nitvox.toml | | | 179 / 236 / 279 |
+| whole CI (install, build, tests, both configurations) | | 24.3 min (1457 s) / 32.0 min (1922 s) / 37.6 min (2256 s); the second and third took 30.8 min (1846 s) and 32.2 min (1930 s) | |
 
-The runs had the same decks and nothing else on the machine, yet every whole-circuit run took 28 to 35% longer in the last three, so this machine's speed varies by that much from one run to the next, and CI takes 24 to 32 minutes on it against the 30 it aims at: within it on a fast run, over it by up to 2.2 minutes on a slow one. The sign-off is 179 to 236 core-minutes, within the 240: a machine with 4 cores would take 50 to 60 minutes, and one with 2 cores 95 to 120, at CI's 120-minute stop. The 31 whole-circuit transients with a search (24 trim runs, three main runs and four trim_sound cases) keep CI this long: they are 169 of the 179 core-minutes. Each simulates every block on transistors with the SAR as about 800 standard-cell transistors, and almost all of a run is spent at the clock's 64 edges, which need 0.5 ns breakpoints where the SAR's clock buffer switches or the flops lose their state. Since the first cut (472 core-minutes) the clock stops after the search, the psrr bench sweeps both frequencies in one analysis, the breakpoints cover only the switching part of each edge, the pivot floor is 1e-15 (2.5 times faster at slow_cold), and idd runs with the clock stopped. The chain fixture now starts each operating point from generated guesses (`make nodesets`, bench/nodeset_chain.inc), which brought a solve from about 3,300 Newton iterations to 7 to 18 and the psrr runs from about a minute to 10 s, with the same figures within the operating point's tolerance. The whole-circuit fixture keeps ngspice's own start (3,100 to 3,300 iterations, about 30 s a run): with the guesses there, two of the 24 trim runs stopped with "timestep too small" 10 ns into a strobe, the stop that any change to a whole-circuit deck has moved onto one or two runs in 32. Second-order gear would halve the search runs but stopped four fast_hot samples and lost a flop's state in one slow_cold sample, so it is not used (doc/design_notes.rst, run time and operating points). The KLU solver, started from generated guesses, factors the matrix six times faster and took a trim run from about 410 s to 270 s. Its CI run took 17.9 minutes (1074 s) but stopped three of the 24 trim runs 10 to 11 ns into a strobe, so the whole-circuit decks went back to the sparse solver (doc/design_notes.rst, KLU). A shorter CI needs the cause of that stop found first: it is a collapse of the time step at a clean comparator decision, which one option or another moves from run to run but none has removed.
+The runs had the same decks and nothing else on the machine, yet every whole-circuit run took 28 to 35% longer in the second to fourth and 50 to 75% longer in the fifth than in the first, so this machine's speed varies by that much from one run to the next. A typical trim run (sample 1, beside one other run, `rusage all`) took 353 s on one day and 462 s on the day of the fifth CI run, with about the same 7,400 to 7,500 accepted time points and 36,300 to 36,600 iterations, so the work was the same and the machine slower. CI takes 24 to 38 minutes on it against the 30 it aims at: within it on a fast run, over it by up to 7.6 minutes on a slow one. The sign-off is 179 to 279 core-minutes against the 240 it aims at: a machine with 4 cores would take 50 to 75 minutes, and one with 2 cores 95 to 145, over CI's 120-minute stop on the slowest day. The 31 whole-circuit transients with a search (24 trim runs, three main runs and four trim_sound cases) keep CI this long: they are 169 of the 179 core-minutes in the first run and 263 of the 279 in the fifth. Each simulates every block on transistors with the SAR as about 800 standard-cell transistors, and almost all of a run is spent at the clock's 64 edges, which need 0.5 ns breakpoints where the SAR's clock buffer switches or the flops lose their state. Since the first cut (472 core-minutes) the clock stops after the search, the psrr bench sweeps both frequencies in one analysis, the breakpoints cover only the switching part of each edge, the pivot floor is 1e-15 (2.5 times faster at slow_cold), and idd runs with the clock stopped. The chain fixture now starts each operating point from generated guesses (`make nodesets`, bench/nodeset_chain.inc), which brought a solve from about 3,300 Newton iterations to 7 to 18 and the psrr runs from about a minute to 10 s, with the same figures within the operating point's tolerance. The whole-circuit fixture keeps ngspice's own start (3,100 to 3,300 iterations, about 30 s a run): with the guesses there, two of the 24 trim runs stopped with "timestep too small" 10 ns into a strobe, the stop that any change to a whole-circuit deck has moved onto one or two runs in 32. Second-order gear would halve the search runs but stopped four fast_hot samples and lost a flop's state in one slow_cold sample, so it is not used (doc/design_notes.rst, run time and operating points). The KLU solver, started from generated guesses, factors the matrix six times faster and took a trim run from about 410 s to 270 s. Its CI run took 17.9 minutes (1074 s) but stopped three of the 24 trim runs 10 to 11 ns into a strobe, so the whole-circuit decks went back to the sparse solver (doc/design_notes.rst, KLU). A shorter CI needs the cause of that stop found first: in the one run examined it is a collapse of the time step at a clean comparator decision, which one option or another moves from run to run but none has removed. Keeping only the vectors that a whole-circuit bench measures (`.save`) cut a trim run's memory from 544 MB to 113 MB but not its time (the same 10,163 time points; 462 s with every vector against 489 s, side by side), so the benches keep every vector.
 
 ## Layout of the repository
 

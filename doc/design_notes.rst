@@ -441,7 +441,9 @@ KLU for the whole-circuit decks
 -------------------------------
 
 The CI runs above spent 169 to 223 of their 179 to 236 core-minutes in the 31
-whole-circuit transients. A typical trim run (sample 1, sparse solver, ngspice's own start,
+whole-circuit transients. Every run in this section is a sign-off deck, or a hand run of one:
+nitvox_icb extracted (capacitance only), every other block its schematic, the SAR as
+synthesised standard cells. A typical trim run (sample 1, sparse solver, ngspice's own start,
 profiled with ``rusage all`` beside one other run) took 353 s: 10,113 time points, of which
 2,740 were rejected, and 36,303 Newton iterations, with 240 s loading the devices, 56 s
 factoring and 11 s solving. 4,599 of its 7,373 accepted points lie within 5 ns of a clock
@@ -460,11 +462,11 @@ the sparse solver also has the absolute floor that the cold circuit needs.
 Starting guesses avoid most of that path, but KLU can hold a ``.nodeset`` only on a node
 whose diagonal matrix entry a device has made ("KLU mode cannot create a new element").
 Bisecting the guesses found 48 such nodes, all where only the ends of kit resistors (r3_cmc)
-and zero-volt probes meet. ``scripts/nodeset.py`` now finds them from the netlists and leaves
-them out, with the host's source nodes and the resistors' thermal nodes (in that commit; the
-generator went back with the decks). How well the KLU
-operating point then converges depends on the guesses in a way that we cannot predict. We
-ran the operating point alone on the sign-off decks of slow_cold mismatch seeds 1 to 32:
+and zero-volt probes meet. In the KLU commit ``scripts/nodeset.py`` found them from the netlists and left
+them out, with the host's source nodes and the resistors' thermal nodes; that change went
+back with the decks. How well the KLU operating point then converges depends on the guesses
+in a way that could not be predicted. The operating point alone was run on the sign-off decks
+of slow_cold mismatch seeds 1 to 32:
 
 .. list-table::
    :header-rows: 1
@@ -542,7 +544,9 @@ The CI run of that set-up (``.ci/run`` in a fresh clone, commit "Whole-circuit d
 KLU solver, started from generated operating-point guesses") took
 1074 s in all, against 1457 to 1930 s for the CI runs above, but three of its 24 trim runs
 stopped with "timestep too small" 10 to 11 ns into a strobe: typical samples 4 and 8 (at
-530.011 and 210.010 us) and fast_hot sample 7 (210.011 us), each naming VREF. So KLU does not
+530.011 and 210.010 us) and fast_hot sample 7 (210.011 us), each naming VREF. In
+ngspice's source the named node is the last one that failed a Newton convergence test, and a
+later converged solve does not clear it, so VREF need not be where the step collapses. So KLU does not
 remove the stop at a strobe either. It only moves it, as every other change to the
 whole-circuit decks has done, and the decks went back to the sparse solver from ngspice's own
 start, the set-up of the CI runs above.

@@ -144,9 +144,9 @@ its row.
        (design notes, operating points). Five CI runs of the same decks then took 24.3,
        30.8, 32.2, 32.0 and 37.6 minutes (179 to 279 core-minutes) as the machine's speed
        varied, so CI is within its 30 minutes on a fast run and up to 7.6 minutes over on a
-       slow one, and the sign-off is over its 240 core-minutes on a slow one (README). The KLU solver with generated operating-point guesses took a CI run to 18
-       minutes but stopped three trim runs at a strobe, so it was taken back (design notes,
-       KLU). No row, corner, sample or code was dropped,
+       slow one, and the sign-off is over its 240 core-minutes on a slow one (README). The
+       KLU solver with generated operating-point guesses took a CI run to 18 minutes but
+       stopped three trim runs at a strobe, so it was taken back (design notes, KLU). No row, corner, sample or code was dropped,
        and the SAR and the clock frequency are unchanged.
      - CI time and each bench's core-minutes in the README; profile in the design notes
    * - C2

@@ -173,6 +173,8 @@ Five CI runs (`.ci/run` in a fresh clone, 8 cores, one ngspice thread a run, eig
 | all benches of signoff/nitvox.toml | | | 179 / 236 / 279 |
 | whole CI (install, build, tests, both configurations) | | 24.3 min (1457 s) / 32.0 min (1922 s) / 37.6 min (2256 s); the second and third took 30.8 min (1846 s) and 32.2 min (1930 s) | |
 
+A sixth CI run, of commit "README, notes and review: the fifth CI run of the same benches (2256 s, 279 core-minutes) and a run keeping only the measured vectors" (documents only since the fifth), took 36.8 min (2208 s) and ended with SIGNOFF PASS for both configurations; its bench times were not tabulated.
+
 The runs had the same decks and nothing else on the machine, yet every whole-circuit run took 28 to 35% longer in the second to fourth and 50 to 75% longer in the fifth than in the first, so this machine's speed varies by that much from one run to the next. A typical trim run (sample 1, beside one other run, `rusage all`) took 353 s on one day and 462 s on the day of the fifth CI run, with about the same 7,400 to 7,500 accepted time points and 36,300 to 36,600 iterations, so the work was the same and the machine slower. CI takes 24 to 38 minutes on it against the 30 it aims at: within it on a fast run, over it by up to 7.6 minutes on a slow one. The sign-off is 179 to 279 core-minutes against the 240 it aims at: a machine with 4 cores would take 50 to 75 minutes, and one with 2 cores 95 to 145, over CI's 120-minute stop on the slowest day. The 31 whole-circuit transients with a search (24 trim runs, three main runs and four trim_sound cases) keep CI this long: they are 169 of the 179 core-minutes in the first run and 263 of the 279 in the fifth. Each simulates every block on transistors with the SAR as about 800 standard-cell transistors, and almost all of a run is spent at the clock's 64 edges, which need 0.5 ns breakpoints where the SAR's clock buffer switches or the flops lose their state. Since the first cut (472 core-minutes) the clock stops after the search, the psrr bench sweeps both frequencies in one analysis, the breakpoints cover only the switching part of each edge, the pivot floor is 1e-15 (2.5 times faster at slow_cold), and idd runs with the clock stopped. The chain fixture now starts each operating point from generated guesses (`make nodesets`, bench/nodeset_chain.inc), which brought a solve from about 3,300 Newton iterations to 7 to 18 and the psrr runs from about a minute to 10 s, with the same figures within the operating point's tolerance. The whole-circuit fixture keeps ngspice's own start (3,100 to 3,300 iterations, about 30 s a run): with the guesses there, two of the 24 trim runs stopped with "timestep too small" 10 ns into a strobe, the stop that any change to a whole-circuit deck has moved onto one or two runs in 32. Second-order gear would halve the search runs but stopped four fast_hot samples and lost a flop's state in one slow_cold sample, so it is not used (doc/design_notes.rst, run time and operating points). The KLU solver, started from generated guesses, factors the matrix six times faster and took a trim run from about 410 s to 270 s. Its CI run took 17.9 minutes (1074 s) but stopped three of the 24 trim runs 10 to 11 ns into a strobe, so the whole-circuit decks went back to the sparse solver (doc/design_notes.rst, KLU). A shorter CI needs the cause of that stop found first: in the one run examined it is a collapse of the time step at a clean comparator decision, which one option or another moves from run to run but none has removed. Keeping only the vectors that a whole-circuit bench measures (`.save`) cut a trim run's memory from 544 MB to 113 MB but not its time (the same 10,163 time points; 462 s with every vector against 489 s, side by side), so the benches keep every vector.
 
 ## Layout of the repository

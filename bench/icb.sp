@@ -13,7 +13,7 @@ ibias vdd ibias 2u
 cpinbias ibias 0 1p
 
 * bias block, its other outputs drawn from diode loads as the chain's blocks would
-xbias vdd 0 vref ibias vcm ibicb ibs2d ibgain iblpfp iblpfn ibdac nitvox_bias
+xbias vdd 0 vref ibias vcm ibicb ibs2d ibgain iblpfp iblpfn ibdac vcm nitvox_bias
 xmload_s2d ibs2d ibs2d vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmload_gain ibgain ibgain vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmload_lpfp iblpfp iblpfp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -35,7 +35,7 @@ cwell_mic mic 0 12f
 cwell_cs xicb.cs 0 74f
 
 * the S2D as the follower's load, with the chain's wiring estimates
-xs2d vdd 0 vf vcm s2dp s2dn vcm ibs2d nitvox_s2d
+xs2d vdd 0 vf vcm s2dp s2dn vcm ibs2d s2d_sp s2d_sp s2d_sn s2d_sn s2d_cm s2d_cm nitvox_s2d
 cwire_vf vf 0 0.3p
 cwire_vcm vcm 0 0.5p
 cwire_s2dp s2dp 0 0.3p

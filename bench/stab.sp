@@ -1,22 +1,23 @@
 Nitvox stab: loop gain of every feedback loop in place, by voltage and current injection
-.include spice/nitvox_chain.spice
-.include bench/chain_fixture.inc
+.include bench/chain_probed.inc
+.include bench/chain_host.inc
+xchain vdd vddl 0 vref ibias mic outp outn t0 t1 t2 t3 t4 t5 h nitvox_chain_probed
 .options gmin=1e-15
 vsrc src 0 dc 0 ac 0
 
 * current injection at each loop's probe, off unless a loop is measured
 iinjvcm 0 xchain.vcm dc 0 ac 0
-iinjs2dp 0 xchain.xs2d.sp dc 0 ac 0
-iinjs2dn 0 xchain.xs2d.sn dc 0 ac 0
-iinjs2dcm 0 xchain.xs2d.cms dc 0 ac 0
+iinjs2dp 0 xchain.s2d_sp dc 0 ac 0
+iinjs2dn 0 xchain.s2d_sn dc 0 ac 0
+iinjs2dcm 0 xchain.s2d_cm dc 0 ac 0
 iinjgainp 0 xchain.sump dc 0 ac 0
 iinjgainn 0 xchain.sumn dc 0 ac 0
-iinjgaincm 0 xchain.xgain.cms dc 0 ac 0
+iinjgaincm 0 xchain.gain_cm dc 0 ac 0
 iinjlpfp 0 outp dc 0 ac 0
 iinjlpfn 0 outn dc 0 ac 0
 
-* Every loop but the follower's has a zero-volt probe between its feedback node and the gate
-* that closes it. A voltage injected there alone misreads a loop whose gate side is not a far
+* Every loop but the follower's is broken by a zero-volt probe between the two pins that
+* nitvox_chain joins, its feedback node and the gate that closes it. A voltage injected there alone misreads a loop whose gate side is not a far
 * higher impedance than its feedback side, as at the S2D's 6 pF input pair behind 50 kOhm, so
 * each loop is run twice: with the probe driven (Tv = -v(feedback)/v(gate)), and with a current
 * injected at the feedback node (Ti = (1 - i_gate)/i_gate, i_gate through the probe). Middlebrook's
@@ -40,14 +41,14 @@ let pm_follower_deg = 180 + phase_deg
 print pm_follower_deg crossing_hz
 alter vsrc acmag=0
 
-alter @v.xchain.xbias.vprobe_vcm[acmag]=1
+alter @v.xchain.vprobe_vcm[acmag]=1
 ac dec 40 10 1g
-let tv = -v(xchain.vcm) / v(xchain.xbias.fbg)
+let tv = -v(xchain.vcm) / v(xchain.vcmfb)
 set voltage_plot = $curplot
-alter @v.xchain.xbias.vprobe_vcm[acmag]=0
+alter @v.xchain.vprobe_vcm[acmag]=0
 alter @iinjvcm[acmag]=1
 ac dec 40 10 1g
-let i_gate = i(v.xchain.xbias.vprobe_vcm)
+let i_gate = i(v.xchain.vprobe_vcm)
 let ti = (1 - i_gate) / i_gate
 let tv = {$voltage_plot}.tv
 let loop = (tv * ti - 1) / (tv + ti + 2)
@@ -59,19 +60,19 @@ let pm_vcm_deg = 180 + phase_deg
 print pm_vcm_deg crossing_hz
 alter @iinjvcm[acmag]=0
 
-alter @v.xchain.xs2d.vprobe_dmp[acmag]=1
-alter @v.xchain.xs2d.vprobe_dmn[acmag]=1
-alter @v.xchain.xs2d.vprobe_dmn[acphase]=180
+alter @v.xchain.vprobe_s2dp[acmag]=1
+alter @v.xchain.vprobe_s2dn[acmag]=1
+alter @v.xchain.vprobe_s2dn[acphase]=180
 ac dec 40 10 1g
-let tv = -v(xchain.xs2d.sp) / v(xchain.xs2d.gp)
+let tv = -v(xchain.s2d_sp) / v(xchain.s2d_gp)
 set voltage_plot = $curplot
-alter @v.xchain.xs2d.vprobe_dmp[acmag]=0
-alter @v.xchain.xs2d.vprobe_dmn[acmag]=0
+alter @v.xchain.vprobe_s2dp[acmag]=0
+alter @v.xchain.vprobe_s2dn[acmag]=0
 alter @iinjs2dp[acmag]=1
 alter @iinjs2dn[acmag]=1
 alter @iinjs2dn[acphase]=180
 ac dec 40 10 1g
-let i_gate = i(v.xchain.xs2d.vprobe_dmp)
+let i_gate = i(v.xchain.vprobe_s2dp)
 let ti = (1 - i_gate) / i_gate
 let tv = {$voltage_plot}.tv
 let loop = (tv * ti - 1) / (tv + ti + 2)
@@ -85,14 +86,14 @@ print pm_s2d_deg crossing_hz
 alter @iinjs2dp[acmag]=0
 alter @iinjs2dn[acmag]=0
 
-alter @v.xchain.xs2d.vprobe_cm[acmag]=1
+alter @v.xchain.vprobe_s2dcm[acmag]=1
 ac dec 40 10 1g
-let tv = -v(xchain.xs2d.cms) / v(xchain.xs2d.cmg)
+let tv = -v(xchain.s2d_cm) / v(xchain.s2d_cmg)
 set voltage_plot = $curplot
-alter @v.xchain.xs2d.vprobe_cm[acmag]=0
+alter @v.xchain.vprobe_s2dcm[acmag]=0
 alter @iinjs2dcm[acmag]=1
 ac dec 40 10 1g
-let i_gate = i(v.xchain.xs2d.vprobe_cm)
+let i_gate = i(v.xchain.vprobe_s2dcm)
 let ti = (1 - i_gate) / i_gate
 let tv = {$voltage_plot}.tv
 let loop = (tv * ti - 1) / (tv + ti + 2)
@@ -105,19 +106,19 @@ echo "s2d common-mode loop"
 print pm_s2d_deg crossing_hz
 alter @iinjs2dcm[acmag]=0
 
-alter @v.xchain.xgain.vprobe_dmp[acmag]=1
-alter @v.xchain.xgain.vprobe_dmn[acmag]=1
-alter @v.xchain.xgain.vprobe_dmn[acphase]=180
+alter @v.xchain.vprobe_gainp[acmag]=1
+alter @v.xchain.vprobe_gainn[acmag]=1
+alter @v.xchain.vprobe_gainn[acphase]=180
 ac dec 40 10 1g
-let tv = -v(xchain.sump) / v(xchain.xgain.gp)
+let tv = -v(xchain.sump) / v(xchain.gain_gp)
 set voltage_plot = $curplot
-alter @v.xchain.xgain.vprobe_dmp[acmag]=0
-alter @v.xchain.xgain.vprobe_dmn[acmag]=0
+alter @v.xchain.vprobe_gainp[acmag]=0
+alter @v.xchain.vprobe_gainn[acmag]=0
 alter @iinjgainp[acmag]=1
 alter @iinjgainn[acmag]=1
 alter @iinjgainn[acphase]=180
 ac dec 40 10 1g
-let i_gate = i(v.xchain.xgain.vprobe_dmp)
+let i_gate = i(v.xchain.vprobe_gainp)
 let ti = (1 - i_gate) / i_gate
 let tv = {$voltage_plot}.tv
 let loop = (tv * ti - 1) / (tv + ti + 2)
@@ -131,14 +132,14 @@ print pm_gain_deg crossing_hz
 alter @iinjgainp[acmag]=0
 alter @iinjgainn[acmag]=0
 
-alter @v.xchain.xgain.vprobe_cm[acmag]=1
+alter @v.xchain.vprobe_gaincm[acmag]=1
 ac dec 40 10 1g
-let tv = -v(xchain.xgain.cms) / v(xchain.xgain.cmg)
+let tv = -v(xchain.gain_cm) / v(xchain.gain_cmg)
 set voltage_plot = $curplot
-alter @v.xchain.xgain.vprobe_cm[acmag]=0
+alter @v.xchain.vprobe_gaincm[acmag]=0
 alter @iinjgaincm[acmag]=1
 ac dec 40 10 1g
-let i_gate = i(v.xchain.xgain.vprobe_cm)
+let i_gate = i(v.xchain.vprobe_gaincm)
 let ti = (1 - i_gate) / i_gate
 let tv = {$voltage_plot}.tv
 let loop = (tv * ti - 1) / (tv + ti + 2)
@@ -151,14 +152,14 @@ echo "gain common-mode loop"
 print pm_gain_deg crossing_hz
 alter @iinjgaincm[acmag]=0
 
-alter @v.xchain.xlpfp.vprobe_buf[acmag]=1
+alter @v.xchain.vprobe_lpfp[acmag]=1
 ac dec 40 10 1g
-let tv = -v(outp) / v(xchain.xlpfp.fbg)
+let tv = -v(outp) / v(xchain.lpfp_fb)
 set voltage_plot = $curplot
-alter @v.xchain.xlpfp.vprobe_buf[acmag]=0
+alter @v.xchain.vprobe_lpfp[acmag]=0
 alter @iinjlpfp[acmag]=1
 ac dec 40 10 1g
-let i_gate = i(v.xchain.xlpfp.vprobe_buf)
+let i_gate = i(v.xchain.vprobe_lpfp)
 let ti = (1 - i_gate) / i_gate
 let tv = {$voltage_plot}.tv
 let loop = (tv * ti - 1) / (tv + ti + 2)
@@ -171,14 +172,14 @@ echo "filter buffer P"
 print pm_lpf_deg crossing_hz
 alter @iinjlpfp[acmag]=0
 
-alter @v.xchain.xlpfn.vprobe_buf[acmag]=1
+alter @v.xchain.vprobe_lpfn[acmag]=1
 ac dec 40 10 1g
-let tv = -v(outn) / v(xchain.xlpfn.fbg)
+let tv = -v(outn) / v(xchain.lpfn_fb)
 set voltage_plot = $curplot
-alter @v.xchain.xlpfn.vprobe_buf[acmag]=0
+alter @v.xchain.vprobe_lpfn[acmag]=0
 alter @iinjlpfn[acmag]=1
 ac dec 40 10 1g
-let i_gate = i(v.xchain.xlpfn.vprobe_buf)
+let i_gate = i(v.xchain.vprobe_lpfn)
 let ti = (1 - i_gate) / i_gate
 let tv = {$voltage_plot}.tv
 let loop = (tv * ti - 1) / (tv + ti + 2)

@@ -1,6 +1,6 @@
 * nitvox_bias: IBIAS mirrors and the buffered VCM reference
 
-.subckt nitvox_bias VDD VSS VREF IBIAS VCM IBICB IBS2D IBGAIN IBLPFP IBLPFN IBDAC
+.subckt nitvox_bias VDD VSS VREF IBIAS VCM IBICB IBS2D IBGAIN IBLPFP IBLPFN IBDAC VCMFB
 
 * reference, wide-swing cascode so the IBIAS pin sits at one Vgs
 xref nref IBIAS VSS VSS sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -45,10 +45,11 @@ xcfilt tap VSS cap_cmim w=57.7u l=57.7u
 xtail cs pb VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair, bulk at the common source, 600 um2 a device for 1/f noise
+* The feedback gate is its own pin (VCMFB), joined to VCM one level up, so that a bench can
+* break the loop.
 * W/L = 67 keeps it near weak inversion, so the load's noise is divided by a large gm
 xinp x tap cs cs sg13_hv_pmos w=200u l=3u ng=1 as=68p ad=68p ps=400.7u pd=400.7u
-xinn y fbg cs cs sg13_hv_pmos w=200u l=3u ng=1 as=68p ad=68p ps=400.7u pd=400.7u
-vprobe_vcm VCM fbg dc 0 ac 0
+xinn y VCMFB cs cs sg13_hv_pmos w=200u l=3u ng=1 as=68p ad=68p ps=400.7u pd=400.7u
 
 * mirror load
 xloaddio y y VSS VSS sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

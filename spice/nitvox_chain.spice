@@ -3,18 +3,19 @@
 .subckt nitvox_chain VDD VDDL VSS VREF IBIAS MIC OUTP OUTN T0 T1 T2 T3 T4 T5 H
 
 * bias and VCM
-xbias VDD VSS VREF IBIAS VCM ibicb ibs2d ibgain iblpfp iblpfn ibdac nitvox_bias
+xbias VDD VSS VREF IBIAS VCM ibicb ibs2d ibgain iblpfp iblpfn ibdac VCM nitvox_bias
 
 * input conversion
 xicb VDD VSS VREF MIC VF ibicb nitvox_icb
 
-* single-ended to differential, then x12.02
-xs2d VDD VSS VF VCM s2dp s2dn VCM ibs2d nitvox_s2d
-xgain VDD VSS s2dp s2dn gainp gainn sump sumn VCM ibgain nitvox_gain
+* single-ended to differential, then x12.02; each loop break (summing node and its gate,
+* CM sense and CMFB gate, buffer output and its own input) is one net here
+xs2d VDD VSS VF VCM s2dp s2dn VCM ibs2d s2d_sp s2d_sp s2d_sn s2d_sn s2d_cm s2d_cm nitvox_s2d
+xgain VDD VSS s2dp s2dn gainp gainn sump sumn VCM ibgain sump sumn gain_cm gain_cm nitvox_gain
 
 * filters, one a side
-xlpfp VDD VSS gainp OUTP iblpfp nitvox_lpf
-xlpfn VDD VSS gainn OUTN iblpfn nitvox_lpf
+xlpfp VDD VSS gainp OUTP iblpfp OUTP nitvox_lpf
+xlpfn VDD VSS gainn OUTN iblpfn OUTN nitvox_lpf
 
 * trim DAC into the summing nodes
 xdac VDD VSS ibdac sump sumn t0h t0hn t1h t1hn t2h t2hn t3h t3hn t4h t4hn t5h t5hn hh hhn nitvox_dac

@@ -1,6 +1,6 @@
 * nitvox_gain: fully differential gain stage, OUTP - OUTN = -12.02 (INP - INN)
 
-.subckt nitvox_gain VDD VSS INP INN OUTP OUTN SUMP SUMN VCM IB
+.subckt nitvox_gain VDD VSS INP INN OUTP OUTN SUMP SUMN VCM IB GP GN CMS CMG
 
 * bias mirror, 2 uA a 4u/2u unit
 xmb IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
@@ -42,13 +42,10 @@ xrfn11 fn10 fn11 VSS rppd w=1u l=77.57u b=0
 xrfn12 fn11 fn12 VSS rppd w=1u l=77.57u b=0
 xrfn13 fn12 OUTN VSS rppd w=1u l=1.28u b=0
 
-* loop probes
-vprobe_dmp SUMP gp dc 0 ac 0
-vprobe_dmn SUMN gn dc 0 ac 0
-
-* input pair, 600 um2 each for flicker noise, own wells tied to the tail
-xm1 dn gp tail tail sg13_hv_pmos w=200u l=3u ng=1 as=100p ad=100p ps=401u pd=401u
-xm2 dp gn tail tail sg13_hv_pmos w=200u l=3u ng=1 as=100p ad=100p ps=401u pd=401u
+* Input pair, 600 um2 each for flicker noise, own wells tied to the tail. Its gates are pins
+* of their own (GP, GN), joined to SUMP and SUMN one level up, so that a bench can break the loop.
+xm1 dn GP tail tail sg13_hv_pmos w=200u l=3u ng=1 as=100p ad=100p ps=401u pd=401u
+xm2 dp GN tail tail sg13_hv_pmos w=200u l=3u ng=1 as=100p ad=100p ps=401u pd=401u
 
 * first-stage loads driven by the CMFB, 24k degeneration (0.48 V) for low noise current
 xm3 dn cmfb sdn VSS sg13_hv_nmos w=80u l=8u ng=1 as=40p ad=40p ps=161u pd=161u
@@ -66,15 +63,14 @@ xrzp ccp dp VSS rppd w=1u l=11.4u b=0
 xccn OUTN ccn cap_cmim w=51.6u l=51.6u
 xrzn ccn dn VSS rppd w=1u l=11.4u b=0
 
-* CM sense, 250k a side
-xrsp OUTP cms VSS rppd w=0.5u l=486u b=0
-xrsn OUTN cms VSS rppd w=0.5u l=486u b=0
-vprobe_cm cms cmg dc 0 ac 0
+* CM sense, 250k a side, out on CMS and back on CMG to the CMFB pair
+xrsp OUTP CMS VSS rppd w=0.5u l=486u b=0
+xrsn OUTN CMS VSS rppd w=0.5u l=486u b=0
 
 * CMFB pair, 10 uA a side into half-size copies of the loads. The CM loop has unity
 * feedback where the DM loop has 1/13, so its gm is cut to about 1/160k by a resistor
 * between split tails, which costs no headroom.
-xm9 cmfb cmg cm9 cm9 sg13_hv_pmos w=20u l=2u ng=1 as=10p ad=10p ps=41u pd=41u
+xm9 cmfb CMG cm9 cm9 sg13_hv_pmos w=20u l=2u ng=1 as=10p ad=10p ps=41u pd=41u
 xm10 cmx VCM cm10 cm10 sg13_hv_pmos w=20u l=2u ng=1 as=10p ad=10p ps=41u pd=41u
 xrdeg cm9 cm10 VSS rppd w=0.5u l=314.9u b=0
 xm12 cmfb cmfb s12 VSS sg13_hv_nmos w=40u l=8u ng=1 as=20p ad=20p ps=81u pd=81u

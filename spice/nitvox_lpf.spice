@@ -1,6 +1,6 @@
 * nitvox_lpf: unity-gain Sallen-Key low-pass, Q = 0.707, f_c about 11.5 kHz
 
-.subckt nitvox_lpf VDD VSS IN OUT IB
+.subckt nitvox_lpf VDD VSS IN OUT IB FB
 
 * R = 1 MOhm, four 250k rppd units each
 xr1a IN r1a VSS rppd w=0.5u l=492.1u b=0
@@ -25,13 +25,11 @@ xmb IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
 xmtail tail IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=10 as=2p ad=2p ps=9u pd=9u
 xmout OUT IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=35 as=2p ad=2p ps=9u pd=9u
 
-* follower loop probe
-vprobe_buf OUT fbg dc 0 ac 0
-
-* input pair, wide and with wells tied to the tail for a low Vsg, because the input reaches
-* 1.71 V before trim and the tail must stay saturated at 3.0 V
+* Input pair, wide and with wells tied to the tail for a low Vsg, because the input reaches
+* 1.71 V before trim and the tail must stay saturated at 3.0 V. The follower's feedback gate is
+* its own pin (FB), joined to OUT one level up, so that a bench can break the loop.
 xm1 d2 inp tail tail sg13_hv_pmos w=80u l=2u ng=1 as=40p ad=40p ps=81u pd=81u
-xm2 d1 fbg tail tail sg13_hv_pmos w=80u l=2u ng=1 as=40p ad=40p ps=81u pd=81u
+xm2 d1 FB tail tail sg13_hv_pmos w=80u l=2u ng=1 as=40p ad=40p ps=81u pd=81u
 
 * mirror load, long for low noise
 xm3 d1 d1 VSS VSS sg13_hv_nmos w=20u l=4u ng=1 as=10p ad=10p ps=41u pd=41u

@@ -1,6 +1,6 @@
 * nitvox_s2d: unity-gain fully differential stage, OUTP - OUTN = -(INP - INN)
 
-.subckt nitvox_s2d VDD VSS INP INN OUTP OUTN VCM IB
+.subckt nitvox_s2d VDD VSS INP INN OUTP OUTN VCM IB SP GP SN GN CMS CMG
 
 * bias mirror, 2 uA a 4u/2u unit (low Vdsat keeps the tails saturated at 3.0 V)
 xmb IB IB VDD VDD sg13_hv_pmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u
@@ -26,13 +26,10 @@ xrfn2 fn OUTN VSS rppd w=1u l=194.35u b=0
 xcfp OUTP SP cap_cmim w=34u l=34u
 xcfn OUTN SN cap_cmim w=34u l=34u
 
-* loop probes
-vprobe_dmp SP gp dc 0 ac 0
-vprobe_dmn SN gn dc 0 ac 0
-
-* input pair, 1250 um2 each for flicker noise, own wells tied to the tail
-xm1 dn gp tail tail sg13_hv_pmos w=250u l=5u ng=1 as=125p ad=125p ps=501u pd=501u
-xm2 dp gn tail tail sg13_hv_pmos w=250u l=5u ng=1 as=125p ad=125p ps=501u pd=501u
+* Input pair, 1250 um2 each for flicker noise, own wells tied to the tail. Its gates are pins
+* of their own (GP, GN), joined to SP and SN one level up, so that a bench can break the loop.
+xm1 dn GP tail tail sg13_hv_pmos w=250u l=5u ng=1 as=125p ad=125p ps=501u pd=501u
+xm2 dp GN tail tail sg13_hv_pmos w=250u l=5u ng=1 as=125p ad=125p ps=501u pd=501u
 
 * first-stage loads driven by the CMFB. The 40k degeneration (0.48 V) brings their noise
 * current down to about that of the resistor, which the input pair alone could not hide.
@@ -51,14 +48,13 @@ xrzp ccp dp VSS rppd w=1u l=12u b=0
 xccn OUTN ccn cap_cmim w=40u l=40u
 xrzn ccn dn VSS rppd w=1u l=12u b=0
 
-* CM sense, 250k a side
-xrsp OUTP cms VSS rppd w=0.5u l=486u b=0
-xrsn OUTN cms VSS rppd w=0.5u l=486u b=0
-vprobe_cm cms cmg dc 0 ac 0
+* CM sense, 250k a side, out on CMS and back on CMG to the CMFB pair
+xrsp OUTP CMS VSS rppd w=0.5u l=486u b=0
+xrsn OUTN CMS VSS rppd w=0.5u l=486u b=0
 
 * CMFB pair, 12 uA a side into copies of the loads. An 80k resistor between split tails
 * cuts its gm, which keeps the CM loop below the pole of the heavily loaded cmfb node.
-xm9 cmfb cmg cm9 cm9 sg13_hv_pmos w=20u l=2u ng=1 as=10p ad=10p ps=41u pd=41u
+xm9 cmfb CMG cm9 cm9 sg13_hv_pmos w=20u l=2u ng=1 as=10p ad=10p ps=41u pd=41u
 xm10 cmx VCM cm10 cm10 sg13_hv_pmos w=20u l=2u ng=1 as=10p ad=10p ps=41u pd=41u
 xrdeg cm9 cm10 VSS rppd w=0.5u l=157.3u b=0
 xm12 cmfb cmfb s12 VSS sg13_hv_nmos w=40u l=8u ng=1 as=20p ad=20p ps=81u pd=81u

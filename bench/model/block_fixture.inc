@@ -7,7 +7,7 @@ rrefhost vrefhost vref 1k
 cpinref vref 0 1p
 ibias vdd ibias 2u
 cpinbias ibias 0 1p
-xbias vdd 0 vref ibias vcm ibicb ibs2d ibgain iblpfp iblpfn ibdac nitvox_bias
+xbias vdd 0 vref ibias vcm ibicb ibs2d ibgain iblpfp iblpfn ibdac vcm nitvox_bias
 cwire_vcm vcm 0 0.5p
 
 .options gmin=1e-15 itl1=1000 pivtol=1e-15

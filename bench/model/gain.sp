@@ -5,7 +5,7 @@ Nitvox model: gain stage with the DAC at code 32, loaded by both filters
 vdiff diff 0 dc 0 ac 0
 einp inp vcm diff 0 0.5
 einn inn vcm diff 0 -0.5
-xdut vdd 0 inp inn gainp gainn sump sumn vcm ibgain nitvox_gain
+xdut vdd 0 inp inn gainp gainn sump sumn vcm ibgain sump sumn gain_cm gain_cm nitvox_gain
 cwire_gainp gainp 0 0.3p
 cwire_gainn gainn 0 0.3p
 cwire_sump sump 0 0.1p
@@ -28,8 +28,8 @@ eb5 b5n 0 vdd b5 1
 xdac vdd 0 ibdac sump sumn b0 b0n b1 b1n b2 b2n b3 b3n b4 b4n b5 b5n 0 vdd nitvox_dac
 
 * load
-xlpfp vdd 0 gainp outp iblpfp nitvox_lpf
-xlpfn vdd 0 gainn outn iblpfn nitvox_lpf
+xlpfp vdd 0 gainp outp iblpfp outp nitvox_lpf
+xlpfn vdd 0 gainn outn iblpfn outn nitvox_lpf
 cloadp outp 0 2.3p
 cloadn outn 0 2.3p
 

@@ -7,7 +7,7 @@ cwell_pair xdut.cs 0 74f
 xdut vdd 0 vref mic vf ibicb nitvox_icb
 cwire_vf vf 0 0.3p
 
-xload vdd 0 vf vcm s2dp s2dn vcm ibs2d nitvox_s2d
+xload vdd 0 vf vcm s2dp s2dn vcm ibs2d s2d_sp s2d_sp s2d_sn s2d_sn s2d_cm s2d_cm nitvox_s2d
 cwire_s2dp s2dp 0 0.3p
 cwire_s2dn s2dn 0 0.3p
 

@@ -2,9 +2,9 @@ Nitvox model: one filter section, driven from VCM's level, with the output load
 .include bench/model/block_fixture.inc
 
 vin in 0 dc 1.2 ac 0
-xdut vdd 0 in out iblpfp nitvox_lpf
+xdut vdd 0 in out iblpfp out nitvox_lpf
 * the other section keeps the bias block's load as in the chain
-xother vdd 0 in outn iblpfn nitvox_lpf
+xother vdd 0 in outn iblpfn outn nitvox_lpf
 cload out 0 2.3p
 cloadn outn 0 2.3p
 

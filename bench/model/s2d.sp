@@ -5,13 +5,13 @@ Nitvox model: S2D, VF from a quiet source at VCM's level, loaded by the gain sta
 * source is set to VCM's operating point before the analyses
 vlevel vfq 0 dc 1.2
 vin vfin vfq dc 0 ac 0
-xdut vdd 0 vfin vcm s2dp s2dn vcm ibs2d nitvox_s2d
+xdut vdd 0 vfin vcm s2dp s2dn vcm ibs2d s2d_sp s2d_sp s2d_sn s2d_sn s2d_cm s2d_cm nitvox_s2d
 cwire_s2dp s2dp 0 0.3p
 cwire_s2dn s2dn 0 0.3p
 
 * load: the gain stage without its DAC, its outputs loaded by wiring alone, because the
 * S2D sees only its 20k input resistors into the summing nodes
-xload vdd 0 s2dp s2dn gainp gainn sump sumn vcm ibgain nitvox_gain
+xload vdd 0 s2dp s2dn gainp gainn sump sumn vcm ibgain sump sumn gain_cm gain_cm nitvox_gain
 cwire_gainp gainp 0 0.3p
 cwire_gainn gainn 0 0.3p
 

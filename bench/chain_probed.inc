@@ -1,0 +1,54 @@
+* nitvox_chain wired as spice/nitvox_chain.spice, with a zero-volt probe between the two pins of
+* every loop break, for the benches that measure loop gain. Keep it in step with the chain.
+* Each probe runs from the feedback side to the gate side, as the pins are named.
+
+.subckt nitvox_chain_probed VDD VDDL VSS VREF IBIAS MIC OUTP OUTN T0 T1 T2 T3 T4 T5 H
+
+* bias and VCM
+xbias VDD VSS VREF IBIAS VCM ibicb ibs2d ibgain iblpfp iblpfn ibdac vcmfb nitvox_bias
+vprobe_vcm VCM vcmfb dc 0 ac 0
+
+* input conversion
+xicb VDD VSS VREF MIC VF ibicb nitvox_icb
+
+* single-ended to differential, then x12.02
+xs2d VDD VSS VF VCM s2dp s2dn VCM ibs2d s2d_sp s2d_gp s2d_sn s2d_gn s2d_cm s2d_cmg nitvox_s2d
+vprobe_s2dp s2d_sp s2d_gp dc 0 ac 0
+vprobe_s2dn s2d_sn s2d_gn dc 0 ac 0
+vprobe_s2dcm s2d_cm s2d_cmg dc 0 ac 0
+xgain VDD VSS s2dp s2dn gainp gainn sump sumn VCM ibgain gain_gp gain_gn gain_cm gain_cmg nitvox_gain
+vprobe_gainp sump gain_gp dc 0 ac 0
+vprobe_gainn sumn gain_gn dc 0 ac 0
+vprobe_gaincm gain_cm gain_cmg dc 0 ac 0
+
+* filters, one a side
+xlpfp VDD VSS gainp OUTP iblpfp lpfp_fb nitvox_lpf
+vprobe_lpfp OUTP lpfp_fb dc 0 ac 0
+xlpfn VDD VSS gainn OUTN iblpfn lpfn_fb nitvox_lpf
+vprobe_lpfn OUTN lpfn_fb dc 0 ac 0
+
+* trim DAC into the summing nodes
+xdac VDD VSS ibdac sump sumn t0h t0hn t1h t1hn t2h t2hn t3h t3hn t4h t4hn t5h t5hn hh hhn nitvox_dac
+
+* trim bits up to VDD
+xls0 VDDL VDD VSS T0 t0h t0hn nitvox_lsup
+xls1 VDDL VDD VSS T1 t1h t1hn nitvox_lsup
+xls2 VDDL VDD VSS T2 t2h t2hn nitvox_lsup
+xls3 VDDL VDD VSS T3 t3h t3hn nitvox_lsup
+xls4 VDDL VDD VSS T4 t4h t4hn nitvox_lsup
+xls5 VDDL VDD VSS T5 t5h t5hn nitvox_lsup
+xlsh VDDL VDD VSS H hh hhn nitvox_lsup
+
+* estimated wiring between blocks
+cwire_vf VF VSS 0.3p
+cwire_vcm VCM VSS 0.5p
+cwire_s2dp s2dp VSS 0.3p
+cwire_s2dn s2dn VSS 0.3p
+cwire_gainp gainp VSS 0.3p
+cwire_gainn gainn VSS 0.3p
+cwire_sump sump VSS 0.1p
+cwire_sumn sumn VSS 0.1p
+cwire_outp OUTP VSS 0.3p
+cwire_outn OUTN VSS 0.3p
+
+.ends nitvox_chain_probed

@@ -32,14 +32,16 @@ benches: $(BUILD)/bench/clock.inc
 $(BUILD)/bench/clock.inc: scripts/clock_pwl.py
 	$(PYTHON) scripts/clock_pwl.py $@ --periods 32
 
-# input conversion block, drawn by script; the project's own check of LU.b and wide-metal spacing
-layout: $(BUILD)/layout/nitvox_icb.gds
+# input conversion block and signal path, each drawn by its own script; the project's own
+# check of LU.b and wide-metal spacing
+DRAWN := nitvox_icb nitvox_s2d nitvox_gain nitvox_lpf nitvox_bias
+layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
 
-$(BUILD)/layout/nitvox_icb.gds: layout/nitvox_icb.py
-	$(PYTHON) layout/nitvox_icb.py $@
+$(BUILD)/layout/%.gds: layout/%.py
+	$(PYTHON) layout/$*.py $@
 
 rules: layout
-	$(PYTHON) scripts/rules.py $(BUILD)/layout/nitvox_icb.gds
+	for cell in $(DRAWN); do $(PYTHON) scripts/rules.py $(BUILD)/layout/$$cell.gds || exit 1; done
 
 test: sar benches layout rules
 	$(PYTHON) -m pytest -q tests

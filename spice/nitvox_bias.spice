@@ -38,7 +38,7 @@ xrdiv6 r5 r6 VSS rppd w=1u l=48u b=0
 xrdiv7 r6 r7 VSS rppd w=1u l=48u b=0
 xrdiv8 r7 VSS VSS rppd w=1u l=48u b=0
 
-* tap filter against reference noise and kickback, corner near 600 kHz
+* tap filter against reference noise and kickback, 5 pF on the tap's 25 kOhm, corner near 1.3 MHz
 xcfilt tap VSS cap_cmim w=57.7u l=57.7u
 
 * buffer tail, 12 uA, which halves the load's noise share against 6 uA
@@ -59,8 +59,10 @@ xloadout x y VSS VSS sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 xdrv VCM x VSS VSS sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xsrc VCM pb VDD VDD sg13_hv_pmos w=4u l=2u ng=1 m=15 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Miller compensation, 8 pF for 45 degrees with 5 pF of load, and a 4 kOhm zero-nulling resistor
-xcc VCM cz cap_cmim w=73u l=73u
+* Miller compensation, 8 pF for 45 degrees with 5 pF of load, and a 4 kOhm zero-nulling resistor.
+* Two 4 pF units, because the cmim PCell stops at 8 pF and one 73 um square is 8.005 pF.
+xcca VCM cz cap_cmim w=51.6u l=51.6u
+xccb VCM cz cap_cmim w=51.6u l=51.6u
 xrz cz x VSS rppd w=0.5u l=7.6u b=0
 
 .ends nitvox_bias

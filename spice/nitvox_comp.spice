@@ -37,4 +37,16 @@ xb1p bm1 outp VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xb2p QN Q bm1 VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xb1n QN outp VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xb2n QN Q VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Estimated wiring, 0.1 fF/um as the drawn blocks extract. The latch nodes are matched pairs
+* of about 5 um, the clock line reaches five gates (about 10 um), the rest are local.
+cwire_clkb clkb VSS 1f
+cwire_tail tail VSS 0.5f
+cwire_dp dp VSS 0.5f
+cwire_dn dn VSS 0.5f
+cwire_outp outp VSS 0.5f
+cwire_outn outn VSS 0.5f
+cwire_qm1 qm1 VSS 0.3f
+cwire_bm1 bm1 VSS 0.3f
+cwire_q Q VSS 0.5f
+cwire_qn QN VSS 0.5f
 .ends

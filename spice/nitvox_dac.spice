@@ -9,6 +9,9 @@ xcasc casc VBC src VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * switches carry 33 nA with 1.8 V of overdrive, so minimum size
 xswp SUMP T casc VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xswn SUMN TN casc VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* estimated wiring, 0.1 fF/um as the drawn blocks extract, about 3 um a local node
+cwire_src src VSS 0.3f
+cwire_casc casc VSS 0.4f
 .ends
 
 * Half unit: two unit sinks in series make a 2L sink at half the current
@@ -18,6 +21,10 @@ xsinkb src VBN mid VSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xcasc casc VBC src VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xswp SUMP T casc VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xswn SUMN TN casc VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* estimated wiring, 0.1 fF/um as the drawn blocks extract, about 3 um a local node
+cwire_mid mid VSS 0.3f
+cwire_src src VSS 0.3f
+cwire_casc casc VSS 0.4f
 .ends
 
 .subckt nitvox_dac VDD VSS IB SUMP SUMN T0 T0N T1 T1N T2 T2N T3 T3N T4 T4N T5 T5N H HN
@@ -102,4 +109,10 @@ xu5_31 SUMP SUMN T5 T5N vbn vbc VSS nitvox_dac_unit
 
 * half unit, moved to SUMP when DONE rises
 xhalf SUMP SUMN H HN vbn vbc VSS nitvox_dac_half
+
+* Estimated wiring, 0.1 fF/um as the drawn blocks extract. The bias lines run the length of
+* the 64-unit array (about 200 um) and the reference's 61 sinks share one local net.
+cwire_vbn vbn VSS 20f
+cwire_vbc vbc VSS 20f
+cwire_rsrc rsrc VSS 5f
 .ends

@@ -20,4 +20,8 @@ xbop OUT nodeb VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u
 xbon OUT nodeb VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbbp OUTB node VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbbn OUTB node VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* estimated wiring, 0.1 fF/um as the drawn blocks extract, about 5 um a node
+cwire_inb inb VSS 0.5f
+cwire_node node VSS 0.5f
+cwire_nodeb nodeb VSS 0.5f
 .ends

@@ -12,8 +12,15 @@ xlss VDDL VDD VSS strobe strobeh strobehn nitvox_lsup
 xcomp VDD VSS OUTP OUTN strobeh q qn nitvox_comp
 xlsd VDDL VSS qn decision nitvox_lsdn
 
-* estimated wiring
-cwire_strobeh strobeh VSS 50f
-cwire_decision decision VSS 20f
+* estimated wiring, 0.1 fF/um as the drawn blocks extract
+cwire_strobe strobe VSS 5f
+cwire_strobeh strobeh VSS 10f
+cwire_strobehn strobehn VSS 2f
+cwire_q q VSS 2f
+cwire_qn qn VSS 5f
+cwire_decision decision VSS 10f
+cwire_clk CLK VSS 10f
+cwire_rst RST_N VSS 10f
+cwire_done DONE VSS 10f
 
 .ends nitvox_top

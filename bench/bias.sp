@@ -11,9 +11,7 @@ xchain vdd vddl 0 vref ibias mic outp outn t0 t1 t2 t3 t4 t5 h nitvox_chain_prob
 .options gmin=1e-15
 vsrc src 0 dc 0 ac 0
 
-* n-well of the VCM buffer's input pair on its common source (46.0 um x 55.0 um at 1.9 V), from
-* the kit's junction data, because the extraction leaves wells out
-cwell_vcm_pair xchain.xbias.cs 0 153f
+* The host fixture carries the n-wells that the extraction leaves out.
 
 * current injection at the VCM buffer's output, off unless the loop is measured
 iinjvcm 0 xchain.vcm dc 0 ac 0

@@ -23,6 +23,19 @@ cp1 mic 0 0.1p
 cwell_mic mic 0 12f
 cwell_pair xtop.xchain.xicb.cs 0 74f
 
+* n-wells of the signal path on nodes that are not supplies, from the drawn wells and the kit's
+* ddnwpsub junction data (area, sidewall and corner terms) at each node's typical bias
+* S2D: input pair on tail 108.8 x 37.5 um at 1.95 V, CMFB wells 7.7 x 11.4 um at 2.1 V
+cwell_s2d_tail xtop.xchain.xs2d.tail 0 232f
+cwell_s2d_cm9 xtop.xchain.xs2d.cm9 0 18f
+cwell_s2d_cm10 xtop.xchain.xs2d.cm10 0 18f
+* gain stage: input pair on tail 85.0 x 25.6 um at 1.9 V, CMFB wells 9.9 x 15.0 um at 2.1 V
+cwell_gain_tail xtop.xchain.xgain.tail 0 145f
+cwell_gain_cm9 xtop.xchain.xgain.cm9 0 22f
+cwell_gain_cm10 xtop.xchain.xgain.cm10 0 22f
+* VCM buffer: input pair on its common source 46.0 x 55.0 um at 1.9 V
+cwell_vcm_pair xtop.xchain.xbias.cs 0 153f
+
 * clock and reset from 1.2 V host pins through 50 Ohm; the deck drives clock_host and reset_host
 rclock clock_host clk 50
 rreset reset_host rst_n 50

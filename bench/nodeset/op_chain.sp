@@ -1,6 +1,8 @@
 Nitvox operating points of the chain fixture at codes 0, 32 and 63 and the half unit, read by scripts/nodeset.py
 .include spice/nitvox_chain.spice
-.include bench/chain_fixture.inc
+* the host fixture without the generated guesses, so that a stale guess file never stops the run
+.include bench/chain_host.inc
+xchain vdd vddl 0 vref ibias mic outp outn t0 t1 t2 t3 t4 t5 h nitvox_chain
 vsrc src 0 dc 0
 .options gmin=1e-15
 

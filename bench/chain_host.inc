@@ -34,6 +34,9 @@ cwell_gain_cm9 xchain.xgain.cm9 0 22f
 cwell_gain_cm10 xchain.xgain.cm10 0 22f
 * VCM buffer: input pair on its common source 46.0 x 55.0 um at 1.9 V
 cwell_vcm_pair xchain.xbias.cs 0 153f
+* filter buffers: input pair on tail 55.5 x 15.2 um at 2.0 V
+cwell_lpfp_tail xchain.xlpfp.tail 0 76f
+cwell_lpfn_tail xchain.xlpfn.tail 0 76f
 
 * trim code at VDDL levels through the host's 1 kOhm
 .param code=32 half=0

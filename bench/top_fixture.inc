@@ -35,6 +35,9 @@ cwell_gain_cm9 xtop.xchain.xgain.cm9 0 22f
 cwell_gain_cm10 xtop.xchain.xgain.cm10 0 22f
 * VCM buffer: input pair on its common source 46.0 x 55.0 um at 1.9 V
 cwell_vcm_pair xtop.xchain.xbias.cs 0 153f
+* filter buffers: input pair on tail 55.5 x 15.2 um at 2.0 V
+cwell_lpfp_tail xtop.xchain.xlpfp.tail 0 76f
+cwell_lpfn_tail xtop.xchain.xlpfn.tail 0 76f
 
 * clock and reset from 1.2 V host pins through 50 Ohm; the deck drives clock_host and reset_host
 rclock clock_host clk 50

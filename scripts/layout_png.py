@@ -10,7 +10,7 @@ import klayout.lay as lay
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout")
 
 # thick oxide, implants and marker layers hide the drawing
-HIDDEN = {(44, 0), (51, 0), (52, 0), (40, 0), (63, 0), (128, 0), (111, 0), (28, 0), (32, 0), (14, 0), (7, 0)}
+HIDDEN = {(44, 0), (51, 0), (52, 0), (40, 0), (63, 0), (111, 0), (28, 0), (32, 0), (14, 0), (7, 0)}
 GAP = 20.0
 
 

@@ -88,10 +88,26 @@ def write(path, guesses, what):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# The whole-circuit decks run on KLU, which holds a guess only on a node whose diagonal entry a
+# device has made: the host's source nodes and the poly resistors' thermal nodes have none.
+SOURCE_NODES = {"src", "vdd", "vddl", "vrefhost"}
+
+
+def for_top(guesses):
+    """The chain's guesses under the whole-circuit fixture's names (the chain is xtop.xchain there)."""
+    top = {}
+    for name, values in guesses.items():
+        if name in SOURCE_NODES or name.endswith(".dt"):
+            continue
+        top["xtop." + name if name.startswith("xchain.") else name] = values
+    return top
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("runs", type=Path, help="the spec folder of `signoff sim` on bench/nodeset/nodeset.toml")
     parser.add_argument("-o", "--output", type=Path, required=True, help="guesses for bench/chain_fixture.inc")
+    parser.add_argument("--top", type=Path, help="the same guesses for bench/top_fixture.inc")
     args = parser.parse_args(argv)
     try:
         chain = chain_guesses(args.runs)
@@ -99,6 +115,8 @@ def main(argv=None):
         print(f"nodeset: {error}", file=sys.stderr)
         return 1
     write(args.output, chain, "chain fixture")
+    if args.top:
+        write(args.top, for_top(chain), "whole-circuit fixture, taken from the chain fixture's at code 32")
     print(f"nodeset: {len(chain)} chain nodes")
     return 0
 

@@ -97,3 +97,25 @@ def test_command_fails_without_runs(tmp_path, capsys):
     code = nodeset.main([str(tmp_path), "-o", str(tmp_path / "c.inc")])
     assert code == 1 and not (tmp_path / "c.inc").exists()
     assert "no operating point" in capsys.readouterr().err
+
+
+def test_top_guesses_put_the_chain_under_xtop(tmp_path):
+    chain_runs(tmp_path)
+    top = nodeset.for_top(nodeset.chain_guesses(tmp_path))
+    assert set(top) == {"mic", "xtop.xchain.vcm"}
+    assert top["xtop.xchain.vcm"] == nodeset.chain_guesses(tmp_path)["xchain.vcm"]
+
+
+def test_top_guesses_are_written_beside_the_chain_file(tmp_path):
+    chain_runs(tmp_path)
+    out, top = tmp_path / "chain.inc", tmp_path / "top.inc"
+    assert nodeset.main([str(tmp_path), "-o", str(out), "--top", str(top)]) == 0
+    lines = top.read_text().splitlines()
+    assert any(line.startswith(".nodeset v(xtop.xchain.vcm)=") for line in lines)
+    assert not any("v(xchain." in line for line in lines)
+
+
+def test_top_guesses_leave_out_source_and_thermal_nodes():
+    guesses = {"src": CORNER_VOLTS, "vdd": CORNER_VOLTS, "mic": CORNER_VOLTS,
+               "xchain.xs2d.x10.dt": CORNER_VOLTS, "xchain.xs2d.tail": CORNER_VOLTS}
+    assert set(nodeset.for_top(guesses)) == {"mic", "xtop.xchain.xs2d.tail"}

@@ -133,10 +133,13 @@ clean:
 	rm -rf $(BUILD)
 
 # the datasheet's specification table from a sign-off run's values (CI leaves them in build/signoff)
-SIGNOFF_VALUES ?= $(BUILD)/signoff/nitvox/spec/values.csv $(BUILD)/signoff/nitvox_icb/spec/values.csv
+DRAWN_LIMITS := $(foreach cell,$(DRAWN),signoff/$(cell).limits.toml)
+SIGNOFF_VALUES ?= $(BUILD)/signoff/nitvox/spec/values.csv $(foreach cell,$(DRAWN),$(BUILD)/signoff/$(cell)/spec/values.csv)
 datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py --limits signoff/nitvox.limits.toml signoff/nitvox.toml \
-	  signoff/nitvox_icb.limits.toml --values $(SIGNOFF_VALUES) \
+	  $(DRAWN_LIMITS) --values $(SIGNOFF_VALUES) \
 	  --source "*=E" --source model_gain=M --source sar_bench=L --source sar_reset=L \
 	  --source sar_setup_slow=R --source sar_hold_slow=R --source sar_setup_fast=R --source sar_hold_fast=R \
-	  --source sar_route=R --source icb_cp2=X --source icb_area=X
+	  --source sar_route=R --source icb_cp2=X --source icb_area=X \
+	  --source s2d_pm=X --source s2d_area=X --source gain_pm=X --source gain_area=X --source lpf_pm=X \
+	  --source lpf_area=X --source vcm_pm=X --source bias_area=X

@@ -877,3 +877,124 @@ with one option changed each time finished with ngspice's default pivot floor (1
 where the fixtures' floor of 1e-15 saves no time (it was lowered for the factoring time at
 slow_cold), so the trim_sound deck now sets the default floor again. The cause of the stop is
 still not known.
+
+Loop breaks brought out as pins
+-------------------------------
+
+The four signal-path blocks closed their loops through zero-volt probes inside the cells
+(SP to the input pair's gate, the CM sense to the CMFB pair, a buffer's output to its own
+input). A drawn block has no device for such a source, so once the layouts replaced the
+schematics the stab bench's probes would have named nothing. Each break is now a pair of pins
+(SP and GP, SN and GN, CMS and CMG in the S2D and the gain stage, OUT and FB in the filter,
+VCM and VCMFB in the bias block), joined by one net in ``nitvox_chain``. The benches that
+measure a loop place ``nitvox_chain_probed`` (``bench/chain_probed.inc``), which wires the
+blocks as the chain does with a probe between each pair. Every margin was the same to five
+digits before and after the change, on the schematic at the three corners (``signoff sim
+signoff/nitvox.toml stab --corner typical,slow_cold,fast_hot --samples 0`` on the commit
+before and on the one that made the change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop (worst of DM and CM)
+     - typical (deg)
+     - slow_cold (deg)
+     - fast_hot (deg)
+   * - follower
+     - 72.652
+     - 74.754
+     - 70.382
+   * - VCM buffer
+     - 66.079
+     - 70.085
+     - 61.549
+   * - S2D
+     - 61.477
+     - 64.075
+     - 58.134
+   * - gain stage
+     - 69.932
+     - 72.602
+     - 66.213
+   * - filter buffers
+     - 85.377
+     - 88.921
+     - 81.404
+
+The generated starting guesses named the probes' gate-side nodes, and ngspice stops on a
+``.nodeset`` for a node that does not exist, so ``make nodesets`` had to run again. Its
+operating-point deck had included the guesses it writes, so a stale file stopped the
+generator too. The deck now starts from ngspice's own point (about 3,100 to 3,600 Newton
+iterations, 2.5 to 4.5 minutes on three cores).
+
+The drawn signal path
+---------------------
+
+``nitvox_s2d``, ``nitvox_gain``, ``nitvox_lpf`` and ``nitvox_bias`` are each drawn by their
+own script in ``layout/`` and pass DRC, LVS and extraction in their own configurations. Long
+rppd units are drawn as equal straight segments in series, and m-fold devices as multi-finger
+PCells, which LVS merges. Each segment's heads add their contact resistance in the extracted
+netlist, about 0.5% on an S2D unit. Rin and Rf are made of the same segments, so their ratio
+holds. The inner nodes of the resistor strings lose their schematic names in the extraction
+(``net_...``), which the regenerated guesses follow.
+
+Three details of the kit cost a round each. The cmim PCell's TopMetal1 is inset 0.47 um from
+the MIM edge at 40 um but overhangs it by 0.01 um at 34 um, so a top-plate strap that only
+reached the edge left a 40 um capacitor open in LVS. rppd segments of different lengths side
+by side need at least 0.9 um of poly gap (Sal.b, Sal.d, pSD.b, EXTB.b and EXTB.c fail at 0.35
+to 0.5 um). The VCM buffer's 50 um fingers were more than 20 um from a well tie at the centre
+of the array (LU.a), so a cs tie strip runs down the middle gap. The bias block's 8 pF Miller
+capacitor is two 4 pF units, because one 73 um square is 8.005 pF by the PCell's formula and
+the PCell stops at 8 pF.
+
+The extraction leaves n-wells out, so the host fixtures carry each well on a node that is
+not a supply as its junction capacitance, from the drawn well and the kit's ddnwpsub model
+at the node's typical bias (an ac run of the kit's diode, which gives 73.4 fF for the input
+block's 74 fF well): the S2D's input pair 232 fF on its tail, the gain stage's 145 fF, the
+VCM buffer's 153 fF on its common source, each filter buffer's 76 fF, and 18 to 22 fF for
+each CMFB device's own well.
+
+With the comparator on the outputs, the filter bench's operating point at slow_cold did not
+converge at the configuration's reltol of 1e-4 (Newton singular at an S2D string node, and
+gmin and source stepping failed), and fell back to a transient one with MIC near 0.3 V, which
+printed a meaningless 124 deg. The bench runs only ``op`` and ``ac``, so it sets ngspice's
+default reltol of 1e-3. The same operating point leaves the idle comparator's NOR latch at
+its metastable point, which does not load the outputs.
+
+Wiring estimates on the blocks still drawn as schematics
+--------------------------------------------------------
+
+The chain had carried 0.1 to 0.5 pF on each signal net between blocks, estimates made before
+any block was drawn that stood for the blocks' own wiring as well. The bias block's
+extraction gives about 0.1 fF/um to VSS for a Metal2 or Metal3 wire of 0.4 to 0.5 um (VCM:
+19.5 fF over about 150 um), so every net between blocks now carries 0.1 fF/um of an estimated
+route in a floorplan of the blocks in signal order (10 to 30 fF), and the drawn blocks bring
+their own wiring. Every inner node of the DAC, the comparator and the up-shifters carries
+0.3 to 1 fF for a local wire of 3 to 10 um, and the DAC's bias lines 20 fF for the length of
+the unit array. With the drawn blocks' extraction this leaves no node of the whole circuit
+without capacitance, where 48 nodes between kit resistors and probes had none. The margins on
+the schematic blocks moved by up to 1.3 deg with the change (stab at typical: VCM buffer 66.1
+to 67.2 deg, S2D 61.5 to 62.8 deg).
+
+Sparse factors of the extracted signal path
+-------------------------------------------
+
+With the bias block, the S2D and the gain stage extracted, a typical trim run took 13.6
+minutes against 5.6 with their schematics, both beside other runs. The first 150 us of the
+same deck, run alone with ``rusage all``, took 188 s against 68 s with the same 2,090 time
+points and 7,300 iterations. The extracted blocks bring about 2,000 coupling capacitors, and
+the sparse solver's factors grew from 9,860 to 55,043 fill-ins, so factoring took 88 s
+against 8 s. The same window with every coupling capacitor split to ground took 129 s (13,178
+fill-ins), and with KLU 85 s (10,733 fill-ins). At 2.7 times the old run time the 31
+whole-circuit runs would take well over CI's 120 minutes, and a slow_cold trim run past its
+30-minute limit, so the whole-circuit decks now run on KLU.
+
+From ngspice's own start, KLU found the matrix singular in the operating point of slow_cold
+sample 2 (first at an up-shifter's PMOS, and with the shifters' latch states guessed, at an
+S2D resistor's inner node), and the transient operating point then failed too. The
+whole-circuit fixture now also starts from the chain fixture's guesses at code 32, where
+RST_N holds the search (``bench/nodeset_top.inc``, written by ``make nodesets``), with the
+host's source nodes and the resistors' thermal nodes left out because KLU cannot hold a guess
+on a node without a diagonal entry. With them the operating point converged for all 24
+mismatch samples of the trim deck at the three corners, with none falling back to a
+transient one (operating point alone, ``signoff sim`` of a copy of the trim deck).

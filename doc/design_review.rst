@@ -281,3 +281,94 @@ what they claimed.
      - A series bench source cancels the peak in the operating point (R2).
      - thd row; model THD against the chain in the model bench
 
+
+Review of the signal-path layout plan
+-------------------------------------
+
+Before the S2D, the gain stage, the filter and the bias block were drawn, a reviewer who had
+not worked on the plan read it against the netlists and the benches. Rows L1, L3 and L4 are
+its findings (L2, the run time of the whole-circuit decks, is work of its own). Rows P1 to P6
+are repairs that drawing and integrating the four blocks needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The four blocks' loops closed through zero-volt probes inside the cells. A drawn block
+       has no device for them, so with the layouts the stab bench's probes would name nothing
+       and pm_s2d, pm_gain, pm_lpf and pm_vcm would fail.
+     - high
+     - Each loop break is a pair of pins, joined by one net in ``nitvox_chain``. The stab bench
+       and the block benches place ``nitvox_chain_probed``, the chain's wiring with a probe
+       between each pair. Every margin was the same to five digits before and after, on the
+       schematic at the three corners (design notes, loop breaks).
+     - stab bench (pm rows of ``signoff/nitvox.toml``, extracted) and each block's own pm row
+       (s2d, gain, lpf, bias benches, extracted)
+   * - L3
+     - The block rows measured what layout moves least. The input pairs' wells on their tails
+       and the CMFB wells, which the extraction leaves out, were not in any bench, and the gain
+       row loaded only the outputs.
+     - medium
+     - The host fixtures carry every well on a node that is not a supply, from the drawn well
+       and the kit's junction data (76 to 232 fF on the pairs' tails). The block benches run
+       in the whole chain, so the gain stage's summing nodes carry the DAC and its wire, and
+       the filter drives 2 pF and the comparator. Each block bench also prints stage gain,
+       f_0 and Q, or VCM against VREF/2.
+     - block rows and the chain's rows, extracted, in the CI run recorded in the README
+   * - L4
+     - The bias block's Miller capacitor, one 73 um square, is 8.005 pF, over the cmim PCell's
+       8 pF. The tap filter's comment gave 600 kHz for 25 kOhm and 5 pF.
+     - low
+     - Two 4 pF units (51.6 um squares) with abutting bottom plates. The comment now gives
+       1.3 MHz.
+     - DRC and LVS of ``nitvox_bias``
+   * - P1
+     - 48 nodes between kit resistors and probes had no capacitance at all, and the chain's
+       0.1 to 0.5 pF estimates also stood for wiring inside the blocks that are now drawn.
+     - medium
+     - Every inner node of the DAC, the comparator and the shifters and every net between
+       blocks carries an estimate at 0.1 fF/um, from the bias block's extraction. The drawn
+       blocks bring their own.
+     - every chain and whole-circuit bench of the CI run
+   * - P2
+     - With the signal path extracted, the sparse solver's factors filled in five times over
+       and a whole-circuit run took 2.7 times as long, which would have taken CI past its
+       120 minutes.
+     - high
+     - The whole-circuit decks run on KLU, started from the chain's guesses at code 32 and
+       the up-shifters' reset states. Without the guesses one slow_cold operating point in
+       eight failed.
+     - the 31 whole-circuit runs of the CI run recorded in the README
+   * - P3
+     - The guess generator's own deck included the guesses it writes, so a renamed node
+       stopped the generator as well as every chain deck.
+     - low
+     - The generator's deck starts from ngspice's own point. It also writes the
+       whole-circuit guesses, without the nodes that KLU cannot hold.
+     - ``tests/test_nodeset.py``
+   * - P4
+     - The gain_rin_slip fault patched the gain stage's schematic, which the models
+       configuration no longer simulates once the block is drawn, so the fault could not be
+       caught.
+     - medium
+     - The same slip (both input units at twice their resistance) is now planted in the
+       layout script, and a second layout fault leaves one Rf unit out of the gain array.
+     - gain_rin_slip (row gain_1k) and gain_rf_unit_missing (LVS of ``nitvox_gain``)
+   * - P5
+     - With the comparator on the outputs, the filter bench's operating point at slow_cold
+       fell back to a transient one with MIC near 0.3 V and printed 124 deg.
+     - medium
+     - The bench, which runs only ``op`` and ``ac``, uses ngspice's default reltol of 1e-3.
+     - lpf row at slow_cold
+   * - P6
+     - The VCM buffer's 50 um fingers at the centre of the array were more than 20 um from a
+       well tie (LU.a).
+     - low
+     - A tie strip on the common source runs down the middle gap of the A B B A array.
+     - DRC of ``nitvox_bias``

@@ -1,6 +1,6 @@
 # Nitvox
 
-Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G2, made for an industrial noise dosimeter. It reads the microphone by constant charge: a stack of diode-connected sg13_hv PMOS in subthreshold holds the microphone node at half the reference, and a two-stage Miller OTA follows it at unity gain. A fully differential converter, a resistive gain stage and one Sallen-Key low-pass a side give about 20 dB from the acoustic source to a differential output. There are no coupling capacitors, so at start-up a SAR in sg13g2_stdcell logic strobes a StrongARM comparator on the output and sets a 6-bit current DAC in the gain stage's summing nodes until the output offset is trimmed. The input conversion block (nitvox_icb) is drawn by a klayout.db script, and every chain and whole-circuit bench simulates its extracted netlist.
+Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G2, made for an industrial noise dosimeter. It reads the microphone by constant charge: a stack of diode-connected sg13_hv PMOS in subthreshold holds the microphone node at half the reference, and a two-stage Miller OTA follows it at unity gain. A fully differential converter, a resistive gain stage and one Sallen-Key low-pass a side give about 20 dB from the acoustic source to a differential output. There are no coupling capacitors, so at start-up a SAR in sg13g2_stdcell logic strobes a StrongARM comparator on the output and sets a 6-bit current DAC in the gain stage's summing nodes until the output offset is trimmed. The input conversion block (nitvox_icb) and the four blocks of the signal path (nitvox_s2d, nitvox_gain, nitvox_lpf, nitvox_bias) are each drawn by a klayout.db script, and every chain and whole-circuit bench simulates their extracted netlists. The DAC, the comparator, the shifters and the SAR are still schematics, with estimated wiring.
 
 ```
                  VREF 2.4 V (host, 1 kOhm)           IBIAS 2 uA
@@ -22,36 +22,36 @@ Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G
 
 ## Results
 
-Simulations of the whole channel with the input conversion block extracted from its layout (capacitance only) and every other block as its schematic, the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone of commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" on 2026-12-25 (1457 s), which ran `signoff run signoff/nitvox.toml` with 8 cores and ended with SIGNOFF PASS for both configurations; the commits after it changed documents only, apart from a change to the whole-circuit fixture that was tried and taken back (doc/design_notes.rst, operating points). Against the CI runs before the chain fixture's operating-point guesses, every figure is the same to the digits shown but three, which moved within the operating point's tolerance: the span at slow_cold (0.535 to 0.536 V above the mid code, 0.5533 to 0.5530 V below) and THD at typical (0.000902 to 0.000903%). The fifth CI run of the same benches (Run times) gave the same worst and best figure of every row to the digits shown. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
+Simulations of the whole channel with the input conversion block and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone of commit "Whole-circuit decks on KLU with the chain's starting guesses at code 32 and the up-shifters' reset states, because the extracted signal path fills the sparse factors in; picture of the four drawn blocks" on 2026-12-25 (2860 s), which ran `signoff run` on every configuration with 8 cores and ended with SIGNOFF PASS for all six. signoff reports the models configuration's rows as met on the schematic because the DAC, the comparator and the shifters are not drawn yet. The commits after it changed documents only. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Gain at 1 kHz (dB) | 18.5 to 21.5 | 20.56 | 20.56 | 20.54 | ac |
 | Low -3 dB corner (Hz) | at most 60 | 2 | 0.116 | 43.1 | ac |
-| Upper -3 dB corner (kHz, stretch) | 8 to 16 | 11.62 | 9.66 | 14.22 | ac |
+| Upper -3 dB corner (kHz, stretch) | 8 to 16 | 11.54 | 9.60 | 14.12 | ac |
 | r_DS at MIC (GOhm) | at least 2.2 | 70.9 | 1.23e+03 | 3.28 | ac |
 | Cp2 (fF) | at most 100 | 26.2 | 25.6 | 27.5 | ac |
 | k = C_MCM/(C_MCM+C_TOT) | at least 0.83 | 0.888 | 0.888 | 0.887 | ac |
-| f_L formula against simulation (%) | at most 10 | 0.34 | 0.58 | 0.32 | ac |
+| f_L formula against simulation (%) | at most 10 | 0.33 | 0.57 | 0.32 | ac |
 | Input noise at 1 kHz, worst code (uV/rtHz) | at most 0.8 | 0.208 | 0.191 | 0.401 | noise |
-| THD, 50 mV peak at 1 kHz (%) | at most 0.1 | 0.00090 | 0.000088 | 0.0034 | thd |
-| Supply rejection at 1 kHz, worst code and sample (dB) | at least 45 | 79.7 | 79.7 | 74.0 | psrr |
-| Supply rejection at 100 kHz, worst code (dB, stretch) | at least 30 | 62.7 | 62.3 | 63.2 | psrr |
+| THD, 50 mV peak at 1 kHz (%) | at most 0.1 | 0.00090 | 0.000086 | 0.0034 | thd |
+| Supply rejection at 1 kHz, worst code and sample (dB) | at least 45 | 79.7 | 79.5 | 74.0 | psrr |
+| Supply rejection at 100 kHz, worst code (dB, stretch) | at least 30 | 62.8 | 63.0 | 62.8 | psrr |
 | Trim span above / below mid code (V) | at least 0.4 | 0.490 / 0.505 | 0.536 / 0.553 | 0.444 / 0.459 | span |
-| Offset before trim, largest sample (mV, reported) | none | 134 | 137 | 129 | trim |
-| Offset after trim, worst sample (mV) | at most 25 | 6.5 | 10.2 | 8.9 | trim |
+| Offset before trim, largest sample (mV, reported) | none | 111 | 113 | 107 | trim |
+| Offset after trim, worst sample (mV) | at most 25 | 8.2 | 8.3 | 6.1 | trim |
 | Search time (us) | at most 1000 | 605 | 605 | 605 | trim |
 | Whole circuit: calibrate, then gain at 1 kHz (dB) | 18.5 to 21.5 | 20.55 | 20.56 | 20.53 | main |
-| Phase margin: follower, VCM buffer, S2D, gain stage, filter buffers (deg, worst loop of each, voltage and current injection) | at least 45 | 73, 66, 61, 70, 85 | 75, 70, 64, 73, 89 | 70, 62, 58, 66, 81 | stab |
-| Current from the 3.3 V rail (mA) | at most 1.5 | 0.654 |  |  | idd |
-| Offset after a search with a 5 mV peak 1 kHz tone: phases 0 and 180 from the start, then the last strobe on the peak and on the trough (mV, project's own row) | at most 25 | 2.5, 13.2, 13.1, 2.4 | | | trim_sound |
-| Model gain at 1 kHz against the chain on transistors (dB, model) | at most 0.3 | 0.0005 | 0.0006 | 0.0005 | model |
+| Phase margin: follower, VCM buffer, S2D, gain stage, filter buffers (deg, worst loop of each, voltage and current injection) | at least 45 | 73, 68, 63, 69, 86 | 75, 72, 65, 71, 90 | 71, 63, 59, 65, 82 | stab |
+| Current from the 3.3 V rail (mA) | at most 1.5 | 0.651 |  |  | idd |
+| Offset after a search with a 5 mV peak 1 kHz tone: phases 0 and 180 from the start, then the last strobe on the peak and on the trough (mV, project's own row) | at most 25 | 2.6, 13.2, 13.1, 2.4 | | | trim_sound |
+| Model gain at 1 kHz against the chain on transistors (dB, model) | at most 0.3 | 0.0004 | 0.0005 | 0.0004 | model |
 
-In the main bench the whole circuit calibrates from its quiet operating point (code 31 with 2.5 mV left at typical, 3.4 mV at slow_cold and 0.8 mV at fast_hot) and then amplifies a 20 mV peak 1 kHz tone. The supply current is a row at typical only, as the specification states it. The datasheet (doc/datasheet.md) has every row with its margin at each corner, the model's agreement with the transistors, the curves and the host's start-up sequence.
+In the main bench the whole circuit calibrates from its quiet operating point (code 31 with 2.6 mV left at typical, 3.3 mV at slow_cold and 0.8 mV at fast_hot) and then amplifies a 20 mV peak 1 kHz tone. The supply current is a row at typical only, as the specification states it. The datasheet (doc/datasheet.md) has every row with its margin at each corner, the model's agreement with the transistors, the curves and the host's start-up sequence.
 
-All 24 trim runs, the three main runs and the four trim_sound cases finish. The trim_sound case with the last strobe on the tone's peak had stopped with "timestep too small" 11 to 12 ns into a strobe in three sign-off runs in a row, always naming VREF; the trim_sound deck now keeps ngspice's default pivot floor, with which it finishes (doc/design_notes.rst). The S2D's differential loop had only 14 to 16 degrees of phase margin, which the stab bench's voltage injection had read as 69; the bench now injects voltage and current, and the S2D has a feedforward capacitor across each feedback resistor (doc/design_notes.rst, doc/design_review.rst M1).
+All 24 trim runs, the three main runs and the four trim_sound cases finish, now on the KLU solver from generated starting guesses, because the extracted signal path filled the sparse solver's factors in five times over and made each whole-circuit run 2.7 times as long (doc/design_notes.rst, sparse factors). Earlier set-ups had stopped one or two of these runs with "timestep too small" 10 to 12 ns into a strobe; this run stopped none, but the cause of those stops has not been found, so every change to the whole-circuit decks still needs a full sign-off run. The S2D's differential loop had only 14 to 16 degrees of phase margin, which the stab bench's voltage injection had read as 69; the bench now injects voltage and current, and the S2D has a feedforward capacitor across each feedback resistor (doc/design_notes.rst, doc/design_review.rst M1).
 
-Each block's shortest bench also ran once outside CI at the corner crossings (slow and hot, fast and hot at 3.0 V, MOS against passives, and skewed MOS for the shifters and the comparator), and every row was met there (`make crossings`, table in doc/design_notes.rst).
+Each block's shortest bench also ran once outside CI at the corner crossings (slow and hot, fast and hot at 3.0 V, MOS against passives, and skewed MOS for the shifters and the comparator), and every row was met there (`make crossings`, table in doc/design_notes.rst). Those runs were made with the signal path as schematics and have not been repeated with it drawn.
 
 ## Input block layout
 
@@ -66,6 +66,37 @@ nitvox_icb is drawn by `layout/nitvox_icb.py` from the kit's PCells and checked 
 | DRC errors, LVS | 0, match | | |
 
 Of the 31 fF of MIC wiring, 23 fF couples to the pair's common source, which follows MIC, so Cp2 is lower than the schematic's 42 fF. The kit's extraction rules leave n-wells out, so the benches carry the two wells that load MIC and the common source as capacitors worked out from the drawn wells (12 fF and 74 fF), which the pending list records.
+
+## Signal path layout
+
+![The drawn S2D, gain stage, filter and bias block](doc/signal_path_layout.png)
+
+The S2D, the gain stage, the filter (one cell, placed once a side) and the bias block are each drawn by their own script in `layout/` and checked in their own configuration of kind analog (`signoff/nitvox_s2d.toml` and so on): the kit's DRC deck, LVS, extraction of capacitance, and a bench that places the extracted block in the whole chain (`bench/chain_probed.inc`), with the other blocks as schematics, the host fixture's wells and its real source and load. Each bench prints the block's phase margin, the worst of its loops by voltage and current injection, and what layout can move in its transfer.
+
+- nitvox_s2d: the eight 50 kOhm units in one array with dummies (Rin and Rf of each side placed symmetrically), the input pair as a common-centroid quad in one n-well on its tail, the Miller and feedforward capacitors mirrored about the middle.
+- nitvox_gain: Rin of both sides at the centre of one 30-slot array, each side's twelve Rf units placed so that its centroid falls on its own Rin, dummies at both ends and the 400 Ohm segments beside them. SUMP and SUMN leave the array as equal wires toward the DAC's edge.
+- nitvox_lpf: C1's four units at the corners of a 3 x 2 array around C2's two, the eight 250 kOhm units interleaved beside it, the buffer pair A B B A in one n-well.
+- nitvox_bias: the VREF/2 divider interleaved about its tap (U L L U L U U L), the eight mirror sinks in one row with a dummy at each end and their cascodes above, the VCM buffer's pair A B B A with a well tie down the middle, and the 8 pF Miller capacitor as two 4 pF units.
+
+| Figure (CI run as above, extracted) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| S2D: phase margin DM / CM (deg, at least 45) | 62.7 / 69.4 | 65.4 / 71.8 | 59.4 / 66.1 |
+| S2D: stage gain | 0.9996 | 0.9997 | 0.9995 |
+| Gain stage: phase margin DM / CM (deg, at least 45) | 83.0 / 68.8 | 82.9 / 71.4 | 83.6 / 65.2 |
+| Gain stage: stage gain | 12.017 | 12.017 | 12.016 |
+| Filter: phase margin (deg, at least 45) | 86.0 | 89.6 | 81.9 |
+| Filter: f_0 (kHz) and Q | 11.63, 0.7033 | 9.67, 0.7035 | 14.20, 0.7033 |
+| Bias: VCM buffer phase margin (deg, at least 45) | 67.7 | 71.7 | 63.2 |
+| Bias: VCM against VREF/2 (mV) | -0.31 | -0.26 | -0.48 |
+
+| Block | Area (um2, reported) | DRC errors, LVS |
+|---|---|---|
+| nitvox_s2d | 29,035 | 0, match |
+| nitvox_gain | 26,112 | 0, match |
+| nitvox_lpf (one side) | 44,510 | 0, match |
+| nitvox_bias | 25,370 | 0, match |
+
+The areas are 40 to 70% over the plan's estimates, mostly in routing channels and in space beside the capacitor arrays. Each loop break is a pair of pins joined in `nitvox_chain` (SP and GP, CMS and CMG, OUT and FB, VCM and VCMFB), so the benches can place a probe between them. The extraction leaves n-wells out, so the fixtures carry each well on a signal node as a capacitor from the drawn well (76 to 232 fF on the input pairs' tails), which the pending list records.
 
 ## SAR logic
 
@@ -89,14 +120,15 @@ Two records are too long for CI and are make targets that write their results in
 
 ## Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project, and each patch's first lines say that it is a deliberate test bug. The figures that catch them are from the fault runs of the CI run named under Results (input block extracted, other blocks schematic).
+Each fault is a patch that signoff applies to a copy of the project, and each patch's first lines say that it is a deliberate test bug. The figures that catch them are from the fault runs of the CI run named under Results.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| gain_rin_slip | the gain stage's input resistors drawn at two unit lengths, so Rf/Rin is about 6; the model's gain falls with it (14.56 dB at typical, model, `signoff sim` of the model bench on a patched copy) | gain_1k (14.54 to 14.56 dB) |
+| gain_rin_slip | the gain array's two input units drawn at half their width, so Rf/Rin is about 6 (layout script) | gain_1k on the extracted gain stage (14.62 to 14.65 dB) |
 | dac_unit_slip | the DAC's unit sinks lengthened to 80 um against the 40 um reference array, so each unit carries half its current | span_up (0.22 to 0.27 V) |
 | sar_hold_short | one hold of the SAR one period short | sar_bench |
 | icb_cut_mic | the MIC wire to the follower's gates cut in the layout script | LVS of nitvox_icb |
+| gain_rf_unit_missing | the first Rf unit of the P side left out of the gain array | LVS of nitvox_gain (port SUMP lacks one resistor end) |
 
 ## Use
 
@@ -132,7 +164,7 @@ The tests (the SAR build, the testbench inputs and the measurement scripts' own 
 make test
 ```
 
-`make layout` writes the GDS of nitvox_icb to build/layout/ and `make rules` runs the project's own rule check on it; both are part of `make test`. `make crossings` runs the block benches at the corner crossings, outside CI (about 15 minutes on two cores).
+`make layout` writes the GDS of the five drawn blocks to build/layout/ and `make rules` runs the project's own rule check on each; both are part of `make test`. `make crossings` runs the block benches at the corner crossings, outside CI (about 15 minutes on two cores).
 
 The sign-off is `signoff`, a command installed on the design machines that this project needs but does not contain. `make signoff` runs `signoff run signoff/nitvox.toml`, which simulates every bench at the typical, slow_cold and fast_hot corners with fixed-seed mismatch where the rows ask for it, and holds each figure to the specification's limits in `signoff/nitvox.limits.toml` (an exact copy of the locked limits). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
 
@@ -149,13 +181,29 @@ Records and plots outside CI:
 | `make plots` | response, noise and trim curves on transistors, doc/*.png | about 7 minutes on two cores |
 | `make model-plots` | the dynamic range and calibration plots | after the records |
 | `make crossings` | the block benches at the corner crossings | about 15 minutes on two cores |
-| `make nodesets` | the chain fixture's operating points at the three corners, bench/nodeset_chain.inc | under a minute on three cores |
+| `make nodesets` | the chain fixture's operating points at the three corners, bench/nodeset_chain.inc and bench/nodeset_top.inc | 2.5 to 4.5 minutes on three cores |
 
 ## Release sign-off
 
-`signoff run signoff/nitvox.toml --release -j 8` was run on commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" on 2026-12-25 in a fresh clone (8 cores, 24.1 minutes; commits since then changed documents only, apart from a change to the whole-circuit fixture that was tried and taken back) and ended with **SIGNOFF PASS**: lock, all 30 rows (1434 s, every figure the same as in the CI run under Results) and the three faults passed, and the checks that need a Liberty or goals were not applicable. The release run before the chain fixture's starting guesses (commit "Model bench prints each block's harmonic coefficients; datasheet and README text") had also passed. `signoff run signoff/nitvox_icb.toml --release` also ended with SIGNOFF PASS (DRC, LVS, extraction, its row and the layout fault). The project's own list, signoff/pending, still holds two items that signoff does not judge: the precharge mode, which is beyond the specification and not built, and the n-well diodes that signoff does not accept from the kit (a 'tool:' row, with the wells carried as capacitors in the fixtures).
+The release run (`signoff run --release`) was not repeated for the drawn signal path. The last one, `signoff run signoff/nitvox.toml --release -j 8` on commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" (input block extracted, every other block schematic), ended with **SIGNOFF PASS**, as did `signoff run signoff/nitvox_icb.toml --release`. The project's own list, signoff/pending, still holds two items that signoff does not judge: the precharge mode, which is beyond the specification and not built, and the n-well diodes that signoff does not accept from the kit (a 'tool:' row, with the wells carried as capacitors in the fixtures).
 
 ## Run times
+
+The CI run named under Results took 47.7 minutes (2860 s) on 8 cores, over the 30 that CI aims at. The models configuration took 2428 s of it, and the five drawn blocks' own configurations about 2 minutes each. Each run's time from its deck's start to the end of its log:
+
+| Bench | Runs | Each (min) | Together (core-minutes) |
+|---|---|---|---|
+| trim | 24 | 6.2 to 8.5 | 187 |
+| trim_sound | 4 | 7.9 to 8.2 | 32 |
+| main | 3 | 7.5 to 7.8 | 23 |
+| psrr | 27 | 0.5 to 1.5 | 23 |
+| stab | 3 | 1.3 to 9.1 | 13 |
+| thd, idd, noise, span, ac | 13 | 0.1 to 1.5 | 7 |
+| all benches of signoff/nitvox.toml but the model and the SAR | | | 285 |
+
+The whole-circuit runs now use KLU and take 6 to 8.5 minutes each, where the sparse solver with the schematic signal path took 5 to 10 (below); with the sparse solver and the extracted signal path a typical trim run took 2.7 times as long as before, which is why the decks moved to KLU. The chain benches still use the sparse solver, and with the extracted blocks their operating points and factors cost more: the stab bench at slow_cold took 9.1 minutes and became the last run to finish. CI runs four rounds of whole-circuit runs on 8 cores, so its time is about four such runs plus that tail and the drawn blocks' configurations.
+
+The earlier runs below had the input block extracted and every other block schematic, with the whole-circuit decks on the sparse solver.
 
 Five CI runs (`.ci/run` in a fresh clone, 8 cores, one ngspice thread a run, eight runs at a time) ran the same benches and gave the same figures: the one named under Results, two of later commits that changed documents only, the fourth, of commit "Design notes: the relative pivot threshold tried against the stops at a strobe", after a change to the whole-circuit fixture had been tried and taken back, and the fifth, of commit "Design notes, README and review: the KLU solver for the whole-circuit decks, its CI run and the stop at a strobe", after the KLU solver had been tried and taken back. Each run's time from its deck's start to the end of its log, in the first, the fourth and the fifth of them:
 
@@ -183,9 +231,9 @@ The runs had the same decks and nothing else on the machine, yet every whole-cir
 |---|---|
 | spice/ | one hand-written subcircuit a block, and nitvox_chain and nitvox_top that only wire them |
 | rtl/ | the SAR in SystemVerilog |
-| bench/ | plain ngspice testbenches and their fixtures; sar/ holds the SAR's SystemVerilog testbench and reset test; model/ the model's block benches; crossings/, calibration/, plots/ and nodeset/ hold the configurations and benches that run outside CI; nodeset_chain.inc is generated by `make nodesets` |
-| scripts/ | SAR netlist writer, SAR bench and flow runners, testbench clock writer, tone fit for THD and gain, rule check of the GDS, block offset reader, the chain fixture's operating-point guesses, datasheet table and plots |
-| layout/ | the layout script of nitvox_icb |
+| bench/ | plain ngspice testbenches and their fixtures; sar/ holds the SAR's SystemVerilog testbench and reset test; model/ the model's block benches; crossings/, calibration/, plots/ and nodeset/ hold the configurations and benches that run outside CI; nodeset_chain.inc and nodeset_top.inc are generated by `make nodesets`; chain_probed.inc is the chain's wiring with a probe at each loop break |
+| scripts/ | SAR netlist writer, SAR bench and flow runners, testbench clock writer, tone fit for THD and gain, rule check of the GDS, block offset reader, the fixtures' operating-point guesses, datasheet table and plots, picture of the drawn blocks |
+| layout/ | the layout scripts of the five drawn blocks |
 | flow/ | the SAR's OpenROAD flow settings and constraints |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | model/ | the model of the channel, its command bench, and the dynamic range and calibration records' scripts |

@@ -1,6 +1,6 @@
 # Nitvox: MEMS microphone read-out front end
 
-Nitvox reads out a 1 pF MEMS capacitive microphone by constant charge on IHP SG13G2. A stack of diode-connected sg13_hv PMOS in subthreshold holds the microphone node (MIC) at half the reference, and a unity-gain follower buffers it. A fully differential converter, a x12.02 resistive gain stage and one Sallen-Key low-pass a side give 20.5 dB from the acoustic source to a differential output, from a few hertz (43 Hz at fast_hot) to about 11.6 kHz. There are no coupling capacitors, so at start-up a 6-bit SAR in sg13g2_stdcell logic strobes a StrongARM comparator on the output and trims the chain's offset with a current DAC in the gain stage's summing nodes. The input conversion block (nitvox_icb) is drawn and extracted.
+Nitvox reads out a 1 pF MEMS capacitive microphone by constant charge on IHP SG13G2. A stack of diode-connected sg13_hv PMOS in subthreshold holds the microphone node (MIC) at half the reference, and a unity-gain follower buffers it. A fully differential converter, a x12.02 resistive gain stage and one Sallen-Key low-pass a side give 20.5 dB from the acoustic source to a differential output, from a few hertz (43 Hz at fast_hot) to about 11.6 kHz. There are no coupling capacitors, so at start-up a 6-bit SAR in sg13g2_stdcell logic strobes a StrongARM comparator on the output and trims the chain's offset with a current DAC in the gain stage's summing nodes. The input conversion block (nitvox_icb) and the signal path (nitvox_s2d, nitvox_gain, nitvox_lpf, nitvox_bias) are drawn and extracted.
 
 ## Pins
 
@@ -20,34 +20,34 @@ Nitvox reads out a 1 pF MEMS capacitive microphone by constant charge on IHP SG1
 
 ## Specification
 
-Every row of the specification, with the worst value at each corner over its mismatch samples, trim codes and cases, and in brackets its margin to the limit in the row's unit. The table is written by `make datasheet-table` (scripts/datasheet_table.py) from the values of the sign-off run named below, and pasted here. From: E is a simulation of the whole channel with nitvox_icb extracted from its layout (capacitance only) and every other block as its schematic, the SAR as synthesised standard cells; X is nitvox_icb alone, extracted; M is the model against E; L is logic simulation of the SAR's RTL and synthesised netlist in Icarus; R is the SAR routed by the kit's OpenROAD flow.
+Every row of the specification, with the worst value at each corner over its mismatch samples, trim codes and cases, and in brackets its margin to the limit in the row's unit. The table is written by `make datasheet-table` (scripts/datasheet_table.py) from the values of the sign-off run named below, and pasted here. From: E is a simulation of the whole channel with nitvox_icb and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells; X is one drawn block's own configuration, the block extracted in the chain with the other blocks as schematics; M is the model against E; L is logic simulation of the SAR's RTL and synthesised netlist in Icarus; R is the SAR routed by the kit's OpenROAD flow.
 
-The run is the CI run of `.ci/run` in a fresh clone of commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" on 2026-12-25 (`signoff run` of both configurations with 8 cores, fixed mismatch seeds 1 to 8 where a row asks for samples, SIGNOFF PASS for both).
+The run is the CI run of `.ci/run` in a fresh clone of commit "Whole-circuit decks on KLU with the chain's starting guesses at code 32 and the up-shifters' reset states, because the extracted signal path fills the sparse factors in; picture of the four drawn blocks" on 2026-12-25 (`signoff run` of all six configurations with 8 cores, fixed mismatch seeds 1 to 8 where a row asks for samples, SIGNOFF PASS for all). The model's records, the calibration spread and the plots further down were made before the signal path was drawn, as each says.
 
 | Row | Limit | Unit | typical (margin) | slow_cold (margin) | fast_hot (margin) | From |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz, source to differential output (gain_1k) | 18.5 to 21.5 | dB | 20.56 (0.9401) | 20.56 (0.9355) | 20.54 (0.9596) | E |
-| Low -3 dB corner (f_low) | at most 60 | Hz | 2.001 (58) | 0.1156 (59.88) | 43.12 (16.88) | E |
-| Input-referred noise at 1 kHz, at the source (noise_1k) | at most 0.8 | uV/rtHz | 0.2079 (0.5921) | 0.1908 (0.6092) | 0.4013 (0.3987) | E |
-| THD, 50 mV peak 1 kHz source (thd) | at most 0.1 | % | 0.000903 (0.0991) | 8.77e-05 (0.09991) | 0.0034 (0.0966) | E |
-| Supply ripple rejection at 1 kHz, referred to the source, under mismatch (psrr_1k) | at least 45 | dB | 79.71 (34.71) | 79.72 (34.72) | 74.05 (29.05) | E |
-| Differential output offset after trim, comparator offset included (offset_after) | at most 25 | mV | 6.508 (18.49) | 10.19 (14.81) | 8.949 (16.05) | E |
+| Gain at 1 kHz, source to differential output (gain_1k) | 18.5 to 21.5 | dB | 20.56 (0.9403) | 20.56 (0.9359) | 20.54 (0.9598) | E |
+| Low -3 dB corner (f_low) | at most 60 | Hz | 2.001 (58) | 0.1156 (59.88) | 43.11 (16.89) | E |
+| Input-referred noise at 1 kHz, at the source (noise_1k) | at most 0.8 | uV/rtHz | 0.2079 (0.5921) | 0.1908 (0.6092) | 0.4012 (0.3988) | E |
+| THD, 50 mV peak 1 kHz source (thd) | at most 0.1 | % | 0.0009 (0.0991) | 8.59e-05 (0.09991) | 0.0034 (0.0966) | E |
+| Supply ripple rejection at 1 kHz, referred to the source, under mismatch (psrr_1k) | at least 45 | dB | 79.67 (34.67) | 79.52 (34.52) | 74.01 (29.01) | E |
+| Differential output offset after trim, comparator offset included (offset_after) | at most 25 | mV | 8.19 (16.81) | 8.264 (16.74) | 6.111 (18.89) | E |
 | Search time from the settled operating point (search_time) | at most 1000 | us | 605 (395) | 605 (395) | 605 (395) | E |
-| Trim reach above the mid code, differential output (span_up) | at least 0.4 | V | 0.4895 (0.08949) | 0.5358 (0.1358) | 0.4444 (0.04444) | E |
+| Trim reach above the mid code, differential output (span_up) | at least 0.4 | V | 0.4895 (0.08947) | 0.5357 (0.1357) | 0.4444 (0.04444) | E |
 | Trim reach below the mid code, differential output (span_down) | at least 0.4 | V | 0.5053 (0.1053) | 0.553 (0.153) | 0.4588 (0.05878) | E |
-| Current from the 3.3 V rail (idd) | at most 1.5 | mA | 0.6544 (0.8456) |  |  | E |
+| Current from the 3.3 V rail (idd) | at most 1.5 | mA | 0.6511 (0.8489) |  |  | E |
 | Divider resistance at the microphone node (rds) | at least 2.2 | GOhm | 70.87 (68.67) | 1.23e+03 (1.23e+03) | 3.285 (1.085) | E |
 | Cp2: follower input, divider and wiring at the microphone node (cp2) | at most 100 | fF | 26.17 (73.83) | 25.62 (74.38) | 27.48 (72.52) | E |
-| k = C_MCM/(C_MCM+C_TOT) (k_ratio) | at least 0.83 |  | 0.888 (0.05796) | 0.8884 (0.0584) | 0.8869 (0.05693) | E |
-| f_L from r_DS and C_TOT against the simulated corner (f_low_formula) | at most 10 | % | 0.3394 (9.661) | 0.5783 (9.422) | 0.3214 (9.679) | E |
-| Whole circuit calibrates, then amplifies a 1 kHz tone (typical) (main_typical) | 18.5 to 21.5 | dB | 20.55 (0.9472) |  |  | E |
-| Whole circuit calibrates, then amplifies a 1 kHz tone (main_every_corner) | 18.5 to 21.5 | dB | 20.55 (0.9472) | 20.56 (0.944) | 20.53 (0.9742) | E |
-| Phase margin, input follower (pm_follower) | at least 45 | deg | 72.65 (27.65) | 74.75 (29.75) | 70.38 (25.38) | E |
-| Phase margin, VCM buffer with its load (pm_vcm) | at least 45 | deg | 66.08 (21.08) | 70.08 (25.08) | 61.55 (16.55) | E |
-| Phase margin, S2D converter, DM and CM loops (pm_s2d) | at least 45 | deg | 61.48 (16.48) | 64.07 (19.07) | 58.13 (13.13) | E |
-| Phase margin, gain stage, DM and CM loops (pm_gain) | at least 45 | deg | 69.93 (24.93) | 72.6 (27.6) | 66.21 (21.21) | E |
-| Phase margin, filter buffers in place (pm_lpf) | at least 45 | deg | 85.38 (40.38) | 88.92 (43.92) | 81.4 (36.4) | E |
-| Model gain at 1 kHz against the transistors (model_gain) | at most 0.3 | dB | 0.000512 (0.2995) | 0.000589 (0.2994) | 0.000458 (0.2995) | M |
+| k = C_MCM/(C_MCM+C_TOT) (k_ratio) | at least 0.83 |  | 0.888 (0.05797) | 0.8884 (0.0584) | 0.8869 (0.05694) | E |
+| f_L from r_DS and C_TOT against the simulated corner (f_low_formula) | at most 10 | % | 0.3327 (9.667) | 0.57 (9.43) | 0.3172 (9.683) | E |
+| Whole circuit calibrates, then amplifies a 1 kHz tone (typical) (main_typical) | 18.5 to 21.5 | dB | 20.55 (0.9475) |  |  | E |
+| Whole circuit calibrates, then amplifies a 1 kHz tone (main_every_corner) | 18.5 to 21.5 | dB | 20.55 (0.9475) | 20.56 (0.9444) | 20.53 (0.9745) | E |
+| Phase margin, input follower (pm_follower) | at least 45 | deg | 73.33 (28.33) | 75.39 (30.39) | 71.09 (26.09) | E |
+| Phase margin, VCM buffer with its load (pm_vcm) | at least 45 | deg | 67.72 (22.72) | 71.71 (26.71) | 63.18 (18.18) | E |
+| Phase margin, S2D converter, DM and CM loops (pm_s2d) | at least 45 | deg | 62.65 (17.65) | 65.28 (20.28) | 59.31 (14.31) | E |
+| Phase margin, gain stage, DM and CM loops (pm_gain) | at least 45 | deg | 68.77 (23.77) | 71.41 (26.41) | 65.2 (20.2) | E |
+| Phase margin, filter buffers in place (pm_lpf) | at least 45 | deg | 86.02 (41.02) | 89.64 (44.64) | 81.96 (36.96) | E |
+| Model gain at 1 kHz against the transistors (model_gain) | at most 0.3 | dB | 0.000412 (0.2996) | 0.000483 (0.2995) | 0.000423 (0.2996) | M |
 | SAR self-checking bench, failed checks (sar_bench) | at most 0 |  | 0 (0) |  |  | L |
 | SAR outputs unknown after reset (Icarus) (sar_reset) | at most 0 |  | 0 (0) |  |  | L |
 | SAR setup slack, slow corner, 5% derate (sar_setup_slow) | at least 0 | ns | 9.164 (9.164) |  |  | R |
@@ -55,12 +55,20 @@ The run is the CI run of `.ci/run` in a fresh clone of commit "Whole-circuit fix
 | SAR setup slack, fast corner, 5% derate (sar_setup_fast) | at least 0 | ns | 9.607 (9.607) |  |  | R |
 | SAR hold slack, fast corner, 5% derate (sar_hold_fast) | at least 0 | ns | 0.0953 (0.0953) |  |  | R |
 | SAR routing violations (sar_route) | at most 0 |  | 0 (0) |  |  | R |
-| Upper -3 dB corner (f_high, stretch) | 8 to 16 | kHz | 11.61 (3.615) | 9.656 (1.656) | 14.22 (1.778) | E |
-| Supply ripple rejection at 100 kHz (psrr_100k, stretch) | at least 30 | dB | 62.69 (32.69) | 62.3 (32.3) | 63.19 (33.19) | E |
-| Differential output offset before trim (reported) (offset_before, stretch) | reported | mV | 134.4 | 136.7 | 128.7 | E |
-| Offset after a search with a 5 mV peak 1 kHz tone at the source, two phases, two alignments (trim_sound) | at most 25 | mV | 13.24 (11.76) |  |  | E |
+| Upper -3 dB corner (f_high, stretch) | 8 to 16 | kHz | 11.54 (3.54) | 9.596 (1.596) | 14.12 (1.876) | E |
+| Supply ripple rejection at 100 kHz (psrr_100k, stretch) | at least 30 | dB | 62.82 (32.82) | 63.03 (33.03) | 62.82 (32.82) | E |
+| Differential output offset before trim (reported) (offset_before, stretch) | reported | mV | 111.3 | 113.5 | 106.9 | E |
+| Offset after a search with a 5 mV peak 1 kHz tone at the source, two phases, two alignments (trim_sound) | at most 25 | mV | 13.23 (11.77) |  |  | E |
 | Cp2 of the block alone: follower input, divider and wiring at MIC (icb_cp2) | at most 100 | fF | 26.17 (73.83) | 25.62 (74.38) | 27.48 (72.52) | X |
 | Area of the drawn input conversion block (reported) (icb_area, stretch) | reported | um2 | 1.03e+04 |  |  | X |
+| Phase margin of the S2D converter alone, extracted, worst of its differential and common-mode loops, with the gain stage's input as its load (s2d_pm) | at least 45 | deg | 62.74 (17.74) | 65.36 (20.36) | 59.4 (14.4) | X |
+| Area of the drawn single-ended-to-differential converter (reported) (s2d_area, stretch) | reported | um2 | 2.9e+04 |  |  | X |
+| Phase margin of the gain stage alone, extracted, worst of its differential and common-mode loops, with the filters' inputs as its load (gain_pm) | at least 45 | deg | 68.77 (23.77) | 71.41 (26.41) | 65.2 (20.2) | X |
+| Area of the drawn gain stage (reported) (gain_area, stretch) | reported | um2 | 2.61e+04 |  |  | X |
+| Phase margin of the filter buffer alone, extracted, in its Sallen-Key network with the output load and the comparator input (lpf_pm) | at least 45 | deg | 85.96 (40.96) | 89.57 (44.57) | 81.89 (36.89) | X |
+| Area of the drawn Sallen-Key low-pass filter (reported) (lpf_area, stretch) | reported | um2 | 4.45e+04 |  |  | X |
+| Phase margin of the VCM buffer alone, extracted, with the S2D's and the gain stage's common-mode inputs and the VCM wiring as its load (vcm_pm) | at least 45 | deg | 67.73 (22.73) | 71.73 (26.73) | 63.19 (18.19) | X |
+| Area of the drawn bias and VCM reference (reported) (bias_area, stretch) | reported | um2 | 2.54e+04 |  |  | X |
 
 
 The trim_sound row is the project's own: the search with a 5 mV peak 1 kHz tone at the source, at phases 0 and 180 from the start (2.5 and 13.2 mV), and with the last strobe on the tone's peak and trough (13.1 and 2.4 mV). Rows marked stretch and the reported rows gate nothing. The offset before trim is reported only.
@@ -103,7 +111,7 @@ At 50 mV peak these give third harmonics below 4e-7 of the fundamental, so the c
 
 The comparator's noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the bench takes the input pair's white noise density from .noise with the strobe high and both drains held at 0.3 V, and integrates it over the noise bandwidth 1/(2 T) of the integration time T (3.2 to 4.9 ns from a strobe with equal inputs). The dynamic range runs from the source amplitude whose SNR is 0 dB (16 to 58 uV rms) to 0.2 V peak, the top of the sweep, where THD is still within 1% (doc/dynamic_range.rst).
 
-Over 200 mismatch seeds a corner (model, `make calibration` on 2026-12-25, doc/calibration.rst, run before the chain fixture got its generated operating-point starting guesses, which change where a solve starts and not the circuit), with each block's offset drawn from its own mismatch bench at typical (40 samples: tap 5.3 mV, VCM path 1.0 mV, filters 1.5 mV, comparator 1.6 mV sigma, DAC unit 1.2%), the model's untrimmed offset has a sigma of 61.9 mV, against 65.9 mV for the chain itself (extracted input block, other blocks schematic) over the same 40 samples of the block offset bench. No seed ends above 25 mV: the worst are 10.4, 11.9 and 10.3 mV at typical, slow_cold and fast_hot, against 6.5, 10.2 and 8.9 mV for the worst of the 8 samples of the trim row in the CI run (extracted input block, other blocks schematic). Every search takes 605 us.
+Over 200 mismatch seeds a corner (model, `make calibration` on 2026-12-25, doc/calibration.rst, run before the chain fixture got its generated operating-point starting guesses, which change where a solve starts and not the circuit), with each block's offset drawn from its own mismatch bench at typical (40 samples: tap 5.3 mV, VCM path 1.0 mV, filters 1.5 mV, comparator 1.6 mV sigma, DAC unit 1.2%), the model's untrimmed offset has a sigma of 61.9 mV, against 65.9 mV for the chain itself (extracted input block, other blocks schematic) over the same 40 samples of the block offset bench. No seed ends above 25 mV: the worst are 10.4, 11.9 and 10.3 mV at typical, slow_cold and fast_hot, against 6.5, 10.2 and 8.9 mV for the worst of the 8 samples of the trim row in the CI run of that time (extracted input block, other blocks schematic), and 8.2, 8.3 and 6.1 mV in the CI run named above (signal path extracted too). Every search takes 605 us.
 
 ## Curves
 
@@ -120,6 +128,10 @@ Made by `make plots` (transistor runs: the response with nitvox_icb extracted an
 ![Calibration over 200 seeds](calibration.png)
 
 ![nitvox_icb layout](nitvox_icb_layout.png)
+
+![Signal path layouts: nitvox_s2d, nitvox_gain, nitvox_lpf, nitvox_bias](signal_path_layout.png)
+
+The signal path's layouts, left to right: nitvox_s2d (29,035 um2), nitvox_gain (26,112 um2), nitvox_lpf (44,510 um2, one a side) and nitvox_bias (25,370 um2), drawn by `make layout` and pictured by scripts/layout_png.py.
 
 ## Integration
 

@@ -3,9 +3,11 @@ Design notes
 
 Short records of what failed during design, why, and what was done about it. Figures are
 simulations at the corner named, from the run given. Before nitvox_icb was drawn every block
-was simulated as its schematic. Since then every chain and whole-circuit run simulates the
-input block extracted from its layout (capacitance only) and every other block as its
-schematic, so the figures of the run time section from the profile runs on are of that kind.
+was simulated as its schematic. Then every chain and whole-circuit run simulated the input
+block extracted from its layout (capacitance only) and every other block as its schematic,
+so the figures of the run time section from the profile runs on are of that kind. Since the
+last four sections below, the S2D, the gain stage, the filter and the bias block are
+extracted as well.
 The SAR's own figures come from logic simulation and from its OpenROAD flow.
 
 Standard-cell flops lose their state in ngspice on slow clock edges
@@ -998,3 +1000,14 @@ host's source nodes and the resistors' thermal nodes left out because KLU cannot
 on a node without a diagonal entry. With them the operating point converged for all 24
 mismatch samples of the trim deck at the three corners, with none falling back to a
 transient one (operating point alone, ``signoff sim`` of a copy of the trim deck).
+
+In the CI run of commit "Whole-circuit decks on KLU with the chain's starting guesses at code
+32 and the up-shifters' reset states, because the extracted signal path fills the sparse
+factors in; picture of the four drawn blocks" (2860 s, SIGNOFF PASS for all six
+configurations) all 31 whole-circuit runs finished, with 6.2 to 8.5 minutes a run, and none
+stopped at a strobe. The worst offset after trim was 8.2, 8.3 and 6.1 mV at typical,
+slow_cold and fast_hot. One run without a stop does not show that the stop at a strobe is
+gone, since its cause was never found. A script outside the project listed the nodes of the
+trim and thd decks' netlists in that run that touch no capacitor and no kit MOS or MIM device:
+only the host's ideal source nodes (src, vrefhost, the code and clock sources) were left.
+The trim_sound deck still sets the default pivot floor, which was its fix on the sparse solver.

@@ -37,7 +37,7 @@ $(BUILD)/bench/clock.inc: scripts/clock_pwl.py
 DRAWN := nitvox_icb nitvox_s2d nitvox_gain nitvox_lpf nitvox_bias
 layout: $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
 
-$(BUILD)/layout/%.gds: layout/%.py
+$(BUILD)/layout/%.gds: layout/%.py layout/drawing.py
 	$(PYTHON) layout/$*.py $@
 
 rules: layout

@@ -944,7 +944,9 @@ Three details of the kit cost a round each. The cmim PCell's TopMetal1 is inset 
 the MIM edge at 40 um but overhangs it by 0.01 um at 34 um, so a top-plate strap that only
 reached the edge left a 40 um capacitor open in LVS. rppd segments of different lengths side
 by side need at least 0.9 um of poly gap (Sal.b, Sal.d, pSD.b, EXTB.b and EXTB.c fail at 0.35
-to 0.5 um). The VCM buffer's 50 um fingers were more than 20 um from a well tie at the centre
+to 0.5 um). Drawing the S2D's GN and dp wires to the length of GP and dn added 2 to 4 fF and moved its
+differential margin by 1.3 deg (61.45 to 62.74 deg at typical), so the margin is sensitive to
+small P/N imbalance; its INP/INN, SP/SN and OUTP/OUTN pairs are still of unequal length. The VCM buffer's 50 um fingers were more than 20 um from a well tie at the centre
 of the array (LU.a), so a cs tie strip runs down the middle gap. The bias block's 8 pF Miller
 capacitor is two 4 pF units, because one 73 um square is 8.005 pF by the PCell's formula and
 the PCell stops at 8 pF.

@@ -1013,3 +1013,15 @@ gone, since its cause was never found. A script outside the project listed the n
 trim and thd decks' netlists in that run that touch no capacitor and no kit MOS or MIM device:
 only the host's ideal source nodes (src, vrefhost, the code and clock sources) were left.
 The trim_sound deck still sets the default pivot floor, which was its fix on the sparse solver.
+
+The next CI run, of commit "Layout scripts share their kit set-up and wiring primitives
+(layout/drawing.py) ..." (the same shapes in every GDS, read by an XOR of the old and new
+GDS), ended with SIGNOFF FAIL for the models configuration, in its spec check, and SIGNOFF
+PASS for the five drawn blocks. The machine was shut down before its log or its build folder
+was read, so which row or run failed, and whether a whole-circuit run stopped at a strobe, is
+not known. The CI run after it, of commit "README and design notes: the shared drawing
+module, the three open items and the S2D's unequal wire lengths" (documents only since),
+took 2760 s and ended with SIGNOFF PASS for all six configurations. All 31 whole-circuit runs
+finished, none in its log with "timestep too small", and every value of the datasheet's
+specification table was the same to its printed digits as in the 2860 s run. One failure
+whose cause was not read stays a possible stop at a strobe.

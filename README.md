@@ -22,7 +22,7 @@ Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G
 
 ## Results
 
-Simulations of the whole channel with the input conversion block and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone of commit "Whole-circuit decks on KLU with the chain's starting guesses at code 32 and the up-shifters' reset states, because the extracted signal path fills the sparse factors in; picture of the four drawn blocks" on 2026-12-25 (2860 s), which ran `signoff run` on every configuration with 8 cores and ended with SIGNOFF PASS for all six. signoff reports the models configuration's rows as met on the schematic because the DAC, the comparator and the shifters are not drawn yet. The commits after it changed documents only. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
+Simulations of the whole channel with the input conversion block and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone of commit "README and design notes: the shared drawing module, the three open items and the S2D's unequal wire lengths" on 2026-12-25 (2760 s), which ran `signoff run` on every configuration with 8 cores and ended with SIGNOFF PASS for all six. signoff reports the models configuration's rows as met on the schematic because the DAC, the comparator and the shifters are not drawn yet. Its figures are the same to the printed digits as those of the first CI run of the drawn signal path (2860 s, commit "Whole-circuit decks on KLU with the chain's starting guesses at code 32 and the up-shifters' reset states, because the extracted signal path fills the sparse factors in; picture of the four drawn blocks"); a CI run between the two ended with SIGNOFF FAIL for the models configuration, for a cause that was not read (doc/design_notes.rst, KLU). The commits after it changed documents only. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -189,19 +189,19 @@ The release run (`signoff run --release`) was not repeated for the drawn signal 
 
 ## Run times
 
-The CI run named under Results took 47.7 minutes (2860 s) on 8 cores, over the 30 that CI aims at. The models configuration took 2428 s of it, and the five drawn blocks' own configurations about 2 minutes each. Each run's time from its deck's start to the end of its log:
+The CI run named under Results took 46.0 minutes (2760 s) on 8 cores, over the 30 that CI aims at. The models configuration's spec check took 2368 s of it, and the five drawn blocks' own configurations about 2 minutes each. Each run's time from its deck's start to the end of its log:
 
 | Bench | Runs | Each (min) | Together (core-minutes) |
 |---|---|---|---|
-| trim | 24 | 6.2 to 8.5 | 187 |
-| trim_sound | 4 | 7.9 to 8.2 | 32 |
-| main | 3 | 7.5 to 7.8 | 23 |
-| psrr | 27 | 0.5 to 1.5 | 23 |
-| stab | 3 | 1.3 to 9.1 | 13 |
-| thd, idd, noise, span, ac | 13 | 0.1 to 1.5 | 7 |
-| all benches of signoff/nitvox.toml but the model and the SAR | | | 285 |
+| trim | 24 | 6.2 to 8.0 | 182 |
+| trim_sound | 4 | 7.2 to 7.6 | 30 |
+| main | 3 | 7.9 to 8.3 | 24 |
+| psrr | 27 | 0.5 to 1.3 | 22 |
+| stab | 3 | 1.3 to 9.8 | 14 |
+| thd, idd, noise, span, ac | 13 | 0.2 to 1.5 | 7 |
+| all benches of signoff/nitvox.toml but the model and the SAR | | | 278 |
 
-The whole-circuit runs now use KLU and take 6 to 8.5 minutes each, where the sparse solver with the schematic signal path took 5 to 10 (below); with the sparse solver and the extracted signal path a typical trim run took 2.7 times as long as before, which is why the decks moved to KLU. The chain benches still use the sparse solver, and with the extracted blocks their operating points and factors cost more: the stab bench at slow_cold took 9.1 minutes and became the last run to finish. CI runs four rounds of whole-circuit runs on 8 cores, so its time is about four such runs plus that tail and the drawn blocks' configurations.
+The whole-circuit runs now use KLU and take 6 to 8.5 minutes each (6.2 to 8.5 in the 2860 s run), where the sparse solver with the schematic signal path took 5 to 10 (below); with the sparse solver and the extracted signal path a typical trim run took 2.7 times as long as before, which is why the decks moved to KLU. The chain benches still use the sparse solver, and with the extracted blocks their operating points and factors cost more: the stab bench at slow_cold took 9.1 to 9.8 minutes and became the last run to finish. CI runs four rounds of whole-circuit runs on 8 cores, so its time is about four such runs plus that tail and the drawn blocks' configurations.
 
 The earlier runs below had the input block extracted and every other block schematic, with the whole-circuit decks on the sparse solver.
 

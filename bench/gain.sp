@@ -7,6 +7,10 @@ Nitvox gain: loop margins of the drawn gain stage in the chain, with the S2D as 
 .include spice/nitvox_lsup.spice
 .include bench/chain_probed.inc
 .include bench/chain_host.inc
+* Guesses on the chain's own nets (`make nodesets`). Without them the operating point of the
+* S2D bench at slow_cold once fell through gmin and source stepping to a transient one, which
+* leaves MIC unsettled, and the two injections of a loop then ran at different points.
+.include bench/nodeset_nets.inc
 xchain vdd vddl 0 vref ibias mic outp outn t0 t1 t2 t3 t4 t5 h nitvox_chain_probed
 vsrc src 0 dc 0 ac 0
 .options gmin=1e-15

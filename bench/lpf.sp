@@ -14,6 +14,8 @@ vsrc src 0 dc 0 ac 0
 * With the comparator on the outputs, the chain's operating point at slow_cold did not
 * converge at the configuration's reltol of 1e-4 and fell back to a transient one, with MIC
 * still near 0.3 V. Every run here is .op and .ac, so ngspice's default of 1e-3 is used.
+* The guesses on the chain's nets that the other drawn blocks' benches take (nodeset_nets.inc)
+* sent this bench's operating point at slow_cold to a transient one, so it keeps this set-up.
 .options gmin=1e-15 reltol=1e-3
 
 * comparator on the outputs, idle as after calibration: strobe low, internal nodes reset

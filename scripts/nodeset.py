@@ -103,11 +103,20 @@ def for_top(guesses):
     return top
 
 
+def chain_nets(guesses):
+    """The guesses on the host's nodes and the chain's own nets, whose names do not depend on
+    which blocks are drawn: a block's internal nodes are left out, since the extraction names
+    them and a guess on a node that a netlist lacks stops ngspice."""
+    return {name: values for name, values in guesses.items()
+            if name.count(".") == 0 or (name.startswith("xchain.") and name.count(".") == 1)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("runs", type=Path, help="the spec folder of `signoff sim` on bench/nodeset/nodeset.toml")
     parser.add_argument("-o", "--output", type=Path, required=True, help="guesses for bench/chain_fixture.inc")
     parser.add_argument("--top", type=Path, help="the same guesses for bench/top_fixture.inc")
+    parser.add_argument("--nets", type=Path, help="the guesses on the chain's own nets, for the drawn blocks' benches")
     args = parser.parse_args(argv)
     try:
         chain = chain_guesses(args.runs)
@@ -117,6 +126,8 @@ def main(argv=None):
     write(args.output, chain, "chain fixture")
     if args.top:
         write(args.top, for_top(chain), "whole-circuit fixture, taken from the chain fixture's at code 32")
+    if args.nets:
+        write(args.nets, chain_nets(chain), "drawn blocks' benches, the chain fixture's on the chain's own nets")
     print(f"nodeset: {len(chain)} chain nodes")
     return 0
 

@@ -119,3 +119,19 @@ def test_top_guesses_leave_out_source_and_thermal_nodes():
     guesses = {"src": CORNER_VOLTS, "vdd": CORNER_VOLTS, "mic": CORNER_VOLTS,
                "xchain.xs2d.x10.dt": CORNER_VOLTS, "xchain.xs2d.tail": CORNER_VOLTS}
     assert set(nodeset.for_top(guesses)) == {"mic", "xtop.xchain.xs2d.tail"}
+
+
+def test_net_guesses_keep_the_chain_nets_and_leave_out_block_nodes():
+    guesses = {"mic": CORNER_VOLTS, "xchain.vcm": CORNER_VOLTS, "xchain.xs2d.tail": CORNER_VOLTS,
+               "xchain.xs2d.net_56_35_7_87": CORNER_VOLTS, "xchain.xgain.x10.dt": CORNER_VOLTS}
+    assert set(nodeset.chain_nets(guesses)) == {"mic", "xchain.vcm"}
+
+
+def test_net_guesses_are_written_with_their_values(tmp_path):
+    chain_runs(tmp_path)
+    out, nets = tmp_path / "chain.inc", tmp_path / "nets.inc"
+    assert nodeset.main([str(tmp_path), "-o", str(out), "--nets", str(nets)]) == 0
+    lines = [line for line in nets.read_text().splitlines() if line.startswith(".nodeset")]
+    assert [line.split("=")[0] for line in lines] == [".nodeset v(mic)", ".nodeset v(xchain.vcm)"]
+    vcm = lines[1].split("=", 1)[1]
+    assert pick(vcm, 3.0) == pytest.approx(1.1) and pick(vcm, 3.6) == pytest.approx(1.3)

@@ -96,7 +96,7 @@ The S2D, the gain stage, the filter (one cell, placed once a side) and the bias 
 | nitvox_lpf (one side) | 44,510 | 0, match |
 | nitvox_bias | 25,370 | 0, match |
 
-The areas are 40 to 70% over the plan's estimates, mostly in routing channels and in space beside the capacitor arrays. Differential pairs run side by side. The gain stage's pairs (SUMP and SUMN among them) are drawn to equal length, but the S2D's INP/INN, SP/SN and OUTP/OUTN and the VCM buffer's first-stage outputs are not yet, which the pending list records. Each loop break is a pair of pins joined in `nitvox_chain` (SP and GP, CMS and CMG, OUT and FB, VCM and VCMFB), so the benches can place a probe between them. The extraction leaves n-wells out, so the fixtures carry each well on a signal node as a capacitor from the drawn well (76 to 232 fF on the input pairs' tails), which the pending list records.
+The areas are 40 to 70% over the plan's estimates, mostly in routing channels and in space beside the capacitor arrays. Differential pairs run side by side, each pair's two wires within 3 um of one length (26 to 540 um), and the S2D's summing nodes sit between its outputs so that each side has the same neighbours; the extracted capacitance of each pair of the S2D's summing nodes, outputs and Miller nodes, and of every pair of the gain stage, agrees within 2.4 fF, while the S2D's input gates and first-stage outputs differ by 4.5 and 7.5 fF and the VCM buffer's first-stage outputs by 13 fF, where one side reaches more devices (extracted, the block configurations' runs of doc/design_notes.rst, equal wire lengths). Each loop break is a pair of pins joined in `nitvox_chain` (SP and GP, CMS and CMG, OUT and FB, VCM and VCMFB), so the benches can place a probe between them. The extraction leaves n-wells out, so the fixtures carry each well on a signal node as a capacitor from the drawn well (76 to 232 fF on the input pairs' tails), which the pending list records.
 
 ## SAR logic
 
@@ -185,7 +185,7 @@ Records and plots outside CI:
 
 ## Release sign-off
 
-The release run (`signoff run --release`) was not repeated for the drawn signal path. The last one, `signoff run signoff/nitvox.toml --release -j 8` on commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" (input block extracted, every other block schematic), ended with **SIGNOFF PASS**, as did `signoff run signoff/nitvox_icb.toml --release`. The project's own list, signoff/pending, holds three items that signoff does not judge: the precharge mode, which is beyond the specification and not built, the n-well diodes that signoff does not accept from the kit (a 'tool:' row, with the wells carried as capacitors in the fixtures), and the differential wires of the S2D and the VCM buffer that are not yet drawn to equal length.
+The release run (`signoff run --release`) was not repeated for the drawn signal path. The last one, `signoff run signoff/nitvox.toml --release -j 8` on commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" (input block extracted, every other block schematic), ended with **SIGNOFF PASS**, as did `signoff run signoff/nitvox_icb.toml --release`. The project's own list, signoff/pending, holds two items that signoff does not judge: the precharge mode, which is beyond the specification and not built, and the n-well diodes that signoff does not accept from the kit (a 'tool:' row, with the wells carried as capacitors in the fixtures).
 
 ## Run times
 

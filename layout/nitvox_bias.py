@@ -186,8 +186,7 @@ via1(px + span - 0.3, bus_y["cs"], "cs")
 to_track("cs", px + span - 0.2, bus_y["cs"])
 hwire("Metal2", px + 4.0, px + span - 3.4, bus_y["x"], 0.6, "x")
 to_track("x", px + span - 3.6, bus_y["x"])
-# y's bus starts where x's does, so the two drains' buses have one length
-hwire("Metal2", px + 4.0, px + span - 3.4, bus_y["y"], 0.6, "y")
+hwire("Metal2", px + 12.0, px + span - 3.4, bus_y["y"], 0.6, "y")
 to_track("y", px + span - 3.6, bus_y["y"])
 hwire("Metal2", px + unit_x[2] + 3.33, WIDTH, fb_y, 0.4, "VCMFB")
 to_track("x", rz_x + 0.25, rz_y + 7.9)
@@ -209,9 +208,6 @@ hwire("Metal1", sum(loaddio.fingers[0]) / 2, sum(loadout.fingers[0]) / 2, gy, 0.
 rect("Metal1", loaddio.cols[1] - 0.08, ny, loaddio.cols[1] + 0.08, gy, "y")
 via1(sum(loaddio.fingers[0]) / 2, gy, "y")
 to_track("y", sum(loaddio.fingers[0]) / 2, gy)
-# 14 um of y on along the loads' gate bar, where x runs on to the output load and the nulling
-# resistor, so that x and y have one length in all
-hwire("Metal2", sum(loaddio.fingers[0]) / 2, sum(loaddio.fingers[0]) / 2 + 14.1, gy, 0.4, "y")
 strip_via(loadout.cols[1], ny + 2.0, "x")
 to_track("x", loadout.cols[1], ny + 2.0)
 
@@ -331,9 +327,6 @@ via2(TRACK["vcn"], n2_gate_y, "vcn")
 track_span["vcn"] = (track_span["vcn"][0], n2_gate_y)
 
 # channel tracks
-# y's track runs down beside x's as far as x's runs, so the first stage's two outputs have
-# one length of track side by side
-track_span["y"] = (track_span["x"][0], track_span["y"][1])
 for net, (low, high) in track_span.items():
     vwire("Metal3", TRACK[net], low - 0.3, high + 0.3, 0.6, net)
 

@@ -133,8 +133,7 @@ hwire("Metal2", sum(a1.fingers[2]) / 2 - 0.2, sum(a2.fingers[2]) / 2 + 0.2, gp_y
 # buses across the pair, tail out to its tie ring
 hwire("Metal2", px - 1.5, pair[-1][1].x2, bus_y["tail"], 0.5, "tail")
 hwire("Metal2", a1.cols[1] - 0.2, a2.cols[5] + 0.2, bus_y["dn"], 0.5, "dn")
-# dp's bus runs as far as dn's, over the outer devices, so the two drains have one length
-hwire("Metal2", a1.cols[1] - 0.2, a2.cols[5] + 0.2, bus_y["dp"], 0.5, "dp")
+hwire("Metal2", b1.cols[1] - 0.2, b2.cols[5] + 0.2, bus_y["dp"], 0.5, "dp")
 via1(px - 1.5, bus_y["tail"], "tail")
 
 rect("NWell", px - 2.42, py - 3.42, px + pair_width + 2.42, py + 22.22)
@@ -146,18 +145,12 @@ drop("dn", a1.cols[3], bus_y["dn"])
 drop("dn", a2.cols[1], bus_y["dn"])
 drop("dp", b1.cols[3] + 1.2, bus_y["dp"])
 drop("dp", b2.cols[3] - 1.2, bus_y["dp"])
-# dp's bus lies nearer the channel than dn's, so each dp drop is carried 6.5 um on past its
-# bus, and dp has dn's length of Metal3
-for xd in (b1.cols[3] + 1.2, b2.cols[3] - 1.2):
-    vwire("Metal3", xd, bus_y["dp"] - 6.5, bus_y["dp"], 0.4, "dp")
 
 # GP and GN rise side by side to the top edge, past the channel and the arrays
 GP_X, GN_X = XC - 3.0, XC + 3.0
 via2(GP_X, gp_y, "GP")
 via1(GN_X, py - 0.35, "GN")
 via2(GN_X, py - 0.35, "GN")
-# GN on Metal2 over its bars as far as GP's link runs, so the two gates have one length
-hwire("Metal2", sum(a1.fingers[2]) / 2 - 0.2, sum(a2.fingers[2]) / 2 + 0.2, py - 0.35, 0.4, "GN")
 
 # ---------------------------------------------------------------------------------------
 # CMFB pair, each device in its own well tied to its source: xm9 (CMG) left, xm10 (VCM) right

@@ -67,11 +67,9 @@ class Mos:
 
 
 # ---------------------------------------------------------------------------------------
-# channel of Metal3 tracks between the devices and the capacitors, one a net; the summing nodes
-# sit between the outputs (OUTN SP SN OUTP), so each side has the same neighbours and each
-# output couples to the other side's summing node by the same amount
+# channel of Metal3 tracks between the devices and the capacitors, one a net
 TRACK_NAMES = ["VSS", "CMS", "s12", "sdn", "sdp", "s13", "cm9", "cm10", "tail", "IB", "CMG",
-               "VCM", "cmfb", "cmx", "dn", "dp", "ccp", "ccn", "OUTN", "SP", "SN", "OUTP"]
+               "VCM", "cmfb", "cmx", "dn", "dp", "ccp", "ccn", "SP", "SN", "OUTP", "OUTN"]
 TRACK = {name: 118.4 + k for k, name in enumerate(TRACK_NAMES)}
 track_span = {}
 
@@ -151,8 +149,8 @@ def dummy(x, w, l):
     drop((x + w / 2, "top"), l, RUNGS[1] + 0.35, "VSS", via=False)
 
 
-# lanes under and over the row, the summing nodes between the outputs as in the channel
-BOTTOM = {"OUTN": 7.1, "SP": 6.2, "SN": 5.3, "OUTP": 4.4, "INP": 3.5, "INN": 2.6,
+# lanes under and over the row
+BOTTOM = {"SP": 7.1, "SN": 6.2, "OUTP": 5.3, "OUTN": 4.4, "INP": 3.5, "INN": 2.6,
           "dp": 3.5, "dn": 2.6}
 TOP = {name: 50.0 + 0.9 * k for k, name in enumerate(
     ["s12", "sdn", "sdp", "s13", "cm9", "cm10", "OUTP", "CMS", "OUTN", "ccp", "ccn"])}
@@ -177,14 +175,10 @@ for u, (name, low_net, high_net) in enumerate(units):
     top_ends.setdefault(high_net, []).append(end[0])
 for net, xs in top_ends.items():
     lane(net, TOP_INNER[net], min(xs), max(xs))
-# Each pair's lanes start where the farther of the two starts, so that both wires of a pair
-# run side by side over one length.
-for pair in (("INP", "INN"), ("SP", "SN"), ("OUTP", "OUTN")):
-    for net in pair:
-        if net.startswith("IN"):
-            lane(net, BOTTOM[net], 0.0, max(max(bottom_ends[n]) for n in pair))
-        else:
-            lane(net, BOTTOM[net], min(min(bottom_ends[n]) for n in pair))
+for net in ("INP", "INN"):
+    lane(net, BOTTOM[net], 0.0, max(bottom_ends[net]))
+for net in ("SP", "SN", "OUTP", "OUTN"):
+    lane(net, BOTTOM[net], min(bottom_ends[net]))
 
 # source degeneration, 40k of four segments each, load pair in the middle
 DEG_L = 38.85
@@ -213,9 +207,6 @@ drop(start, SENSE_L, TOP["CMS"], "CMS")
 lane("CMS", TOP["CMS"], cms_x)
 drop(end, SENSE_L, TOP["OUTN"], "OUTN")
 lane("OUTN", TOP["OUTN"], end[0])
-# OUTN's lane runs on past where OUTP's starts: its track lies 3 um nearer than OUTP's, so its
-# four lanes are that much shorter each, and 15.2 um more gives the two one length
-lane("OUTN", TOP["OUTN"], rc_x[1] + 0.25 - 15.2, end[0])
 start, end = chain(rd_x[0:4], 0.5, TAIL_L, "rdeg", start="top")
 drop(start, TAIL_L, TOP["cm9"], "cm9")
 lane("cm9", TOP["cm9"], start[0])
@@ -254,8 +245,7 @@ rect("Metal1", loads[0].bar_x, loads[0].bar_y - 0.15, loads[2].bar_x, loads[0].b
 lane("cmfb", r2["cmfb"], loads[0].cols[1])
 lane("cmx", r2["cmx"], loads[3].cols[1])
 lane("dn", r2["dn"], loads[1].cols[1])
-# 7.5 um on from the drain, which makes dp as long as dn over the whole block
-lane("dp", r2["dp"], loads[2].cols[1] - 7.5)
+lane("dp", r2["dp"], loads[2].cols[1])
 
 # output devices, sources down to the rung
 m5 = Mos("nmosHV", 76.0, Y2 + 8.0, 6, 1, 1)
@@ -267,7 +257,7 @@ m6 = Mos("nmosHV", 79.0, Y2 + 8.0, 6, 1, 1)
 m6.gate_bar("bottom", "dn")
 via1(m6.bar_x, m6.bar_y, "dn")
 m6.vias([1], r2["OUTN"], "OUTN")
-lane("OUTN", r2["OUTN"], m5.cols[1])
+lane("OUTN", r2["OUTN"], m6.cols[1])
 for mos in (m5, m6):
     vwire("Metal1", mos.cols[0], RUNGS[1] + 0.35, mos.y + 0.1, 0.16, "VSS")
 
@@ -354,8 +344,7 @@ for x, ng, net, dy in ((4.0, 20, "OUTP", 1.0), (52.7, 1, "IB", None), (56.18, 20
         mos.to_bar(1, "IB")
     else:
         mos.vias(range(1, ng + 1, 2), Y4A + dy, net)
-        # both output lanes start over the first device, so they have one length
-        lane(net, Y4A + dy, (row_a[0] if row_a else mos).cols[1])
+        lane(net, Y4A + dy, mos.cols[1])
     for k in range(0, ng + 1, 2):
         vwire("Metal1", mos.cols[k], Y4B + 5.8, mos.y + 0.1, 0.16, "VDD")
     row_a.append(mos)
@@ -391,17 +380,9 @@ HEIGHT = 158.4
 # tracks, with the ports that leave through the edges
 to_bottom = {"VSS", "CMS", "SP", "SN"}
 to_top = {"IB", "CMG", "VCM", "OUTP", "OUTN"}
-ends = {net: (0.0 if net in to_bottom else low - 0.3, HEIGHT if net in to_top else high + 0.3)
-        for net, (low, high) in track_span.items()}
-# The shorter track of a pair runs on past its last lane, down to the edge first and then up,
-# as far as its partner runs, so that the two wires have one length side by side.
-for pair in (("SP", "SN"), ("ccp", "ccn")):
-    short, long = sorted(pair, key=lambda n: ends[n][1] - ends[n][0])
-    need = (ends[long][1] - ends[long][0]) - (ends[short][1] - ends[short][0])
-    y1, y2 = ends[short]
-    down = min(need, max(y1 - 0.5, 0.0))
-    ends[short] = (y1 - down, y2 + need - down)
-for net, (y1, y2) in ends.items():
+for net, (low, high) in track_span.items():
+    y1 = 0.0 if net in to_bottom else low - 0.3
+    y2 = HEIGHT if net in to_top else high + 0.3
     vwire("Metal3", TRACK[net], y1, y2, 0.44, net)
 
 # every device is a 3.3 V one, so one thick-oxide layer covers the block

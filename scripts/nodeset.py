@@ -91,17 +91,13 @@ def write(path, guesses, what):
 # The whole-circuit decks run on KLU, which holds a guess only on a node whose diagonal entry a
 # device has made: the host's source nodes and the poly resistors' thermal nodes have none.
 SOURCE_NODES = {"src", "vdd", "vddl", "vrefhost"}
-# Nets that the extraction names by position (net_...) inside a drawn block are left out too: some
-# of them touch only wiring capacitance, and after the S2D was redrawn the guesses on them sent
-# KLU's operating point at slow_cold through every fallback to a failed transient one.
-EXTRACTED = re.compile(r"^xchain\.x\w+\.net_")
 
 
 def for_top(guesses):
     """The chain's guesses under the whole-circuit fixture's names (the chain is xtop.xchain there)."""
     top = {}
     for name, values in guesses.items():
-        if name in SOURCE_NODES or name.endswith(".dt") or EXTRACTED.match(name):
+        if name in SOURCE_NODES or name.endswith(".dt"):
             continue
         top["xtop." + name if name.startswith("xchain.") else name] = values
     return top

@@ -121,13 +121,6 @@ def test_top_guesses_leave_out_source_and_thermal_nodes():
     assert set(nodeset.for_top(guesses)) == {"mic", "xtop.xchain.xs2d.tail"}
 
 
-def test_top_guesses_leave_out_nets_the_extraction_names():
-    guesses = {"mic": CORNER_VOLTS, "xchain.xs2d.net_105_35_8_3": CORNER_VOLTS,
-               "xchain.xgain.net_7_5_152_65": CORNER_VOLTS, "xchain.xs2d.tail": CORNER_VOLTS,
-               "xchain.xdac.xsw1.net_like": CORNER_VOLTS}
-    assert set(nodeset.for_top(guesses)) == {"mic", "xtop.xchain.xs2d.tail", "xtop.xchain.xdac.xsw1.net_like"}
-
-
 def test_net_guesses_keep_the_chain_nets_and_leave_out_block_nodes():
     guesses = {"mic": CORNER_VOLTS, "xchain.vcm": CORNER_VOLTS, "xchain.xs2d.tail": CORNER_VOLTS,
                "xchain.xs2d.net_56_35_7_87": CORNER_VOLTS, "xchain.xgain.x10.dt": CORNER_VOLTS}

@@ -946,8 +946,8 @@ reached the edge left a 40 um capacitor open in LVS. rppd segments of different 
 by side need at least 0.9 um of poly gap (Sal.b, Sal.d, pSD.b, EXTB.b and EXTB.c fail at 0.35
 to 0.5 um). Drawing the S2D's GN and dp wires to the length of GP and dn added 2 to 4 fF and moved its
 differential margin by 1.3 deg (61.45 to 62.74 deg at typical), so the margin is sensitive to
-small P/N imbalance. The S2D's other pairs and the VCM buffer's were drawn to one length
-later (below, equal wire lengths). The VCM buffer's 50 um fingers were more than 20 um from a well tie at the centre
+small P/N imbalance. The S2D's other pairs and the VCM buffer's are still of unequal
+length; a later redraw to one length was taken back (below, equal wire lengths). The VCM buffer's 50 um fingers were more than 20 um from a well tie at the centre
 of the array (LU.a), so a cs tie strip runs down the middle gap. The bias block's 8 pF Miller
 capacitor is two 4 pF units, because one 73 um square is 8.005 pF by the PCell's formula and
 the PCell stops at 8 pF.
@@ -1031,37 +1031,68 @@ Equal wire lengths and the block benches' operating point
 ---------------------------------------------------------
 
 The S2D's INP/INN, SP/SN and OUTP/OUTN, the VCM buffer's first-stage outputs x and y, and
-in the gain stage GP/GN and dp/dn (which the README had called equal) were of unequal length.
-A script outside the project summed each net's drawn metal from the layout scripts' shapes.
-It read 190 against 239 um for SN and SP, 467 against 521 um for OUTN and OUTP, 107 against
-147 um for y and x, and 205 against 258 um for GN and GP. Each shorter wire now runs on
-beside its partner as far as the partner runs: a lane or bus started where the partner's
-starts, a track carried on past its last lane, a few um of stub where one side's track lies
-farther from the devices. Every pair is now within 3 um of one length (26 to 540 um).
+in the gain stage GP/GN and dp/dn (which the README had called equal) are of unequal length.
+A script outside the project summed each net's drawn metal from the layout scripts' shapes:
+190 against 239 um for SN and SP, 467 against 521 um for OUTN and OUTP, 13 against 27 um for
+INP and INN, 107 against 147 um for y and x, 205 against 258 um for GN and GP, and 336
+against 386 um for the gain stage's dp and dn.
 
-Equal length alone did not balance the S2D's summing nodes. With the tracks in the order SP
-SN OUTP OUTN, SN ran beside OUTP and SP beside nothing of the other side, and the extracted
-SP and SN read 52.6 and 58.6 fF. The summing nodes now sit between the outputs (OUTN SP SN
-OUTP) in the channel and in the lanes under the resistor array. Each output then couples to
-the other side's summing node by the same 16 fF, and the extracted totals are 58.5 and
-58.9 fF for SP and SN, 87.5 and 89.9 fF for OUTP and OUTN, and 39.8 and 40.1 fF for ccp and
-ccn (capacitance only, ``signoff run signoff/nitvox_s2d.toml``). The VCM buffer's x
-still reads 34 fF against y's 47 fF, because x reaches the output driver's gate and the
-nulling resistor where y reaches only the mirror's gates. The S2D's dp and dn differ by 7.5
-fF for a like reason. In the gain stage every pair is within 2 fF.
+A redraw ran each shorter wire on beside its partner as far as the partner runs (a lane or
+bus started where the partner's starts, a track carried on past its last lane, a few um of
+stub where one side's track lies farther from the devices), which brought every pair within
+3 um of one length. Equal length alone did not balance the S2D's summing nodes: with the
+tracks in the order SP SN OUTP OUTN, SN ran beside OUTP and SP beside no wire of the other
+side, and the extracted SP and SN read 52.6 and 58.6 fF. With the summing nodes between the
+outputs (OUTN SP SN OUTP) in the channel and in the lanes under the resistor array, each
+output coupled to the other side's summing node by the same 16 fF, and SP and SN read 58.5
+and 58.9 fF, OUTP and OUTN 87.5 and 89.9 fF. The VCM buffer's x still read 34 fF against y's
+47 fF, because x reaches the output driver's gate and the nulling resistor where y reaches
+only the mirror's gates. The three blocks passed DRC, LVS and their rows
+(``signoff run`` of each block's configuration; S2D margins 62.9, 65.5 and 59.5 deg).
 
-With the new S2D layout the S2D bench at slow_cold gave a differential margin of 60.0 deg,
-where it had given 65.4. The loop gain at 10 Hz read 50 dB at -180 deg, not 74 dB at 0 deg.
-The bench's log showed why: the operating point of the voltage-injection run fell through
-gmin and source stepping to a transient one, and the current-injection run's solved by gmin
-stepping. A transient operating point leaves MIC short of its bias (its time constant is
-seconds), so the two injections ran at different points, and Middlebrook's combination of
-them was not the loop. The filter bench had met the same fall earlier and was set to a
-reltol of 1e-3 for it. The S2D, gain and bias benches now start from guesses on the chain's
-own nets (``bench/nodeset_nets.inc``, which ``make nodesets`` writes from the chain
-fixture's operating points, leaving out every node inside a block because the extraction
-names those). With them every analysis of the three benches solved by gmin stepping, and the
-S2D's slow_cold margins read 65.5 and 71.8 deg. In the filter bench the same guesses sent
-slow_cold to a transient operating point (one margin read 124.6 deg), so that bench keeps
-its own set-up. A bench can still fall to a transient operating point without failing, and
-only its figures show it.
+The whole-circuit runs did not take it. In the CI run of that redraw (commit "Differential
+wires of the S2D, the gain stage and the VCM buffer drawn to one length ..."), two runs gave
+no value: the trim deck at slow_cold sample 4 and the main deck at slow_cold. Neither
+stopped at a strobe. Each failed its operating point before the transient, on KLU: the
+direct solve from the guesses, dynamic and true gmin stepping and source stepping all
+failed. The transient operating point then found the matrix singular six times at the S2D's
+degeneration resistor (``n.xtop.xchain.xs2d.x10.nr1#i1``) and ended with "Transient op
+failed, timestep too small", every node at NaN and "trouble with node xtop.xchain.xs2d.tail".
+Run alone (``op`` only, the same netlist), the sample-4 deck failed the same way in 4.5
+minutes. The DC circuit had not changed (LVS matched, and wiring capacitance is open at
+DC), but the guesses had: ``bench/nodeset_top.inc`` held 320 guesses on nets that the
+extraction names by position (``net_...``), 165 of them in the S2D, and some of those nets
+touch only wiring capacitance. Widening KLU's pivot search (pivrel 1e-2) did not help, nor
+did leaving out only the guesses of exactly 0 V. Leaving out the positional nets of every
+drawn block let all 31 whole-circuit operating points of that run solve by gmin stepping
+(``op`` only, run by hand from its decks).
+
+The CI run with those guesses left out (commit "Whole-circuit guesses leave out the nets
+that the extraction names by position ...") then stopped trim typical sample 7 at a strobe:
+"Timestep too small; time = 0.000610012, timestep = 2.5e-18: trouble with node ibias", 12 ns
+after the clock edge at 610 us, after 7,065 accepted time points. This is the stop that any
+change to a whole-circuit deck has moved from run to run, and its cause is still not found.
+The redraw and the guess change were taken back, so that the whole-circuit decks are again
+those of the CI runs that finished; the pending
+row signal_path_wire_match holds the item, and the redraw is the first thing to retry once
+the stop at a strobe is understood. The CI run of the commit that took it back ("Equal-length redraw
+taken back ...") took 2789 s and ended with SIGNOFF PASS for all six configurations: all 31
+whole-circuit runs finished, none with a fallback or "timestep too small" in its log, and
+every value of the datasheet's specification table was the same to its printed digits as in
+the 2860 s and 2760 s runs.
+
+One repair of the redraw's work stayed. With the S2D redrawn, the S2D bench at slow_cold had
+given a differential margin of 60.0 deg where it gives 65.4, with the loop gain at 10 Hz at
+50 dB and -180 deg instead of 74 dB and 0 deg. The bench's log showed why: the operating
+point of the voltage-injection run fell through gmin and source stepping to a transient one,
+while the current-injection run's solved by gmin stepping. A transient operating point
+leaves MIC short of its bias (its time constant is seconds), so the two injections ran at
+different points, and Middlebrook's combination of them was not the loop. The filter bench
+had met the same fall earlier and was set to a reltol of 1e-3 for it. The S2D, gain and bias
+benches now start from guesses on the chain's own nets (``bench/nodeset_nets.inc``, which
+``make nodesets`` writes from the chain fixture's operating points, leaving out every node
+inside a block because the extraction names those); with the redraw every analysis of the
+three benches then solved by gmin stepping and the S2D's slow_cold margins read 65.5 and
+71.8 deg. In the filter bench the same guesses sent slow_cold to a transient operating point
+(one margin read 124.6 deg), so that bench keeps its own set-up. A bench can still fall to a
+transient operating point without failing, and only its figures show it.

@@ -288,7 +288,7 @@ Review of the signal-path layout plan
 Before the S2D, the gain stage, the filter and the bias block were drawn, a reviewer who had
 not worked on the plan read it against the netlists and the benches. Rows L1, L3 and L4 are
 its findings (L2, the run time of the whole-circuit decks, is work of its own). Rows P1 to P8
-are repairs that drawing and integrating the four blocks needed.
+are what drawing and integrating the four blocks needed: repairs, and one item still open (P7).
 
 .. list-table::
    :header-rows: 1
@@ -373,17 +373,17 @@ are repairs that drawing and integrating the four blocks needed.
      - A tie strip on the common source runs down the middle gap of the A B B A array.
      - DRC of ``nitvox_bias``
    * - P7
-     - Differential wires were of unequal length: the S2D's INP/INN, SP/SN and OUTP/OUTN, the
-       VCM buffer's x and y, and the gain stage's GP/GN and dp/dn (by 40 to 54 um). In the
-       S2D, SN ran beside OUTP and SP beside no wire of the other side.
+     - Differential wires are of unequal length: the S2D's INP/INN, SP/SN and OUTP/OUTN, the
+       VCM buffer's x and y, and the gain stage's GP/GN and dp/dn (by 14 to 54 um). In the
+       S2D, SN runs beside OUTP and SP beside no wire of the other side.
      - medium
-     - Each shorter wire runs on beside its partner to one length (within 3 um), and the
-       S2D's summing nodes sit between its outputs (OUTN SP SN OUTP), so each side couples
-       alike; SP and SN extract at 58.5 and 58.9 fF.
-     - DRC, LVS and rows of ``nitvox_s2d``, ``nitvox_gain`` and ``nitvox_bias``; lengths
-       summed by a script outside the project (design notes, equal wire lengths)
+     - Open. A redraw to one length (within 3 um, the S2D's summing nodes between its
+       outputs) passed DRC, LVS and the blocks' rows, but the whole-circuit runs with it
+       failed the operating point at slow_cold and then stopped at a strobe, so it was taken
+       back (design notes, equal wire lengths).
+     - pending row signal_path_wire_match
    * - P8
-     - The S2D bench's operating point at slow_cold fell to a transient one in one of a loop's
+     - With the S2D redrawn, its bench's operating point at slow_cold fell to a transient one in one of a loop's
        two injections, with MIC unsettled, and printed 60.0 deg for a margin of 65.5.
      - medium
      - The S2D, gain and bias benches start from guesses on the chain's own nets

@@ -22,7 +22,7 @@ Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G
 
 ## Results
 
-Simulations of the whole channel with the input conversion block and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone of commit "README and design notes: the shared drawing module, the three open items and the S2D's unequal wire lengths" on 2026-12-25 (2760 s), which ran `signoff run` on every configuration with 8 cores and ended with SIGNOFF PASS for all six. signoff reports the models configuration's rows as met on the schematic because the DAC, the comparator and the shifters are not drawn yet. Its figures are the same to the printed digits as those of the first CI run of the drawn signal path (2860 s, commit "Whole-circuit decks on KLU with the chain's starting guesses at code 32 and the up-shifters' reset states, because the extracted signal path fills the sparse factors in; picture of the four drawn blocks"); a CI run between the two ended with SIGNOFF FAIL for the models configuration, for a cause that was not read (doc/design_notes.rst, KLU). The commits after it changed documents only. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
+Simulations of the whole channel with the input conversion block and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone of commit "Equal-length redraw taken back: the S2D, gain and bias layouts and the whole-circuit guesses as before, since with them the whole-circuit runs failed (operating point at slow_cold, then a stop at a strobe); the drawn blocks' benches keep the guesses on the chain's nets; pending row on the wire lengths again" on 2026-12-26 (2789 s), which ran `signoff run` on every configuration with 8 cores and ended with SIGNOFF PASS for all six. signoff reports the models configuration's rows as met on the schematic because the DAC, the comparator and the shifters are not drawn yet. Its figures are the same to the printed digits as those of the earlier CI runs of the same whole-circuit decks, of commits "Whole-circuit decks on KLU with the chain's starting guesses at code 32 and the up-shifters' reset states, because the extracted signal path fills the sparse factors in; picture of the four drawn blocks" (2860 s) and "README and design notes: the shared drawing module, the three open items and the S2D's unequal wire lengths" (2760 s). Three CI runs between them failed in the models configuration: one for a cause that was not read, and two of a redraw to equal wire lengths that was taken back (doc/design_notes.rst, KLU and equal wire lengths). The commits after it changed documents only. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Simulations of the whole channel with the input conversion block and the four si
 
 In the main bench the whole circuit calibrates from its quiet operating point (code 31 with 2.6 mV left at typical, 3.3 mV at slow_cold and 0.8 mV at fast_hot) and then amplifies a 20 mV peak 1 kHz tone. The supply current is a row at typical only, as the specification states it. The datasheet (doc/datasheet.md) has every row with its margin at each corner, the model's agreement with the transistors, the curves and the host's start-up sequence.
 
-All 24 trim runs, the three main runs and the four trim_sound cases finish, now on the KLU solver from generated starting guesses, because the extracted signal path filled the sparse solver's factors in five times over and made each whole-circuit run 2.7 times as long (doc/design_notes.rst, sparse factors). Earlier set-ups had stopped one or two of these runs with "timestep too small" 10 to 12 ns into a strobe; this run stopped none, but the cause of those stops has not been found, so every change to the whole-circuit decks still needs a full sign-off run. The S2D's differential loop had only 14 to 16 degrees of phase margin, which the stab bench's voltage injection had read as 69; the bench now injects voltage and current, and the S2D has a feedforward capacitor across each feedback resistor (doc/design_notes.rst, doc/design_review.rst M1).
+All 24 trim runs, the three main runs and the four trim_sound cases finish, now on the KLU solver from generated starting guesses, because the extracted signal path filled the sparse solver's factors in five times over and made each whole-circuit run 2.7 times as long (doc/design_notes.rst, sparse factors). Earlier set-ups had stopped one or two of these runs with "timestep too small" 10 to 12 ns into a strobe; this run stopped none, but the cause of those stops has not been found, so every change to the whole-circuit decks still needs a full sign-off run. A redraw of the S2D, the gain stage and the VCM buffer to equal wire lengths made the operating point at slow_cold fail in the main deck and in one trim run, and with the guesses mended it stopped trim typical sample 7 at a strobe; it was taken back (doc/design_notes.rst, equal wire lengths). The S2D's differential loop had only 14 to 16 degrees of phase margin, which the stab bench's voltage injection had read as 69; the bench now injects voltage and current, and the S2D has a feedforward capacitor across each feedback resistor (doc/design_notes.rst, doc/design_review.rst M1).
 
 Each block's shortest bench also ran once outside CI at the corner crossings (slow and hot, fast and hot at 3.0 V, MOS against passives, and skewed MOS for the shifters and the comparator), and every row was met there (`make crossings`, table in doc/design_notes.rst). Those runs were made with the signal path as schematics and have not been repeated with it drawn.
 
@@ -96,7 +96,7 @@ The S2D, the gain stage, the filter (one cell, placed once a side) and the bias 
 | nitvox_lpf (one side) | 44,510 | 0, match |
 | nitvox_bias | 25,370 | 0, match |
 
-The areas are 40 to 70% over the plan's estimates, mostly in routing channels and in space beside the capacitor arrays. Differential pairs run side by side, each pair's two wires within 3 um of one length (26 to 540 um), and the S2D's summing nodes sit between its outputs so that each side has the same neighbours; the extracted capacitance of each pair of the S2D's summing nodes, outputs and Miller nodes, and of every pair of the gain stage, agrees within 2.4 fF, while the S2D's input gates and first-stage outputs differ by 4.5 and 7.5 fF and the VCM buffer's first-stage outputs by 13 fF, where one side reaches more devices (extracted, the block configurations' runs of doc/design_notes.rst, equal wire lengths). Each loop break is a pair of pins joined in `nitvox_chain` (SP and GP, CMS and CMG, OUT and FB, VCM and VCMFB), so the benches can place a probe between them. The extraction leaves n-wells out, so the fixtures carry each well on a signal node as a capacitor from the drawn well (76 to 232 fF on the input pairs' tails), which the pending list records.
+The areas are 40 to 70% over the plan's estimates, mostly in routing channels and in space beside the capacitor arrays. Differential pairs run side by side, but not every pair is drawn to one length: the S2D's INP/INN, SP/SN and OUTP/OUTN, the VCM buffer's first-stage outputs x and y, and the gain stage's GP/GN and dp/dn differ by 14 to 54 um, which the pending list records. A redraw with every pair within 3 um passed DRC, LVS and the three blocks' rows, but the whole-circuit runs with it failed twice (doc/design_notes.rst, equal wire lengths), so it was taken back. Each loop break is a pair of pins joined in `nitvox_chain` (SP and GP, CMS and CMG, OUT and FB, VCM and VCMFB), so the benches can place a probe between them. The extraction leaves n-wells out, so the fixtures carry each well on a signal node as a capacitor from the drawn well (76 to 232 fF on the input pairs' tails), which the pending list records.
 
 ## SAR logic
 
@@ -181,27 +181,27 @@ Records and plots outside CI:
 | `make plots` | response, noise and trim curves on transistors, doc/*.png | about 7 minutes on two cores |
 | `make model-plots` | the dynamic range and calibration plots | after the records |
 | `make crossings` | the block benches at the corner crossings | about 15 minutes on two cores |
-| `make nodesets` | the chain fixture's operating points at the three corners, bench/nodeset_chain.inc and bench/nodeset_top.inc | 2.5 to 4.5 minutes on three cores |
+| `make nodesets` | the chain fixture's operating points at the three corners, bench/nodeset_chain.inc, bench/nodeset_top.inc and bench/nodeset_nets.inc | 2.5 to 4.7 minutes on three cores |
 
 ## Release sign-off
 
-The release run (`signoff run --release`) was not repeated for the drawn signal path. The last one, `signoff run signoff/nitvox.toml --release -j 8` on commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" (input block extracted, every other block schematic), ended with **SIGNOFF PASS**, as did `signoff run signoff/nitvox_icb.toml --release`. The project's own list, signoff/pending, holds two items that signoff does not judge: the precharge mode, which is beyond the specification and not built, and the n-well diodes that signoff does not accept from the kit (a 'tool:' row, with the wells carried as capacitors in the fixtures).
+The release run (`signoff run --release`) was not repeated for the drawn signal path. The last one, `signoff run signoff/nitvox.toml --release -j 8` on commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" (input block extracted, every other block schematic), ended with **SIGNOFF PASS**, as did `signoff run signoff/nitvox_icb.toml --release`. The project's own list, signoff/pending, holds three items that signoff does not judge: the precharge mode, which is beyond the specification and not built, the n-well diodes that signoff does not accept from the kit (a 'tool:' row, with the wells carried as capacitors in the fixtures), and the differential wires of the S2D, the gain stage and the VCM buffer that are not yet drawn to one length.
 
 ## Run times
 
-The CI run named under Results took 46.0 minutes (2760 s) on 8 cores, over the 30 that CI aims at. The models configuration's spec check took 2368 s of it, and the five drawn blocks' own configurations about 2 minutes each. Each run's time from its deck's start to the end of its log:
+The CI run named under Results took 46.5 minutes (2789 s) on 8 cores, over the 30 that CI aims at. The models configuration's spec check took 2338 s of it, and the five drawn blocks' own configurations about 2 minutes each. Each run's time from its deck's start to the end of its log:
 
 | Bench | Runs | Each (min) | Together (core-minutes) |
 |---|---|---|---|
-| trim | 24 | 6.2 to 8.0 | 182 |
-| trim_sound | 4 | 7.2 to 7.6 | 30 |
-| main | 3 | 7.9 to 8.3 | 24 |
-| psrr | 27 | 0.5 to 1.3 | 22 |
-| stab | 3 | 1.3 to 9.8 | 14 |
+| trim | 24 | 6.7 to 8.1 | 183 |
+| trim_sound | 4 | 7.4 to 7.6 | 30 |
+| main | 3 | 7.3 to 7.5 | 22 |
+| psrr | 27 | 0.4 to 1.4 | 22 |
+| stab | 3 | 1.2 to 9.2 | 13 |
 | thd, idd, noise, span, ac | 13 | 0.2 to 1.5 | 7 |
-| all benches of signoff/nitvox.toml but the model and the SAR | | | 278 |
+| all benches of signoff/nitvox.toml but the model and the SAR | | | 277 |
 
-The whole-circuit runs now use KLU and take 6 to 8.5 minutes each (6.2 to 8.5 in the 2860 s run), where the sparse solver with the schematic signal path took 5 to 10 (below); with the sparse solver and the extracted signal path a typical trim run took 2.7 times as long as before, which is why the decks moved to KLU. The chain benches still use the sparse solver, and with the extracted blocks their operating points and factors cost more: the stab bench at slow_cold took 9.1 to 9.8 minutes and became the last run to finish. CI runs four rounds of whole-circuit runs on 8 cores, so its time is about four such runs plus that tail and the drawn blocks' configurations.
+The whole-circuit runs now use KLU and take 6 to 8.5 minutes each (6.2 to 8.5 in the 2860 s run), where the sparse solver with the schematic signal path took 5 to 10 (below); with the sparse solver and the extracted signal path a typical trim run took 2.7 times as long as before, which is why the decks moved to KLU. The chain benches still use the sparse solver, and with the extracted blocks their operating points and factors cost more: the stab bench at slow_cold took 9.1 to 9.8 minutes in these runs and became the last run to finish. CI runs four rounds of whole-circuit runs on 8 cores, so its time is about four such runs plus that tail and the drawn blocks' configurations.
 
 The earlier runs below had the input block extracted and every other block schematic, with the whole-circuit decks on the sparse solver.
 

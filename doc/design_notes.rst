@@ -1044,11 +1044,12 @@ stub where one side's track lies farther from the devices), which brought every 
 tracks in the order SP SN OUTP OUTN, SN ran beside OUTP and SP beside no wire of the other
 side, and the extracted SP and SN read 52.6 and 58.6 fF. With the summing nodes between the
 outputs (OUTN SP SN OUTP) in the channel and in the lanes under the resistor array, each
-output coupled to the other side's summing node by the same 16 fF, and SP and SN read 58.5
+output coupled to the other side's summing node by the same 16 fF, and SP and SN extracted at 58.5
 and 58.9 fF, OUTP and OUTN 87.5 and 89.9 fF. The VCM buffer's x still read 34 fF against y's
 47 fF, because x reaches the output driver's gate and the nulling resistor where y reaches
 only the mirror's gates. The three blocks passed DRC, LVS and their rows
-(``signoff run`` of each block's configuration; S2D margins 62.9, 65.5 and 59.5 deg).
+(``signoff run`` of each block's configuration, extracted, capacitance only; S2D
+margins 62.9, 65.5 and 59.5 deg at typical, slow_cold and fast_hot).
 
 The whole-circuit runs did not take it. In the CI run of that redraw (commit "Differential
 wires of the S2D, the gain stage and the VCM buffer drawn to one length ..."), two runs gave

@@ -96,7 +96,7 @@ The S2D, the gain stage, the filter (one cell, placed once a side) and the bias 
 | nitvox_lpf (one side) | 44,510 | 0, match |
 | nitvox_bias | 25,370 | 0, match |
 
-The areas are 40 to 70% over the plan's estimates, mostly in routing channels and in space beside the capacitor arrays. Differential pairs run side by side, but not every pair is drawn to one length: the S2D's INP/INN, SP/SN and OUTP/OUTN, the VCM buffer's first-stage outputs x and y, and the gain stage's GP/GN and dp/dn differ by 14 to 54 um, which the pending list records. A redraw with every pair within 3 um passed DRC, LVS and the three blocks' rows, but the whole-circuit runs with it failed twice (doc/design_notes.rst, equal wire lengths), so it was taken back. Each loop break is a pair of pins joined in `nitvox_chain` (SP and GP, CMS and CMG, OUT and FB, VCM and VCMFB), so the benches can place a probe between them. The extraction leaves n-wells out, so the fixtures carry each well on a signal node as a capacitor from the drawn well (76 to 232 fF on the input pairs' tails), which the pending list records.
+The areas are 40 to 70% over the plan's estimates, mostly in routing channels and in space beside the capacitor arrays. Differential pairs run side by side, but not every pair is drawn to one length: the S2D's INP/INN, SP/SN and OUTP/OUTN, the VCM buffer's first-stage outputs x and y, and the gain stage's GP/GN and dp/dn differ by 14 to 54 um (drawn metal of each net summed by a script outside the project), which the pending list records. A redraw with every pair within 3 um passed DRC, LVS and the three blocks' rows, but the whole-circuit runs with it failed twice (doc/design_notes.rst, equal wire lengths), so it was taken back. Each loop break is a pair of pins joined in `nitvox_chain` (SP and GP, CMS and CMG, OUT and FB, VCM and VCMFB), so the benches can place a probe between them. The extraction leaves n-wells out, so the fixtures carry each well on a signal node as a capacitor from the drawn well (76 to 232 fF on the input pairs' tails), which the pending list records.
 
 ## SAR logic
 

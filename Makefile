@@ -72,7 +72,7 @@ nodesets: sar benches layout
 	signoff sim bench/nodeset/nodeset.toml op_chain --corner typical,slow_cold,fast_hot --samples 0 -j 3 \
 	  --out $(NODESET_RUN)
 	$(PYTHON) scripts/nodeset.py $(NODESET_RUN)/spec -o bench/nodeset_chain.inc --top bench/nodeset_top.inc \
-	  --nets bench/nodeset_nets.inc
+	  --nets bench/nodeset_nets.inc --probed bench/chain_probed.inc bench/nodeset_probed.inc
 
 # every block's shortest bench at the corner crossings, outside CI
 CROSSINGS := bench/crossings/crossings.toml

@@ -3,6 +3,10 @@ Nitvox stab: loop gain of every feedback loop in place, by voltage and current i
 .include bench/chain_host.inc
 xchain vdd vddl 0 vref ibias mic outp outn t0 t1 t2 t3 t4 t5 h nitvox_chain_probed
 .include bench/nodeset_chain.inc
+
+* The probes split each loop's net in two. Without guesses on the gate sides every analysis at
+* slow_cold fell to gmin stepping, 25 s each, and the bench ran into its time limit.
+.include bench/nodeset_probed.inc
 .options gmin=1e-15
 vsrc src 0 dc 0 ac 0
 

@@ -111,15 +111,58 @@ def chain_nets(guesses):
             if name.count(".") == 0 or (name.startswith("xchain.") and name.count(".") == 1)}
 
 
+PROBE = re.compile(r"^v(probe_\w+)\s+(\S+)\s+(\S+)\s+dc 0\b", re.IGNORECASE)
+SUBCKT = re.compile(r"^\.subckt\s+\S+\s+(.*)$", re.IGNORECASE)
+
+
+def probe_gates(guesses, fixture):
+    """Guesses for the gate side of each zero-volt probe in the probed chain (bench/chain_probed.inc).
+
+    In nitvox_chain the two pins of a loop break are one net, so the chain's operating point
+    has a guess only for the feedback side. The probe holds both sides at one voltage, but with
+    no guess on the gate side the direct solve at slow_cold gave up and every analysis fell to
+    gmin stepping. A probe on one of the fixture's ports is left out, since the bench names
+    that net."""
+    text = Path(fixture).read_text() if Path(fixture).is_file() else None
+    if text is None:
+        raise ValueError(f"{fixture}: no probed fixture")
+    ports, gates = set(), {}
+    for number, line in enumerate(text.splitlines(), 1):
+        subckt = SUBCKT.match(line.strip())
+        if subckt:
+            ports = {name.lower() for name in subckt.group(1).split()}
+            continue
+        match = PROBE.match(line.strip())
+        if not match:
+            continue
+        _, feedback, gate = (name.lower() for name in match.groups())
+        if feedback in ports or gate in ports:
+            continue
+        name = "xchain." + feedback
+        if name not in guesses:
+            raise ValueError(f"{fixture}:{number}: no guess for the probe's feedback node {feedback}")
+        gates["xchain." + gate] = guesses[name]
+    if not gates:
+        raise ValueError(f"{fixture}: no probe between two inner nets")
+    return gates
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("runs", type=Path, help="the spec folder of `signoff sim` on bench/nodeset/nodeset.toml")
     parser.add_argument("-o", "--output", type=Path, required=True, help="guesses for bench/chain_fixture.inc")
     parser.add_argument("--top", type=Path, help="the same guesses for bench/top_fixture.inc")
     parser.add_argument("--nets", type=Path, help="the guesses on the chain's own nets, for the drawn blocks' benches")
+    parser.add_argument("--probed", nargs=2, type=Path, metavar=("FIXTURE", "OUTPUT"),
+                        help="the probed chain, and where to write the guesses on its probes' gate sides")
     args = parser.parse_args(argv)
     try:
         chain = chain_guesses(args.runs)
+    except ValueError as error:
+        print(f"nodeset: {error}", file=sys.stderr)
+        return 1
+    try:
+        gates = probe_gates(chain, args.probed[0]) if args.probed else None
     except ValueError as error:
         print(f"nodeset: {error}", file=sys.stderr)
         return 1
@@ -128,6 +171,8 @@ def main(argv=None):
         write(args.top, for_top(chain), "whole-circuit fixture, taken from the chain fixture's at code 32")
     if args.nets:
         write(args.nets, chain_nets(chain), "drawn blocks' benches, the chain fixture's on the chain's own nets")
+    if gates:
+        write(args.probed[1], gates, "probed chain's gate sides, the chain fixture's on each probe's feedback side")
     print(f"nodeset: {len(chain)} chain nodes")
     return 0
 

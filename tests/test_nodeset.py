@@ -135,3 +135,48 @@ def test_net_guesses_are_written_with_their_values(tmp_path):
     assert [line.split("=")[0] for line in lines] == [".nodeset v(mic)", ".nodeset v(xchain.vcm)"]
     vcm = lines[1].split("=", 1)[1]
     assert pick(vcm, 3.0) == pytest.approx(1.1) and pick(vcm, 3.6) == pytest.approx(1.3)
+
+
+PROBED = """.subckt nitvox_chain_probed VDD VSS OUTP
+xbias VDD VSS VCM vcmfb nitvox_bias
+vprobe_vcm VCM vcmfb dc 0 ac 0
+vprobe_s2dp s2d_sp s2d_gp dc 0 ac 0
+vprobe_lpfp OUTP lpfp_fb dc 0 ac 0
+.ends nitvox_chain_probed
+"""
+
+
+def test_probe_gates_take_their_feedback_sides_guess(tmp_path):
+    fixture = tmp_path / "probed.inc"
+    fixture.write_text(PROBED)
+    low = {"slow_cold": 1.0, "typical": 1.1, "fast_hot": 1.2}
+    guesses = {"xchain.vcm": CORNER_VOLTS, "xchain.s2d_sp": low}
+    gates = nodeset.probe_gates(guesses, fixture)
+    # the probe on the OUTP port is left to the bench
+    assert gates == {"xchain.vcmfb": CORNER_VOLTS, "xchain.s2d_gp": low}
+
+
+def test_probe_without_a_feedback_guess_fails(tmp_path):
+    fixture = tmp_path / "probed.inc"
+    fixture.write_text(PROBED)
+    with pytest.raises(ValueError, match="s2d_sp"):
+        nodeset.probe_gates({"xchain.vcm": CORNER_VOLTS}, fixture)
+
+
+def test_probed_fixture_missing_or_without_probes_fails(tmp_path):
+    with pytest.raises(ValueError, match="no probed fixture"):
+        nodeset.probe_gates({"xchain.vcm": CORNER_VOLTS}, tmp_path / "none.inc")
+    fixture = tmp_path / "probed.inc"
+    fixture.write_text(".subckt chain VDD VSS\nr1 a b 1k\n.ends chain\n")
+    with pytest.raises(ValueError, match="no probe"):
+        nodeset.probe_gates({"xchain.vcm": CORNER_VOLTS}, fixture)
+
+
+def test_probe_guesses_are_written_by_the_command(tmp_path):
+    chain_runs(tmp_path)
+    fixture, gates = tmp_path / "probed.inc", tmp_path / "gates.inc"
+    fixture.write_text(".subckt chain VDD\nvprobe_vcm vcm vcmfb dc 0 ac 0\n.ends chain\n")
+    assert nodeset.main([str(tmp_path), "-o", str(tmp_path / "c.inc"), "--probed", str(fixture), str(gates)]) == 0
+    line = [line for line in gates.read_text().splitlines() if line.startswith(".nodeset")]
+    assert len(line) == 1 and line[0].startswith(".nodeset v(xchain.vcmfb)=")
+    assert pick(line[0].split("=", 1)[1], 3.0) == pytest.approx(1.1)

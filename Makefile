@@ -8,7 +8,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: all sar benches layout rules test main signoff sar_bench sar_flow crossings model-fit dynamic-range \
-  block-offsets calibration plots model-plots datasheet-table nodesets clean
+  block-offsets calibration plots model-plots datasheet-table nodesets sound clean
 
 all: sar benches layout
 
@@ -73,6 +73,15 @@ nodesets: sar benches layout
 	  --out $(NODESET_RUN)
 	$(PYTHON) scripts/nodeset.py $(NODESET_RUN)/spec -o bench/nodeset_chain.inc --top bench/nodeset_top.inc \
 	  --nets bench/nodeset_nets.inc --probed bench/chain_probed.inc bench/nodeset_probed.inc
+
+# sound at the source during the search, four whole-circuit runs at typical, outside CI;
+# the record in doc/ is written whether or not every case passed
+SOUND := bench/sound/sound.toml
+
+sound: sar benches layout
+	status=0; signoff sim $(SOUND) trim_sound --corner typical -j 4 --out $(BUILD)/sound || status=1; \
+	$(PYTHON) scripts/record.py $(SOUND) $(BUILD)/sound/spec --record doc/sound.rst \
+	  --title "Sound at the source during the search" --command "make sound" || status=1; exit $$status
 
 # every block's shortest bench at the corner crossings, outside CI
 CROSSINGS := bench/crossings/crossings.toml

@@ -8,7 +8,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: all sar benches layout rules test main signoff sar_bench sar_flow crossings model-fit dynamic-range \
-  block-offsets calibration plots model-plots datasheet-table nodesets sound clean
+  block-offsets calibration plots model-plots datasheet-table nodesets sound startup clean
 
 all: sar benches layout
 
@@ -82,6 +82,14 @@ sound: sar benches layout
 	status=0; signoff sim $(SOUND) trim_sound --corner typical -j 4 --out $(BUILD)/sound || status=1; \
 	$(PYTHON) scripts/record.py $(SOUND) $(BUILD)/sound/spec --record doc/sound.rst \
 	  --title "Sound at the source during the search" --command "make sound" || status=1; exit $$status
+
+# power-up from zero supplies on transistors at fast_hot, beside the model's wait, outside CI
+STARTUP := bench/startup/startup.toml
+
+startup: sar benches layout
+	status=0; signoff sim $(STARTUP) startup model --corner fast_hot -j 2 --out $(BUILD)/startup || status=1; \
+	$(PYTHON) scripts/record.py $(STARTUP) $(BUILD)/startup/spec --record doc/startup.rst \
+	  --title "Power-up from zero supplies" --command "make startup" || status=1; exit $$status
 
 # every block's shortest bench at the corner crossings, outside CI
 CROSSINGS := bench/crossings/crossings.toml

@@ -21,6 +21,10 @@ CODE_BITS = 6
 MID_CODE = 32
 AUDIO_BAND = (20.0, 20e3)
 
+# MIC's tap, VREF/2 at the pin, and where the supply ramp leaves MIC (startup bench)
+MIC_TAP = 1.19
+MIC_AT_SUPPLY_VALID = 0.33
+
 
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / ELECTRON
@@ -273,12 +277,20 @@ class Channel:
 
     # start-up
 
-    def host_wait(self, lsb=None):
-        """Wait after supply-valid before RST_N: MIC settles from the stack's knee to 0.1 LSB."""
+    def host_wait(self, lsb=None, start=MIC_AT_SUPPLY_VALID):
+        """Wait from supply-valid before RST_N, until MIC is within a tenth of an LSB of its tap.
+
+        The stack drives MIC with its large-signal current, dV/dt = -(V0/tau) sinh(dV/V0) for
+        dV = V(MIC) - tap and V0 = N n U_T, whose solution is tanh(dV/2V0) = tanh(dV(0)/2V0)
+        exp(-t/tau). From the supply ramp's 0.33 V the first 0.7 tau bring MIC to the knee, and
+        the small-signal settling takes the rest."""
         lsb = lsb or self.lsb_up
         knee = self.devices_a_side * self.slope_factor * thermal_voltage(self.temp_c)
         tolerance = lsb / 10 / (self.follower_gain * self.s2d_gain * self.gain_stage_gain)
-        return self.tau_mic * math.log(knee / tolerance)
+        step = abs(MIC_TAP - start)
+        if step <= tolerance:
+            return 0.0
+        return self.tau_mic * math.log(math.tanh(step / (2 * knee)) / math.tanh(tolerance / (2 * knee)))
 
 
 def clock_edges(count=40):

@@ -70,6 +70,8 @@ def last_error(log):
 def judge(value, row):
     if value is None:
         return "no value"
+    if "min" not in row and "max" not in row:
+        return "reported"
     if "max" in row and value > row["max"]:
         return "not met"
     if "min" in row and value < row["min"]:
@@ -116,11 +118,12 @@ def commit():
 
 def write_record(path, title, command, source, table):
     met = sum(status == "met" for *_, status, _ in table)
+    judged = sum(status != "reported" for *_, status, _ in table)
     lines = [title, "=" * len(title), "",
              f"Written by scripts/record.py from ``{command}`` at {source}. The netlist column is as signoff "
              "names it, which is schematic while any block of the deck is still a schematic, with the "
              "drawn blocks extracted. Do not edit.", "",
-             f"{met} of {len(table)} cases meet their limit.", "",
+             f"{met} of the {judged} cases with a limit meet it.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Case", "     - Value", "     - Limit", "     - Netlist", "     - Status"]
     for row, run, value, netlist, status, note in table:
@@ -130,7 +133,7 @@ def write_record(path, title, command, source, table):
                   f"     - {limit_text(row)} {unit}".rstrip(), f"     - {netlist or 'none'}",
                   f"     - {status}" + (f" ({note})" if note else "")]
     Path(path).write_text("\n".join(lines) + "\n")
-    return met == len(table)
+    return met == judged
 
 
 def main(argv=None):

@@ -127,11 +127,33 @@ def test_sar_timing():
     assert model.strobe_edges() == [2, 9, 15, 20, 25, 29]
 
 
-def test_host_wait_is_tau_times_the_log_of_knee_over_tolerance():
+def settle_by_steps(c, start, steps_per_tau=20000):
+    """The stack's dV/dt = -(V0/tau) sinh(dV/V0) stepped until MIC is within the host's tolerance."""
+    knee = 4 * 1.5 * UT27
+    tolerance = 0.0158 / 10 / 12
+    step, time, dt = model.MIC_TAP - start, 0.0, c.tau_mic / steps_per_tau
+    while abs(step) > tolerance:
+        step -= dt * knee / c.tau_mic * math.sinh(step / knee)
+        time += dt
+    return time
+
+
+def test_host_wait_follows_the_stacks_large_signal_current():
+    c = channel()
+    for start in (0.3, model.MIC_TAP - 4 * 1.5 * UT27, 1.5):
+        assert c.host_wait(start=start) == pytest.approx(settle_by_steps(c, start), rel=1e-3)
+
+
+def test_host_wait_counts_the_climb_to_the_knee():
     c = channel()
     knee = 4 * 1.5 * UT27
     tolerance = 0.0158 / 10 / 12
-    assert c.host_wait() == pytest.approx(c.tau_mic * math.log(knee / tolerance), rel=1e-9)
+    from_knee = c.host_wait(start=model.MIC_TAP - knee)
+    # from the knee it is the small-signal settling within a tenth of tau
+    assert from_knee == pytest.approx(c.tau_mic * math.log(knee / tolerance), abs=0.1 * c.tau_mic)
+    # and from the supply ramp's 0.3 V the climb adds about 0.7 tau
+    assert 0.6 * c.tau_mic < c.host_wait() - from_knee < 0.9 * c.tau_mic
+    assert c.host_wait(start=model.MIC_TAP) == 0.0
 
 
 def test_offsets_add_through_the_stages():

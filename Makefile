@@ -62,14 +62,14 @@ sar_flow:
 	$(PYTHON) scripts/sar_flow.py
 
 # starting guesses for the chain fixture's operating point (bench/nodeset_chain.inc,
-# committed) and for the whole circuit held at code 32 (bench/nodeset_top.inc), from the
-# chain's operating points at the three corners; a stale guess costs time, not accuracy, but
-# a guess on a node that a layout change renamed stops the deck, so they are rerun after a
-# change to a block, a layout or the fixture
+# committed), from the chain's operating points at the three corners, and for the whole
+# circuit held at code 32 (bench/nodeset_top.inc), from its own; a stale guess costs time,
+# not accuracy, but a guess on a node that a layout change renamed stops the deck, so they
+# are rerun after a change to a block, a layout or a fixture
 NODESET_RUN := $(BUILD)/nodeset
 
 nodesets: sar benches layout
-	signoff sim bench/nodeset/nodeset.toml op_chain --corner typical,slow_cold,fast_hot --samples 0 -j 3 \
+	signoff sim bench/nodeset/nodeset.toml op_chain op_top --corner typical,slow_cold,fast_hot --samples 0 -j 3 \
 	  --out $(NODESET_RUN)
 	$(PYTHON) scripts/nodeset.py $(NODESET_RUN)/spec -o bench/nodeset_chain.inc --top bench/nodeset_top.inc \
 	  --nets bench/nodeset_nets.inc --probed bench/chain_probed.inc bench/nodeset_probed.inc
@@ -79,17 +79,19 @@ nodesets: sar benches layout
 SOUND := bench/sound/sound.toml
 
 sound: sar benches layout
+	at="commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
 	status=0; signoff sim $(SOUND) trim_sound --corner typical -j 4 --out $(BUILD)/sound || status=1; \
 	$(PYTHON) scripts/record.py $(SOUND) $(BUILD)/sound/spec --record doc/sound.rst \
-	  --title "Sound at the source during the search" --command "make sound" || status=1; exit $$status
+	  --title "Sound at the source during the search" --command "make sound" --at "$$at" || status=1; exit $$status
 
 # power-up from zero supplies on transistors at fast_hot, beside the model's wait, outside CI
 STARTUP := bench/startup/startup.toml
 
 startup: sar benches layout
+	at="commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
 	status=0; signoff sim $(STARTUP) startup model --corner fast_hot -j 2 --out $(BUILD)/startup || status=1; \
 	$(PYTHON) scripts/record.py $(STARTUP) $(BUILD)/startup/spec --record doc/startup.rst \
-	  --title "Power-up from zero supplies" --command "make startup" || status=1; exit $$status
+	  --title "Power-up from zero supplies" --command "make startup" --at "$$at" || status=1; exit $$status
 
 # every block's shortest bench at the corner crossings, outside CI
 CROSSINGS := bench/crossings/crossings.toml

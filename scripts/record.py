@@ -9,7 +9,6 @@ last error its log gives, and the command exits 1 when any case fails or gave no
 import argparse
 import csv
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -106,16 +105,6 @@ def cases(spec_dir, rows):
     return table
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "a tree outside git"
-    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
-
 def write_record(path, title, command, source, table):
     met = sum(status == "met" for *_, status, _ in table)
     judged = sum(status != "reported" for *_, status, _ in table)
@@ -123,14 +112,15 @@ def write_record(path, title, command, source, table):
              f"Written by scripts/record.py from ``{command}`` at {source}. The netlist column is as signoff "
              "names it, which is schematic while any block of the deck is still a schematic, with the "
              "drawn blocks extracted. Do not edit.", "",
-             f"{met} of the {judged} cases with a limit meet it.", "",
+             f"{met} of the {judged} cases with a limit meet it." if judged else "Every row is reported, with no limit.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Case", "     - Value", "     - Limit", "     - Netlist", "     - Status"]
     for row, run, value, netlist, status, note in table:
         unit = row.get("unit", "")
         shown = f"{value:.4g} {unit}".strip() if value is not None else "none"
         lines += [f"   * - {row['name']}", f"     - {run}", f"     - {shown}",
-                  f"     - {limit_text(row)} {unit}".rstrip(), f"     - {netlist or 'none'}",
+                  f"     - {limit_text(row)} {unit if 'min' in row or 'max' in row else ''}".rstrip(),
+                  f"     - {netlist or 'none'}",
                   f"     - {status}" + (f" ({note})" if note else "")]
     Path(path).write_text("\n".join(lines) + "\n")
     return met == judged
@@ -143,13 +133,14 @@ def main(argv=None):
     parser.add_argument("--record", type=Path, required=True, help="the reStructuredText record to write")
     parser.add_argument("--title", required=True)
     parser.add_argument("--command", required=True, help="the make target that ran it")
+    parser.add_argument("--at", required=True, help="the commit that was run, as the make target read it before the run")
     args = parser.parse_args(argv)
     try:
         table = cases(args.spec_dir, read_rows(args.config))
     except (ValueError, OSError) as error:
         print(f"record: {error}", file=sys.stderr)
         return 1
-    passed = write_record(args.record, args.title, args.command, commit(), table)
+    passed = write_record(args.record, args.title, args.command, args.at, table)
     for row, run, value, _, status, note in table:
         print(f"{row['name']} {run}: {value} {row.get('unit', '')} {status} {note}".rstrip())
     return 0 if passed else 1

@@ -67,18 +67,18 @@ def test_a_low_value_fails_a_lower_limit(tmp_path, config):
 def test_a_case_without_a_value_is_a_failure_with_its_error(tmp_path, config, capsys):
     runs(tmp_path, {"tone_offset": [2.5, None], "tone_gain": [20.5, 20.5]})
     out = tmp_path / "record.rst"
-    code = record.main([str(config), str(tmp_path), "--record", str(out), "--title", "Tone", "--command", "make tone"])
+    code = record.main([str(config), str(tmp_path), "--record", str(out), "--title", "Tone", "--command", "make tone", "--at", "commit 1234abc"])
     assert code == 1
     text = out.read_text()
     assert "3 of the 4 cases with a limit meet it." in text
     assert "no value (Error: Timestep too small; time = 0.00061)" in text
-    assert "``make tone``" in text
+    assert "``make tone`` at commit 1234abc" in text
 
 
 def test_record_passes_when_every_case_meets(tmp_path, config):
     runs(tmp_path, {"tone_offset": [2.5, 13.2], "tone_gain": [20.5, 20.5]})
     out = tmp_path / "record.rst"
-    assert record.main([str(config), str(tmp_path), "--record", str(out), "--title", "Tone", "--command", "x"]) == 0
+    assert record.main([str(config), str(tmp_path), "--record", str(out), "--title", "Tone", "--command", "x", "--at", "commit 1234abc"]) == 0
     assert "4 of the 4 cases with a limit meet it." in out.read_text()
 
 
@@ -87,16 +87,17 @@ def test_a_row_without_a_limit_is_reported_but_a_missing_value_still_fails(tmp_p
     config.write_text(CONFIG.replace("max = 25\n", "stretch = true\n"))
     runs(tmp_path, {"tone_offset": [30.0, 2.5], "tone_gain": [20.5, 20.5]})
     out = tmp_path / "record.rst"
-    assert record.main([str(config), str(tmp_path), "--record", str(out), "--title", "T", "--command", "x"]) == 0
+    assert record.main([str(config), str(tmp_path), "--record", str(out), "--title", "T", "--command", "x", "--at", "commit 1234abc"]) == 0
     assert "2 of the 2 cases with a limit meet it." in out.read_text() and "reported" in out.read_text()
+    assert "- no limit\n" in out.read_text()
     runs(tmp_path, {"tone_offset": [30.0, None], "tone_gain": [20.5, 20.5]})
-    assert record.main([str(config), str(tmp_path), "--record", str(out), "--title", "T", "--command", "x"]) == 1
+    assert record.main([str(config), str(tmp_path), "--record", str(out), "--title", "T", "--command", "x", "--at", "commit 1234abc"]) == 1
     assert "no value" in out.read_text()
 
 
 def test_missing_or_garbled_values_fail(tmp_path, config, capsys):
     out = tmp_path / "record.rst"
-    assert record.main([str(config), str(tmp_path), "--record", str(out), "--title", "T", "--command", "x"]) == 1
+    assert record.main([str(config), str(tmp_path), "--record", str(out), "--title", "T", "--command", "x", "--at", "commit 1234abc"]) == 1
     assert "no values" in capsys.readouterr().err and not out.exists()
     runs(tmp_path, {"tone_offset": [2.5, 13.2], "tone_gain": [20.5, 20.5]})
     path = tmp_path / "values.csv"

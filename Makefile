@@ -62,14 +62,14 @@ sar_flow:
 	$(PYTHON) scripts/sar_flow.py
 
 # starting guesses for the chain fixture's operating point (bench/nodeset_chain.inc,
-# committed), from the chain's operating points at the three corners, and for the whole
-# circuit held at code 32 (bench/nodeset_top.inc), from its own; a stale guess costs time,
-# not accuracy, but a guess on a node that a layout change renamed stops the deck, so they
-# are rerun after a change to a block, a layout or a fixture
+# committed) and for the whole circuit held at code 32 (bench/nodeset_top.inc), from the
+# chain's operating points at the three corners; a stale guess costs time, not accuracy, but
+# a guess on a node that a layout change renamed stops the deck, so they are rerun after a
+# change to a block, a layout or a fixture
 NODESET_RUN := $(BUILD)/nodeset
 
 nodesets: sar benches layout
-	signoff sim bench/nodeset/nodeset.toml op_chain op_top --corner typical,slow_cold,fast_hot --samples 0 -j 3 \
+	signoff sim bench/nodeset/nodeset.toml op_chain --corner typical,slow_cold,fast_hot --samples 0 -j 3 \
 	  --out $(NODESET_RUN)
 	$(PYTHON) scripts/nodeset.py $(NODESET_RUN)/spec -o bench/nodeset_chain.inc --top bench/nodeset_top.inc \
 	  --nets bench/nodeset_nets.inc --probed bench/chain_probed.inc bench/nodeset_probed.inc

@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
-"""Write the fixtures' starting guesses (.nodeset) from their operating points.
+"""Write the chain fixture's starting guesses (.nodeset) from its operating points.
 
 The operating point of the chain fixture takes ngspice about 3,300 Newton iterations from
 its own start (the direct solve gives up, then dynamic gmin stepping down to the benches'
 1e-15), about 10 s a solve, and the psrr bench solves six. Started from every node's
 voltage it takes 7 to 18. `make nodesets` solves the chain fixture at codes 0, 32 and 63
-and with the half unit moved, and the whole circuit held at code 32, at the three corners,
-and this script writes each node's voltage at the corner nearest the run's supply. A chain
-node that moves with the code (the trim bits, the DAC's switches, the signal path that the
-DAC offsets) is left to the solver, and the fixture's own code-dependent guesses stand for
-the up-shifters. A guess only sets where the solve starts: the solution still meets
-ngspice's tolerances, and a stale guess costs time, not accuracy.
+and with the half unit moved, at the three corners, and this script writes each node's
+voltage at the corner nearest the run's supply. A node that moves with the code (the trim
+bits, the DAC's switches, the signal path that the DAC offsets) is left to the solver, and
+the fixture's own code-dependent guesses stand for the up-shifters. A guess only sets where
+the solve starts: the solution still meets ngspice's tolerances, and a stale guess costs
+time, not accuracy.
 """
 
 import argparse
@@ -90,16 +90,17 @@ def write(path, guesses, what):
 
 # The whole-circuit decks run on KLU, which holds a guess only on a node whose diagonal entry a
 # device has made: the host's source nodes and the poly resistors' thermal nodes have none.
-SOURCE_NODES = {"src", "vdd", "vddl", "vrefhost", "clock_host", "reset_host"}
+SOURCE_NODES = {"src", "vdd", "vddl", "vrefhost"}
 
 
-def top_guesses(runs):
-    """{node: {corner: volts}} for every node of the whole circuit at time zero, where RST_N holds
-    the search at code 32, from the whole circuit's own operating point at each corner."""
-    tables = {corner: read_nodes(Path(runs) / "op_top" / corner / "nodes_top.txt") for corner, _ in CORNERS}
-    return {name: {corner: tables[corner][name] for corner, _ in CORNERS}
-            for name in common(list(tables.values()))
-            if name not in SOURCE_NODES and not name.endswith(".dt")}
+def for_top(guesses):
+    """The chain's guesses under the whole-circuit fixture's names (the chain is xtop.xchain there)."""
+    top = {}
+    for name, values in guesses.items():
+        if name in SOURCE_NODES or name.endswith(".dt"):
+            continue
+        top["xtop." + name if name.startswith("xchain.") else name] = values
+    return top
 
 
 def chain_nets(guesses):
@@ -150,7 +151,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("runs", type=Path, help="the spec folder of `signoff sim` on bench/nodeset/nodeset.toml")
     parser.add_argument("-o", "--output", type=Path, required=True, help="guesses for bench/chain_fixture.inc")
-    parser.add_argument("--top", type=Path, help="the whole circuit's guesses, for bench/top_fixture.inc")
+    parser.add_argument("--top", type=Path, help="the same guesses for bench/top_fixture.inc")
     parser.add_argument("--nets", type=Path, help="the guesses on the chain's own nets, for the drawn blocks' benches")
     parser.add_argument("--probed", nargs=2, type=Path, metavar=("FIXTURE", "OUTPUT"),
                         help="the probed chain, and where to write the guesses on its probes' gate sides")
@@ -162,18 +163,17 @@ def main(argv=None):
         return 1
     try:
         gates = probe_gates(chain, args.probed[0]) if args.probed else None
-        top = top_guesses(args.runs) if args.top else None
     except ValueError as error:
         print(f"nodeset: {error}", file=sys.stderr)
         return 1
     write(args.output, chain, "chain fixture")
-    if top:
-        write(args.top, top, "whole-circuit fixture, from its own operating point at code 32")
+    if args.top:
+        write(args.top, for_top(chain), "whole-circuit fixture, taken from the chain fixture's at code 32")
     if args.nets:
         write(args.nets, chain_nets(chain), "drawn blocks' benches, the chain fixture's on the chain's own nets")
     if gates:
         write(args.probed[1], gates, "probed chain's gate sides, the chain fixture's on each probe's feedback side")
-    print(f"nodeset: {len(chain)} chain nodes" + (f", {len(top)} whole-circuit nodes" if top else ""))
+    print(f"nodeset: {len(chain)} chain nodes")
     return 0
 
 

@@ -99,50 +99,26 @@ def test_command_fails_without_runs(tmp_path, capsys):
     assert "no operating point" in capsys.readouterr().err
 
 
-def top_runs(root, drop=None):
-    for corner, base in CORNER_VOLTS.items():
-        folder = root / "op_top" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        nodes = {"mic": base, "xtop.xchain.vcm": base - 0.01, "xtop.xsar.net5": 0.0, "vdd": 3.3,
-                 "clock_host": 0.0, "xtop.xchain.xs2d.x10.dt": 27.0, "n.xtop.xcomp.m1#bi": 0.5}
-        if drop and corner == drop[0]:
-            del nodes[drop[1]]
-        (folder / "nodes_top.txt").write_text("".join(f"{name} = {volts:.10e}\n" for name, volts in nodes.items()))
-
-
-def test_top_guesses_come_from_the_whole_circuit_at_each_corner(tmp_path):
-    top_runs(tmp_path)
-    top = nodeset.top_guesses(tmp_path)
-    # source nodes, thermal nodes and device-internal nodes are left out
-    assert set(top) == {"mic", "xtop.xchain.vcm", "xtop.xsar.net5"}
-    assert top["mic"] == CORNER_VOLTS
-    assert top["xtop.xchain.vcm"]["slow_cold"] == pytest.approx(1.09)
-    assert top["xtop.xchain.vcm"]["fast_hot"] == pytest.approx(1.29)
-
-
-def test_top_guesses_keep_only_nodes_of_every_corner(tmp_path):
-    top_runs(tmp_path, drop=("fast_hot", "xtop.xsar.net5"))
-    assert "xtop.xsar.net5" not in nodeset.top_guesses(tmp_path)
+def test_top_guesses_put_the_chain_under_xtop(tmp_path):
+    chain_runs(tmp_path)
+    top = nodeset.for_top(nodeset.chain_guesses(tmp_path))
+    assert set(top) == {"mic", "xtop.xchain.vcm"}
+    assert top["xtop.xchain.vcm"] == nodeset.chain_guesses(tmp_path)["xchain.vcm"]
 
 
 def test_top_guesses_are_written_beside_the_chain_file(tmp_path):
     chain_runs(tmp_path)
-    top_runs(tmp_path)
     out, top = tmp_path / "chain.inc", tmp_path / "top.inc"
     assert nodeset.main([str(tmp_path), "-o", str(out), "--top", str(top)]) == 0
     lines = top.read_text().splitlines()
-    assert "from its own operating point" in lines[0]
     assert any(line.startswith(".nodeset v(xtop.xchain.vcm)=") for line in lines)
-    assert not any("v(xchain." in line or "v(vdd)" in line for line in lines)
+    assert not any("v(xchain." in line for line in lines)
 
 
-def test_missing_whole_circuit_run_fails(tmp_path, capsys):
-    chain_runs(tmp_path)
-    top_runs(tmp_path)
-    (tmp_path / "op_top" / "slow_cold" / "nodes_top.txt").unlink()
-    top = tmp_path / "top.inc"
-    assert nodeset.main([str(tmp_path), "-o", str(tmp_path / "c.inc"), "--top", str(top)]) == 1
-    assert "no operating point" in capsys.readouterr().err and not top.exists()
+def test_top_guesses_leave_out_source_and_thermal_nodes():
+    guesses = {"src": CORNER_VOLTS, "vdd": CORNER_VOLTS, "mic": CORNER_VOLTS,
+               "xchain.xs2d.x10.dt": CORNER_VOLTS, "xchain.xs2d.tail": CORNER_VOLTS}
+    assert set(nodeset.for_top(guesses)) == {"mic", "xtop.xchain.xs2d.tail"}
 
 
 def test_net_guesses_keep_the_chain_nets_and_leave_out_block_nodes():

@@ -1097,3 +1097,240 @@ three benches then solved by gmin stepping and the S2D's slow_cold margins read 
 71.8 deg. In the filter bench the same guesses sent slow_cold to a transient operating point
 (one margin read 124.6 deg), so that bench keeps its own set-up. A bench can still fall to a
 transient operating point without failing, and only its figures show it.
+
+The stab bench past its time limit at slow_cold
+-----------------------------------------------
+
+The CI run of commit "README and design notes: where the wire lengths were measured ..."
+(2855 s) ended with SIGNOFF FAIL in the models configuration: the stab bench at slow_cold had
+not finished within its 10 minutes, so the five margin rows it feeds had no value there. It
+had taken 9.2 minutes in the CI run before. Its log showed dynamic gmin stepping in each of
+its 16 analyses. The operating point alone, run by hand from that run's slow_cold deck, took
+4,788 Newton iterations and 25 s, against 57 iterations at typical.
+
+The cause is in the probed fixture. Each zero-volt probe splits one net of ``nitvox_chain``
+in two, and the chain's guesses name only the feedback side (SP, SUMP, VCM and so on), so
+the gate side of every probe started from zero. Guesses on those nine nodes alone, copied
+from the solved point, brought the slow_cold solve to 57 iterations; guesses on only the
+outputs and the gain stage's outputs left it at 4,788. ``scripts/nodeset.py --probed`` now
+writes each inner probe's gate side with its feedback side's guess
+(``bench/nodeset_probed.inc``, from ``make nodesets``), and the stab bench includes it. The
+bench at slow_cold then took 2.8 minutes (``signoff sim signoff/nitvox.toml stab --corner
+slow_cold``, alone, netlisting included) and printed every margin of the failed run's log to
+six digits (65.2807 and 71.8039 deg for the S2D, 71.4058 and 82.8717 deg for the gain
+stage).
+
+Start-up from supply-valid
+--------------------------
+
+The host's wait had been counted from the divider's knee, 7.1 tau to a tenth of an LSB, and
+left out the climb from where the supply ramp leaves MIC. The stack's large-signal current
+gives dV/dt = -(V0/tau) sinh(dV/V0), with dV = V(MIC) - tap and V0 = N n U_T, and its
+solution tanh(dV/2V0) = tanh(dV(0)/2V0) exp(-t/tau) gives the wait from supply-valid in
+closed form. The model now uses it, from MIC at 0.33 V.
+
+``make startup`` (``bench/startup/startup.sp``) ramps VDD, VDDL, VREF's host source, IBIAS
+and the host's code 32 from zero over 100 us, with no clock, and runs 45 ms, twelve tau at
+fast_hot, with the drawn blocks extracted. In its run of commit "Power-up from zero supplies
+on transistors ..." MIC stood at 0.327 V at supply-valid, and the differential output came
+within a tenth of the model's LSB (1.43 mV) of its final value 30.04 ms after supply-valid.
+The model gives 29.75 ms (8.0 tau), and gave 27.26 ms from the knee, so the datasheet's wait
+had been 10% short at fast_hot. The run took 2.3 minutes for 1,640 time points. Typical and
+slow_cold would need 1 s and 17 s of simulated time, so they rest on the model, which the
+fast_hot run checks within 1%. The record is ``doc/startup.rst``.
+
+CI run times before the signal path was drawn
+---------------------------------------------
+
+These runs had the input block extracted and every other block schematic, with the
+whole-circuit decks on the sparse solver. The README kept them until the signal path was
+drawn.
+
+Five CI runs (``.ci/run`` in a fresh clone, 8 cores, one ngspice thread a run, eight runs at
+a time) ran the same benches and gave the same figures: the first, of the chain fixture's
+generated guesses (1457 s, operating points from starting guesses, above), two of later
+commits that changed documents only, the fourth, of commit "Design notes: the relative pivot
+threshold tried against the stops at a strobe", after a change to the whole-circuit fixture
+had been tried and taken back, and the fifth, of commit "Design notes, README and review:
+the KLU solver for the whole-circuit decks, its CI run and the stop at a strobe", after the
+KLU solver had been tried and taken back. Each run's time from its deck's start to the end
+of its log, in the first, the fourth and the fifth of them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each (min), first / fourth / fifth CI run
+     - Together (core-minutes), first / fourth / fifth
+   * - trim
+     - 24
+     - 5.0 to 6.9 / 6.6 to 9.2 / 7.6 to 10.2
+     - 133 / 175 / 204
+   * - trim_sound
+     - 4
+     - 5.0 to 5.2 / 6.6 to 7.1 / 8.1 to 8.6
+     - 20 / 28 / 33
+   * - main
+     - 3
+     - 5.0 to 5.3 / 6.5 to 6.8 / 8.7 to 8.8
+     - 16 / 20 / 26
+   * - psrr
+     - 27
+     - 0.13 to 0.19 / 0.14 to 0.27 / 0.16 to 0.24
+     - 4 / 5 / 5
+   * - model
+     - 3
+     - 0.9 to 1.0 / 1.1 to 1.2 / 1.4 to 1.6
+     - 3 / 3 / 4
+   * - stab
+     - 3
+     - 0.3 to 0.4 / 0.3 to 0.4 / 0.4 to 0.5
+     - 1 / 1 / 1.5
+   * - thd, span, noise, ac
+     - 3 each
+     - 0.05 to 0.3 / 0.05 to 0.4 / 0.06 to 0.4
+     - 2 / 2 / 2
+   * - idd
+     - 1
+     - 0.5 / 0.6 / 0.7
+     - 0.5 / 0.6 / 0.7
+   * - sar_flow, sar_bench
+     - 1 each
+     - 0.8 / 1.0 / 1.2, a few seconds
+     - 1 / 1 / 1.3
+   * - all benches of signoff/nitvox.toml
+     -
+     -
+     - 179 / 236 / 279
+   * - whole CI (install, build, tests, both configurations)
+     -
+     - 24.3 min (1457 s) / 32.0 min (1922 s) / 37.6 min (2256 s); the second and third took 30.8 min (1846 s) and 32.2 min (1930 s)
+     -
+
+A sixth CI run, of commit "README, notes and review: the fifth CI run of the same benches
+(2256 s, 279 core-minutes) and a run keeping only the measured vectors" (documents only
+since the fifth), took 36.8 min (2208 s) and ended with SIGNOFF PASS for both
+configurations; its bench times were not tabulated.
+
+The runs had the same decks and nothing else on the machine, yet every whole-circuit run
+took 28 to 35% longer in the second to fourth and 50 to 75% longer in the fifth than in the
+first, so this machine's speed varies by that much from one run to the next. A typical trim
+run (sample 1, beside one other run, ``rusage all``) took 353 s on one day and 462 s on the
+day of the fifth CI run, with about the same 7,400 to 7,500 accepted time points and 36,300
+to 36,600 iterations, so the work was the same and the machine slower. CI takes 24 to 38
+minutes on it against the 30 it aims at: within it on a fast run, over it by up to 7.6
+minutes on a slow one. The sign-off is 179 to 279 core-minutes against the 240 it aims at: a
+machine with 4 cores would take 50 to 75 minutes, and one with 2 cores 95 to 145, over CI's
+120-minute stop on the slowest day. The 31 whole-circuit transients with a search (24 trim
+runs, three main runs and four trim_sound cases) keep CI this long: they are 169 of the 179
+core-minutes in the first run and 263 of the 279 in the fifth. Each simulates every block on
+transistors with the SAR as about 800 standard-cell transistors, and almost all of a run is
+spent at the clock's 64 edges, which need 0.5 ns breakpoints where the SAR's clock buffer
+switches or the flops lose their state. Since the first cut (472 core-minutes) the clock
+stops after the search, the psrr bench sweeps both frequencies in one analysis, the
+breakpoints cover only the switching part of each edge, the pivot floor is 1e-15 (2.5 times
+faster at slow_cold), and idd runs with the clock stopped. The chain fixture now starts each
+operating point from generated guesses (``make nodesets``, bench/nodeset_chain.inc), which
+brought a solve from about 3,300 Newton iterations to 7 to 18 and the psrr runs from about a
+minute to 10 s, with the same figures within the operating point's tolerance. The
+whole-circuit fixture keeps ngspice's own start (3,100 to 3,300 iterations, about 30 s a
+run): with the guesses there, two of the 24 trim runs stopped with "timestep too small" 10
+ns into a strobe, the stop that any change to a whole-circuit deck has moved onto one or two
+runs in 32. Second-order gear would halve the search runs but stopped four fast_hot samples
+and lost a flop's state in one slow_cold sample, so it is not used (sections on run time and operating points, above). The KLU solver, started from generated guesses, factors the
+matrix six times faster and took a trim run from about 410 s to 270 s. Its CI run took 17.9
+minutes (1074 s) but stopped three of the 24 trim runs 10 to 11 ns into a strobe, so the
+whole-circuit decks went back to the sparse solver (KLU section, above). A shorter CI
+needs the cause of that stop found first: in the one run examined it is a collapse of the
+time step at a clean comparator decision, which one option or another moves from run to run
+but none has removed. Keeping only the vectors that a whole-circuit bench measures
+(``.save``) cut a trim run's memory from 544 MB to 113 MB but not its time (the same 10,163
+time points; 462 s with every vector against 489 s, side by side), so the benches keep every
+vector.
+
+CI time, the whole circuit's own guesses and the truncation tolerance
+---------------------------------------------------------------------
+
+With the signal path drawn, CI took 46 to 48 minutes (2760 to 2860 s) against its 30. The
+models configuration's spec check was 2338 s of the 2789 s run, and the five drawn blocks'
+configurations, run one after another with three corners each, about 7.5 minutes. Three
+changes that leave the whole-circuit decks as they were went in:
+
+- The stab bench's guesses on its probes' gate sides (above), which took its slow_cold run
+  from 9.2 minutes, the last run of the sign-off to finish, to 2.5 to 3.9 minutes.
+- The trim_sound row, four whole-circuit runs and 30 core-minutes for a case that the
+  specification leaves to the host, runs outside CI as ``make sound``, which writes its
+  four cases to ``doc/sound.rst`` (``scripts/record.py``, which also writes a case without a
+  value as a failure with its log's last error). Its run of commit c404264 gave the four
+  values of the CI runs before to seven digits (2.555, 13.232, 13.067 and 2.390 mV).
+- ``.ci/run`` runs the five drawn blocks' configurations side by side, each on three cores,
+  before the models configuration. In the CI run of commit da8fa9a they took 3.6 minutes.
+
+A typical and a slow_cold trim run (nominal, KLU, the chain's guesses, the two side by side
+with ``rusage all``) then showed where a whole-circuit run's time goes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time (s)
+     - Newton iterations, all and in the transient
+     - Time points, accepted and rejected
+     - Loading and factoring (s)
+   * - typical
+     - 436
+     - 39,573 and 36,176
+     - 7,455 and 2,714
+     - 377 and 27
+   * - slow_cold
+     - 440
+     - 38,976 and 34,744
+     - 7,257 and 2,413
+     - 381 and 26
+
+The operating point was about 88 s of the 436: from the chain's guesses, which leave out the
+SAR, the comparator and the shifters, every whole-circuit run of the CI runs before went on
+to dynamic gmin stepping (3,400 iterations, each dearer than a transient one). A new bench
+of ``make nodesets`` solved the whole circuit held at code 32 from ngspice's own start on the
+sparse solver (2.3 minutes for the three corners) and wrote all 1,117 of its nodes as the
+whole-circuit guesses. With them the operating point took 12 to 25 iterations at typical
+and fast_hot and 18 to 974 at slow_cold over the 24 mismatch samples (operating point alone,
+``signoff sim`` of a copy of the trim deck), and slow_cold sample 2 still went on to gmin
+stepping. The transient was unchanged (36,004 and 34,768 iterations). The sparse solver from
+the same guesses ended typical and slow_cold at the same code 31 with 2.539 and 2.829 mV
+after trim, against 2.582 and 2.769 mV with KLU, within the operating point's tolerance at
+MIC's 1.2 TOhm node.
+
+The CI run of that set-up (commit da8fa9a, 2312 s, with two profiling runs beside it for
+part of the time) finished all 24 trim runs, but the main run at slow_cold stopped with
+"Timestep too small; time = 7.00196e-05, timestep = 2.5e-18: trouble with node
+xtop.xchain.xs2d.tail" after 689 accepted points. Its own deck stops at the same time when
+run by hand. Over its last twelve points, 39 ps to 0.9 ns apart, the comparator decides
+cleanly 16 to 20 ns after the strobe's rising edge (its regenerating output from 1.87 to
+2.29 V, the other near 2 mV), Q rises to 3 V and QN falls to 0.1 mV, and the S2D's tail
+stays at 2.02722 V, so the node that ngspice names is again not where the circuit moves.
+The same deck with the transient stopped at 72 us in place of 3.02 ms passed the point, as
+every other change to a whole-circuit run has moved the stop. The whole-circuit guesses were
+taken back (commit b56d320), and the decks are again those of the CI runs of commits 670bc07
+and 9789139, which finished all 31 whole-circuit runs.
+
+Two levers for the transient itself were looked at. A truncation-error tolerance of 20 in
+place of ngspice's 7 cut the typical run to 26,644 iterations and 5,263 accepted and 1,091
+rejected points, with the same code and offset after trim to 0.1 uV, and fast_hot ended at
+code 31 too (0.83 mV). At slow_cold it stopped with "timestep too small" at 590.003 us, 3 ns
+into a clock edge where only the SAR's counters switch, again naming the S2D's tail, so it is
+not used. Fewer clock edges where only the clock tree switches would change the SAR's timing
+or the clock, an architecture change with its own review and the SAR's bench, flow and
+search time rerun, and was not tried.
+
+The CI run of commit b56d320, with the decks taken back, took 2267 s and ended with SIGNOFF
+PASS for all six configurations. All 27 whole-circuit runs finished, none with
+"timestep too small" or a transient operating point in its log, and every value of the
+datasheet's table was the same to its printed digits as in the runs of commits 670bc07 and
+9789139. Against the run with the whole circuit's guesses, all 24 trim runs ended at the same
+codes, and the offset after trim moved by at most 0.59 mV (slow_cold samples 1, 6 and 8,
+whose output before trim moved by as much), within the operating point's tolerance. The
+trim runs took 6.3 to 8.7 minutes, the main runs 7.9 to 8.4, the stab bench 2.8 to 3.8, and
+the drawn blocks' configurations, side by side, about 3.5 minutes. That is 37.8 minutes of
+CI against 46.5 in the run of commit 670bc07.

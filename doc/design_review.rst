@@ -97,11 +97,11 @@ is on the pending list (``signoff/pending``).
        low, average the output after DONE, and repeat the search when the offset exceeds
        25 mV. This stands in the start-up paragraph of the README (Use) until the
        datasheet exists.
-     - trim_sound, a row of the project's own configuration: the trim bench with a 5 mV
-       peak 1 kHz tone at the source, phases 0 and 180, at typical. In the CI run of
-       2026-12-24 the tone moved the search by one code at phase 180 (13.5 mV, met) and
-       not at phase 0 (2.3 mV). The peak on the last strobe is not run yet and stays on
-       the pending list.
+     - trim_sound, a row of the project's own, run by ``make sound`` outside CI (four
+       whole-circuit runs at typical, record in ``doc/sound.rst``). In its run of commit
+       c404264 the tone moved the search by one code at phase 180 (13.2 mV) and with the
+       last strobe on its peak (13.1 mV), and not in the other two cases (2.6 and 2.4 mV),
+       all within 25 mV.
    * - S2
      - A precharge that holds MIC at VCM while RST_N is low hides the divider tap's own
        offset (5 mV sigma at MIC, 60 mV at the output). The search trims with MIC at VCM,
@@ -171,7 +171,7 @@ its row.
      - medium
      - The clock and RST_N start 640 us late (``search_delay``), the tone starts at a zero
        crossing, and the last strobe meets its peak (phase 0) or trough (phase 180).
-     - trim_sound row, four cases at typical
+     - trim_sound row of ``make sound``, four cases at typical (``doc/sound.rst``)
    * - C5
      - The follower pair's well stood as 60 fF on the schematic against about 75 fF for the
        drawn devices.
@@ -391,3 +391,74 @@ are what drawing and integrating the four blocks needed: repairs, and one item s
        set-up, since the guesses sent it to a transient operating point.
      - s2d, gain and bias rows at slow_cold in the CI run recorded in the README;
        ``tests/test_nodeset.py``
+
+Review of the run time and the start-up
+---------------------------------------
+
+Row L2 is the last finding of the signal-path review, on the whole-circuit runs and CI's
+time. Rows T1 to T5 are the changes made for it and for the start-up from supply-valid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L2
+     - Every change to the whole-circuit decks has moved the step collapse at a strobe onto
+       one or two of the 31 runs, and on 8 cores they take four rounds, so CI took 46 to 48
+       minutes with the signal path drawn, against its 30.
+     - high
+     - The decks that finish stay as they are. CI lost the four trim_sound runs (T2), the
+       stab bench's 9-minute tail (T1) and the drawn blocks' configurations in series (T3).
+       Two set-ups were tried and taken back because a run stopped at a strobe: guesses on
+       every node of the whole circuit, which saved its operating point (about 20% of a run,
+       main at slow_cold stopped), and a truncation tolerance of 20 (26% fewer iterations,
+       a slow_cold trim run stopped). Fewer clock-tree-only edges, an architecture change,
+       were not tried. CI stays over 30 minutes, and the README names the run.
+     - every whole-circuit run finishing in the CI runs of commits 670bc07, 9789139 and the
+       one recorded in the README, with the same decks; design notes, CI time
+   * - T1
+     - The stab bench at slow_cold ran past its 10-minute limit in the CI run of commit
+       9789139, so five margin rows had no value there. The probes split each loop's net,
+       and the gate sides had no guess, so all 16 analyses fell to gmin stepping.
+     - high
+     - ``make nodesets`` writes each probe's gate side with its feedback side's guess
+       (``bench/nodeset_probed.inc``), which the stab bench includes. Its operating point
+       takes 57 iterations in place of 4,788, with every margin the same to six digits.
+     - stab rows at slow_cold in the CI run recorded in the README; ``tests/test_nodeset.py``
+   * - T2
+     - trim_sound, a row of the project's own for a case that the specification leaves to
+       the host, took four whole-circuit runs (30 core-minutes) of every CI run.
+     - low
+     - It runs outside CI as ``make sound``, which writes each case, its limit and any run
+       without a value to ``doc/sound.rst`` and fails when a case fails.
+     - ``make sound`` at commit c404264 (the same four values as in CI before);
+       ``tests/test_record.py``
+   * - T3
+     - The five drawn blocks' configurations ran one after another, each on three cores,
+       about 7.5 minutes of CI.
+     - low
+     - ``.ci/run`` runs them side by side, each with its own log printed in turn, before the
+       whole circuit takes every core.
+     - the CI run recorded in the README
+   * - T4
+     - The host's wait before RST_N was counted from the divider's knee and left out MIC's
+       climb from where the supply ramp leaves it, about 0.7 tau.
+     - medium
+     - The model counts from supply-valid with the stack's large-signal current in closed
+       form, from MIC at 0.33 V. A power-up bench on transistors at fast_hot ramps every
+       supply from zero with the chain at code 32 and no clock. The datasheet's steps and
+       wait table follow the model, with 5% added by the host.
+     - ``make startup`` at commit 1d89c21 (30.04 ms on transistors against the model's
+       29.75 ms, ``doc/startup.rst``); ``tests/test_model.py``
+   * - T5
+     - The README held the history of every CI run and solver set-up, so a newcomer could
+       not find the results and the commands quickly.
+     - low
+     - The README opens with the IP, its block diagram, the two commands and the results of
+       one CI run. The history moved to the design notes.
+     - README

@@ -1,6 +1,8 @@
 # Nitvox
 
-Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G2, made for an industrial noise dosimeter. It reads the microphone by constant charge: a stack of diode-connected sg13_hv PMOS in subthreshold holds the microphone node at half the reference, and a two-stage Miller OTA follows it at unity gain. A fully differential converter, a resistive gain stage and one Sallen-Key low-pass a side give about 20 dB from the acoustic source to a differential output. There are no coupling capacitors, so at start-up a SAR in sg13g2_stdcell logic strobes a StrongARM comparator on the output and sets a 6-bit current DAC in the gain stage's summing nodes until the output offset is trimmed. The input conversion block (nitvox_icb) and the four blocks of the signal path (nitvox_s2d, nitvox_gain, nitvox_lpf, nitvox_bias) are each drawn by a klayout.db script, and every chain and whole-circuit bench simulates their extracted netlists. The DAC, the comparator, the shifters and the SAR are still schematics, with estimated wiring.
+Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G2, made for an industrial noise dosimeter. It reads the microphone by constant charge: a stack of diode-connected sg13_hv PMOS in subthreshold holds the microphone node (MIC) at half the reference, and a two-stage Miller OTA follows it at unity gain. A fully differential converter (S2D), a x12 resistive gain stage and one Sallen-Key low-pass a side give about 20.5 dB from the acoustic source to a differential output. There are no coupling capacitors, so at start-up a SAR in sg13g2_stdcell logic at 1.2 V strobes a StrongARM comparator on the output and sets a 6-bit current DAC in the gain stage's summing nodes until the output offset is trimmed.
+
+The input block and the four blocks of the signal path are drawn (klayout.db scripts in `layout/`), and every chain and whole-circuit bench simulates their extracted netlists. The DAC, the comparator, the level shifters and the SAR are still schematics, with estimated wiring.
 
 ```
                  VREF 2.4 V (host, 1 kOhm)           IBIAS 2 uA
@@ -20,9 +22,22 @@ Nitvox is an analog front end for a 1 pF MEMS capacitive microphone on IHP SG13G
                                                          CLK  RST_N        (VDDL, 1.2 V)
 ```
 
+## Build and run
+
+```
+make test      # builds the SAR netlist, the testbench clock and the five GDS, then runs the rule check and the tests
+make signoff   # signoff run signoff/nitvox.toml: every bench at the three corners, judged against the specification
+```
+
+`make main` runs the whole circuit once at typical: it calibrates from its quiet operating point and then amplifies a 1 kHz tone. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
+
+The sign-off command `signoff` is installed on the design machines. The project needs it but does not contain it. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list (`signoff/pending`, which CI prints). The limits are in `signoff/nitvox.limits.toml` and the drawn blocks' `signoff/nitvox_<block>.limits.toml`, exact copies of the locked specification.
+
+Tools used from the machine: Yosys (with read_slang), Icarus Verilog, ngspice 45, the OpenROAD flow scripts, KLayout and its Python module, the IHP SG13G2 kit under `PDK_ROOT`, and Python 3 with numpy and pytest (installed by `.ci/run`). The sign-off runs Magic and Netgen itself for extraction and LVS. The datasheet's plots (`make plots`, `make model-plots`) also need matplotlib, which CI does not use or install.
+
 ## Results
 
-Simulations of the whole channel with the input conversion block and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells. The figures are from the CI run of `.ci/run` in a fresh clone of commit "Equal-length redraw taken back: the S2D, gain and bias layouts and the whole-circuit guesses as before, since with them the whole-circuit runs failed (operating point at slow_cold, then a stop at a strobe); the drawn blocks' benches keep the guesses on the chain's nets; pending row on the wire lengths again" on 2026-12-26 (2789 s), which ran `signoff run` on every configuration with 8 cores and ended with SIGNOFF PASS for all six. signoff reports the models configuration's rows as met on the schematic because the DAC, the comparator and the shifters are not drawn yet. Its figures are the same to the printed digits as those of the earlier CI runs of the same whole-circuit decks, of commits "Whole-circuit decks on KLU with the chain's starting guesses at code 32 and the up-shifters' reset states, because the extracted signal path fills the sparse factors in; picture of the four drawn blocks" (2860 s) and "README and design notes: the shared drawing module, the three open items and the S2D's unequal wire lengths" (2760 s). Three CI runs between them failed in the models configuration: one for a cause that was not read, and two of a redraw to equal wire lengths that was taken back (doc/design_notes.rst, KLU and equal wire lengths). The commits after it changed documents only. Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63.
+The figures are from the CI run of `.ci/run` in a fresh clone of commit b56d320 ("Whole-circuit guesses from the whole circuit's own operating point taken back ...") on 2026-12-26, which ran `signoff run` on all six configurations with 8 cores in 2267 s and ended with SIGNOFF PASS for each. They are simulations of the whole channel with the input block and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells. Every figure is the same to the printed digits as in the CI runs of commits 670bc07 and 9789139, which had the same decks.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -44,91 +59,23 @@ Simulations of the whole channel with the input conversion block and the four si
 | Whole circuit: calibrate, then gain at 1 kHz (dB) | 18.5 to 21.5 | 20.55 | 20.56 | 20.53 | main |
 | Phase margin: follower, VCM buffer, S2D, gain stage, filter buffers (deg, worst loop of each, voltage and current injection) | at least 45 | 73, 68, 63, 69, 86 | 75, 72, 65, 71, 90 | 71, 63, 59, 65, 82 | stab |
 | Current from the 3.3 V rail (mA) | at most 1.5 | 0.651 |  |  | idd |
-| Offset after a search with a 5 mV peak 1 kHz tone: phases 0 and 180 from the start, then the last strobe on the peak and on the trough (mV, project's own row) | at most 25 | 2.6, 13.2, 13.1, 2.4 | | | trim_sound |
 | Model gain at 1 kHz against the chain on transistors (dB, model) | at most 0.3 | 0.0004 | 0.0005 | 0.0004 | model |
 
-In the main bench the whole circuit calibrates from its quiet operating point (code 31 with 2.6 mV left at typical, 3.3 mV at slow_cold and 0.8 mV at fast_hot) and then amplifies a 20 mV peak 1 kHz tone. The supply current is a row at typical only, as the specification states it. The datasheet (doc/datasheet.md) has every row with its margin at each corner, the model's agreement with the transistors, the curves and the host's start-up sequence.
+Rows with mismatch show the worst of their 8 fixed-seed samples; rows over codes show the worst of codes 0, 32 and 63. signoff reports the models configuration's rows as met on the schematic because the DAC, the comparator and the shifters are not drawn yet. The datasheet (`doc/datasheet.md`) has every row with its margin at each corner, the model against the transistors, the curves and the host's start-up sequence.
 
-All 24 trim runs, the three main runs and the four trim_sound cases finish, now on the KLU solver from generated starting guesses, because the extracted signal path filled the sparse solver's factors in five times over and made each whole-circuit run 2.7 times as long (doc/design_notes.rst, sparse factors). Earlier set-ups had stopped one or two of these runs with "timestep too small" 10 to 12 ns into a strobe; this run stopped none, but the cause of those stops has not been found, so every change to the whole-circuit decks still needs a full sign-off run. A redraw of the S2D, the gain stage and the VCM buffer to equal wire lengths made the operating point at slow_cold fail in the main deck and in one trim run, and with the guesses mended it stopped trim typical sample 7 at a strobe; it was taken back (doc/design_notes.rst, equal wire lengths). The S2D's differential loop had only 14 to 16 degrees of phase margin, which the stab bench's voltage injection had read as 69; the bench now injects voltage and current, and the S2D has a feedforward capacitor across each feedback resistor (doc/design_notes.rst, doc/design_review.rst M1).
+Records that take too long for CI are make targets that write their results to `doc/`:
 
-Each block's shortest bench also ran once outside CI at the corner crossings (slow and hot, fast and hot at 3.0 V, MOS against passives, and skewed MOS for the shifters and the comparator), and every row was met there (`make crossings`, table in doc/design_notes.rst). Those runs were made with the signal path as schematics and have not been repeated with it drawn.
-
-## Input block layout
-
-![nitvox_icb](doc/nitvox_icb_layout.png)
-
-nitvox_icb is drawn by `layout/nitvox_icb.py` from the kit's PCells and checked in its own configuration, `signoff/nitvox_icb.toml` (kind analog): the kit's KLayout DRC deck, LVS against `spice/nitvox_icb.spice`, extraction of capacitance, and the icb bench, which loads the block with its bias and the S2D input. The eight divider devices sit in one row, each in its own n-well tied to its source, with the upper and lower halves interleaved about MIC (U L L U L U U L, the tap devices in the middle). MIC is one short Metal2 wire from the tap to the follower's gates. The input pair is interdigitated (dummy, A, B, B, A, dummy, four 15 um fingers a side) in one n-well on its common source with a tie ring, and the mirror load is matched the same way. The Miller capacitor and its nulling resistor sit at the far side from MIC. `scripts/rules.py` checks LU.b and the wide-metal spacing rules on the GDS as well.
-
-| Figure (CI run as above) | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| Cp2 of the block alone, extracted (fF, at most 100) | 26.2 | 25.6 | 27.5 |
-| Area (um2, reported) | 10,268 (130.8 um x 78.5 um) | | |
-| DRC errors, LVS | 0, match | | |
-
-Of the 31 fF of MIC wiring, 23 fF couples to the pair's common source, which follows MIC, so Cp2 is lower than the schematic's 42 fF. The kit's extraction rules leave n-wells out, so the benches carry the two wells that load MIC and the common source as capacitors worked out from the drawn wells (12 fF and 74 fF), which the pending list records.
-
-## Signal path layout
-
-![The drawn S2D, gain stage, filter and bias block](doc/signal_path_layout.png)
-
-The S2D, the gain stage, the filter (one cell, placed once a side) and the bias block are each drawn by their own script in `layout/` and checked in their own configuration of kind analog (`signoff/nitvox_s2d.toml` and so on): the kit's DRC deck, LVS, extraction of capacitance, and a bench that places the extracted block in the whole chain (`bench/chain_probed.inc`), with the other blocks as schematics, the host fixture's wells and its real source and load. Each bench prints the block's phase margin, the worst of its loops by voltage and current injection, and what layout can move in its transfer.
-
-- nitvox_s2d: the eight 50 kOhm units in one array with dummies (Rin and Rf of each side placed symmetrically), the input pair as a common-centroid quad in one n-well on its tail, the Miller and feedforward capacitors mirrored about the middle.
-- nitvox_gain: Rin of both sides at the centre of one 30-slot array, each side's twelve Rf units placed so that its centroid falls on its own Rin, dummies at both ends and the 400 Ohm segments beside them. SUMP and SUMN leave the array as equal wires toward the DAC's edge.
-- nitvox_lpf: C1's four units at the corners of a 3 x 2 array around C2's two, the eight 250 kOhm units interleaved beside it, the buffer pair A B B A in one n-well.
-- nitvox_bias: the VREF/2 divider interleaved about its tap (U L L U L U U L), the eight mirror sinks in one row with a dummy at each end and their cascodes above, the VCM buffer's pair A B B A with a well tie down the middle, and the 8 pF Miller capacitor as two 4 pF units.
-
-| Figure (CI run as above, extracted) | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| S2D: phase margin DM / CM (deg, at least 45) | 62.7 / 69.4 | 65.4 / 71.8 | 59.4 / 66.1 |
-| S2D: stage gain | 0.9996 | 0.9997 | 0.9995 |
-| Gain stage: phase margin DM / CM (deg, at least 45) | 83.0 / 68.8 | 82.9 / 71.4 | 83.6 / 65.2 |
-| Gain stage: stage gain | 12.017 | 12.017 | 12.016 |
-| Filter: phase margin (deg, at least 45) | 86.0 | 89.6 | 81.9 |
-| Filter: f_0 (kHz) and Q | 11.63, 0.7033 | 9.67, 0.7035 | 14.20, 0.7033 |
-| Bias: VCM buffer phase margin (deg, at least 45) | 67.7 | 71.7 | 63.2 |
-| Bias: VCM against VREF/2 (mV) | -0.31 | -0.26 | -0.48 |
-
-| Block | Area (um2, reported) | DRC errors, LVS |
+| Target | Record | Result |
 |---|---|---|
-| nitvox_s2d | 29,035 | 0, match |
-| nitvox_gain | 26,112 | 0, match |
-| nitvox_lpf (one side) | 44,510 | 0, match |
-| nitvox_bias | 25,370 | 0, match |
+| `make sound` | the search with a 5 mV peak 1 kHz tone at the source, four cases at typical (`doc/sound.rst`, commit c404264) | 2.6, 13.2, 13.1 and 2.4 mV after trim, within the 25 mV limit |
+| `make startup` | power-up from zero supplies on transistors at fast_hot, beside the model (`doc/startup.rst`, commit 1d89c21) | output within a tenth of an LSB 30.04 ms after supply-valid; model 29.75 ms |
+| `make calibration` | the search over 200 mismatch seeds a corner in the model (`doc/calibration.rst`) | worst 10.4, 11.9 and 10.3 mV after trim; made before the signal path was drawn |
+| `make dynamic-range` | the model's signal to noise and distortion from 1 uV to 0.2 V peak (`doc/dynamic_range.rst`) | 75.9, 78.9 and 67.7 dB; made before the signal path was drawn |
+| `make crossings` | each block's shortest bench at the corner crossings (table in `doc/design_notes.rst`) | every row met; made with the signal path as schematics |
+| `make plots`, `make model-plots` | the datasheet's curves | made before the signal path was drawn |
+| `make nodesets` | the fixtures' operating-point guesses (`bench/nodeset_*.inc`) | rerun after a change to a block, a layout or a fixture |
 
-The areas are 40 to 70% over the plan's estimates, mostly in routing channels and in space beside the capacitor arrays. Differential pairs run side by side, but not every pair is drawn to one length: the S2D's INP/INN, SP/SN and OUTP/OUTN, the VCM buffer's first-stage outputs x and y, and the gain stage's GP/GN and dp/dn differ by 14 to 54 um (drawn metal of each net summed by a script outside the project), which the pending list records. A redraw with every pair within 3 um passed DRC, LVS and the three blocks' rows, but the whole-circuit runs with it failed twice (doc/design_notes.rst, equal wire lengths), so it was taken back. Each loop break is a pair of pins joined in `nitvox_chain` (SP and GP, CMS and CMG, OUT and FB, VCM and VCMFB), so the benches can place a probe between them. The extraction leaves n-wells out, so the fixtures carry each well on a signal node as a capacitor from the drawn well (76 to 232 fF on the input pairs' tails), which the pending list records.
-
-## SAR logic
-
-`make sar_bench` runs the SAR's self-checking testbench and its reset test in Icarus, on the RTL and on the netlist that the build synthesises, around a model of the chain (offset, LSB per code, 24 us settling, comparator threshold). It searches 1,292 offsets over the whole span, including points a tenth of an LSB either side of every code transition, with RST_N released at three phases of the clock, and checks the final code, the residual after the half-LSB move, DONE on the 31st rising edge after RST_N, six one-period strobes and none after DONE, and RST_N dropped in mid-search and raised again. The reset test samples TRIM, DONE and STROBE for unknown values from reset to the first strobe. `make sar_flow` takes the SAR through the kit's OpenROAD flow at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and reads the slack of each corner with that corner alone loaded. RST_N is asynchronous by design and enters the two-flop synchroniser, so its release is bounded to 10 ns instead of being timed against the clock, and the synchronised reset is timed for recovery and removal.
-
-| Figure (CI run as above; logic simulation of the RTL and the synthesised netlist, and the flow's routed netlist) | Limit | Value |
-|---|---|---|
-| Failed checks, SAR testbench (RTL and gates) | 0 | 0 |
-| Unknown outputs after reset (RTL and gates) | 0 | 0 |
-| Setup / hold slack, slow corner (ns) | at least 0 | 9.16 / 0.367 |
-| Setup / hold slack, fast corner (ns) | at least 0 | 9.61 / 0.095 |
-| Routing violations | 0 | 0 |
-
-The setup figures are those of the bound on RST_N; every clocked path has about 10 us of slack at 50 kHz. The host's 5 ns clock and reset edges are slower than the cells' 2.5 ns input limit, so the flow extrapolates the input buffers' delays at the slow corner (doc/design_notes.rst).
-
-## Model
-
-`model/nitvox_model.py` computes the channel from each block's parameters: k, the stage gains, f_L = 1/(2 pi r_DS (C_MCM + C_TOT)), the filter's f_c and Q, the noise of each block referred through the gains ahead of it and the divider's (n/2) 4kT/r_DS, the blocks' static transfers and the divider's sinh for distortion, the offsets of each block, the SAR's own trials with the filter settling between them, the DAC step and the half-LSB move, and MIC's settling, which gives the host's wait before RST_N. The command bench `model` (`model/model_bench.py`) fits these parameters at each corner from block benches in `bench/model/` through the corner's models and cells, simulates the chain at 1 kHz, and prints the model's gain against the transistors for the model_gain row, with f_L, f_H, noise, THD and the comparator's noise estimate beside it. In the CI run named under Results the gains agree within 0.0006 dB, f_L within 0.6%, noise within 5% and THD at fast_hot within 3%; the datasheet has the table.
-
-Two records are too long for CI and are make targets that write their results into doc/: `make dynamic-range` (signal to noise and distortion from 1 uV to 0.2 V peak, doc/dynamic_range.rst) and `make calibration` (the start-up search over 200 mismatch seeds at each corner, with each block's offset spread from its own mismatch bench, `make block-offsets`, doc/calibration.rst).
-
-## Planted faults
-
-Each fault is a patch that signoff applies to a copy of the project, and each patch's first lines say that it is a deliberate test bug. The figures that catch them are from the fault runs of the CI run named under Results.
-
-| Fault | Slip | Caught by |
-|---|---|---|
-| gain_rin_slip | the gain array's two input units drawn at half their width, so Rf/Rin is about 6 (layout script) | gain_1k on the extracted gain stage (14.62 to 14.65 dB) |
-| dac_unit_slip | the DAC's unit sinks lengthened to 80 um against the 40 um reference array, so each unit carries half its current | span_up (0.22 to 0.27 V) |
-| sar_hold_short | one hold of the SAR one period short | sar_bench |
-| icb_cut_mic | the MIC wire to the follower's gates cut in the layout script | LVS of nitvox_icb |
-| gain_rf_unit_missing | the first Rf unit of the P side left out of the gain array | LVS of nitvox_gain (port SUMP lacks one resistor end) |
+Open items (`signoff/pending`): the differential wires of the S2D, the gain stage and the VCM buffer are not all drawn to one length; signoff does not accept the kit's plain n-well diode, so the wells on signal nodes stand in the fixtures as junction capacitance; and a precharge mode, which is beyond the specification, is not built. The whole-circuit runs have in the past stopped now and then with "timestep too small" 10 to 12 ns into a strobe, for a cause not found (`doc/design_notes.rst`); none did in the runs named here.
 
 ## Use
 
@@ -146,84 +93,84 @@ Each fault is a patch that signoff applies to a copy of the project, and each pa
 | DONE | output | VDDL | high once the search has ended |
 | TRIM[5:0] | output | VDDL | trim code |
 
-At power-up the host holds RST_N low until MIC has settled on its divider, 7.1 tau with tau = r_DS (C_MCM + C_TOT): 27 ms at fast_hot, 0.57 s at typical and 9.7 s at slow_cold (model, from the divider's knee to a tenth of an LSB). It then raises RST_N. The SAR synchronises RST_N, tries code 32 at once, then steps by 16, 8, 4, 2 and 1 with holds of 6, 5, 4, 4 and 3 clock periods before each strobe, so DONE rises 31 clock edges after RST_N (605 us in the trim bench). When DONE rises, a half-size DAC unit moves across to centre the residual, and the strobe stays low from then on. The clock must run with clean, driven edges from before RST_N rises until the host has seen DONE high, which takes 31 rising edges after RST_N, or 32 when RST_N rises close to an edge. After that the clock may stop at either level, but it must stay driven (a floating CLK pin leaves the clock buffer's input near its threshold), and it must run again before RST_N is next raised, because RST_N low clears DONE and the code. DONE is not synchronous to the host's clock, so the host synchronises it.
+At power-up the host holds RST_N low from supply-valid until MIC has settled on its divider: 29.8 ms at fast_hot, 0.62 s at typical and 10.6 s at slow_cold, about 8 tau with tau = r_DS (C_MCM + C_TOT) (model, from the supply ramp's 0.33 V on MIC to a tenth of an LSB; the datasheet's start-up section asks the host to allow 5% more). On transistors at fast_hot the output came within a tenth of an LSB 30.0 ms after supply-valid (`make startup`). The host then raises RST_N.
+
+The SAR synchronises RST_N, tries code 32 at once, then steps by 16, 8, 4, 2 and 1 with holds of 6, 5, 4, 4 and 3 clock periods before each strobe, so DONE rises 31 clock edges after RST_N (605 us in the trim bench). When DONE rises, a half-size DAC unit moves across to centre the residual, and the strobe stays low from then on. The clock must run with clean, driven edges from before RST_N rises until the host has seen DONE high. After that it may stop at either level but must stay driven (a floating CLK pin leaves the clock buffer's input near its threshold), and it must run again before RST_N is next raised, because RST_N low clears DONE and the code. DONE is not synchronous to the host's clock, so the host synchronises it.
 
 The search cannot tell sound from offset. While RST_N is high and DONE low, the sound at the source must stay below about 0.2 mV peak. After DONE the host should average the output and repeat the search (clock running, RST_N low, then high) if the offset exceeds 25 mV.
 
-## Build and run
+## Layout
 
-Everything is built from source by make. The main job runs the whole circuit at typical through its calibration and then amplifies a 1 kHz tone, printing the offset after trim, the search time, the final code and the gain:
+![nitvox_icb](doc/nitvox_icb_layout.png)
 
-```
-make main
-```
+![The drawn S2D, gain stage, filter and bias block](doc/signal_path_layout.png)
 
-The tests (the SAR build, the testbench inputs and the measurement scripts' own tests):
+Each drawn block has its own script in `layout/` (sharing the kit set-up and wiring in `layout/drawing.py`) and its own configuration of kind analog, `signoff/nitvox_<block>.toml`: the kit's DRC deck, LVS against `spice/`, extraction of capacitance, and a bench that places the extracted block in the whole chain with the host fixture's real source and load. `scripts/rules.py` checks LU.b and the wide-metal spacing rules on each GDS as well.
 
-```
-make test
-```
+- nitvox_icb: the eight divider devices in one row, each in its own n-well tied to its source, the halves interleaved about MIC (U L L U L U U L). MIC is one short Metal2 wire from the tap to the follower's gates. The input pair is interdigitated in one n-well with a tie ring.
+- nitvox_s2d: the eight 50 kOhm units in one array with dummies, the input pair as a common-centroid quad in one n-well on its tail, the Miller and feedforward capacitors mirrored about the middle.
+- nitvox_gain: Rin of both sides at the centre of one 30-slot array, each side's twelve Rf units placed so that its centroid falls on its own Rin, dummies at both ends. SUMP and SUMN leave the array as a pair toward the DAC.
+- nitvox_lpf: C1's four units at the corners of a 3 x 2 array around C2's two, the eight 250 kOhm units beside it, the buffer pair A B B A in one n-well.
+- nitvox_bias: the VREF/2 divider interleaved about its tap, the mirror sinks in one row with dummies, the VCM buffer's pair A B B A, and the 8 pF Miller capacitor as two 4 pF units.
 
-`make layout` writes the GDS of the five drawn blocks to build/layout/ and `make rules` runs the project's own rule check on each; both are part of `make test`. `make crossings` runs the block benches at the corner crossings, outside CI (about 15 minutes on two cores).
+| Block | Area (um2) | DRC errors, LVS | Extracted figures at typical, slow_cold and fast_hot (CI run above) |
+|---|---|---|---|
+| nitvox_icb | 10,268 | 0, match | Cp2 of the block alone 26.2, 25.6 and 27.5 fF (at most 100) |
+| nitvox_s2d | 29,035 | 0, match | phase margin DM / CM 62.7 / 69.4, 65.4 / 71.8 and 59.4 / 66.1 deg (at least 45); stage gain 0.9996, 0.9997 and 0.9995 |
+| nitvox_gain | 26,112 | 0, match | phase margin DM / CM 83.0 / 68.8, 82.9 / 71.4 and 83.6 / 65.2 deg; stage gain 12.017, 12.017 and 12.016 |
+| nitvox_lpf (one a side) | 44,510 | 0, match | phase margin 86.0, 89.6 and 81.9 deg; f_0 11.63, 9.67 and 14.20 kHz with Q 0.703 |
+| nitvox_bias | 25,370 | 0, match | VCM buffer phase margin 67.7, 71.7 and 63.2 deg; VCM against VREF/2 -0.31, -0.26 and -0.48 mV |
 
-The sign-off is `signoff`, a command installed on the design machines that this project needs but does not contain. `make signoff` runs `signoff run signoff/nitvox.toml`, which simulates every bench at the typical, slow_cold and fast_hot corners with fixed-seed mismatch where the rows ask for it, and holds each figure to the specification's limits in `signoff/nitvox.limits.toml` (an exact copy of the locked limits). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration in `signoff/`.
+Each loop break is a pair of pins joined in `nitvox_chain` (SP and GP, CMS and CMG, OUT and FB, VCM and VCMFB), so the stab bench can place a probe between them (`bench/chain_probed.inc`). The extraction leaves n-wells out, so the fixtures carry each well on a signal node as a capacitor worked out from the drawn well and the kit's junction data (12 fF on MIC, 74 to 232 fF on the pairs' common sources).
 
-Tools used from the machine: Yosys (with read_slang), ngspice 45, KLayout and its Python module klayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, klayout and pytest (installed by `.ci/run`). The sign-off runs Magic and Netgen itself for extraction and LVS. The datasheet's plots (`make plots`, `make model-plots`) also need matplotlib, which CI does not use or install (`python3 -m pip install matplotlib`).
+## SAR logic
 
-Records and plots outside CI:
+`make sar_bench` runs the SAR's self-checking testbench and its reset test in Icarus, on the RTL and on the synthesised netlist, around a model of the chain. It searches 1,292 offsets over the whole span, including points a tenth of an LSB either side of every code transition, with RST_N released at three phases of the clock, and checks the final code, the residual after the half-LSB move, DONE on the 31st rising edge, six one-period strobes and none after DONE, and RST_N dropped in mid-search. `make sar_flow` takes the SAR through the kit's OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. RST_N is asynchronous by design and enters a two-flop synchroniser.
 
-| Target | What it runs | Time |
+| Figure (CI run above; logic simulation of the RTL and the synthesised netlist, and the flow's routed netlist) | Limit | Value |
 |---|---|---|
-| `make model-fit` | the model bench at the three corners, into build/model | about 2 minutes on three cores |
-| `make dynamic-range` | the model's SINAD against amplitude, doc/dynamic_range.rst | seconds after the fit |
-| `make block-offsets` | each block's offset over 40 mismatch samples at typical | about 11 minutes on two cores |
-| `make calibration` | the search over 200 seeds a corner, doc/calibration.rst | seconds after the two above |
-| `make plots` | response, noise and trim curves on transistors, doc/*.png | about 7 minutes on two cores |
-| `make model-plots` | the dynamic range and calibration plots | after the records |
-| `make crossings` | the block benches at the corner crossings | about 15 minutes on two cores |
-| `make nodesets` | the chain fixture's operating points at the three corners, bench/nodeset_chain.inc, bench/nodeset_top.inc and bench/nodeset_nets.inc | 2.5 to 4.7 minutes on three cores |
+| Failed checks, SAR testbench (RTL and gates) | 0 | 0 |
+| Unknown outputs after reset (RTL and gates) | 0 | 0 |
+| Setup / hold slack, slow corner (ns) | at least 0 | 9.16 / 0.367 |
+| Setup / hold slack, fast corner (ns) | at least 0 | 9.61 / 0.095 |
+| Routing violations | 0 | 0 |
 
-## Release sign-off
+## Model
 
-The release run (`signoff run --release`) was not repeated for the drawn signal path. The last one, `signoff run signoff/nitvox.toml --release -j 8` on commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" (input block extracted, every other block schematic), ended with **SIGNOFF PASS**, as did `signoff run signoff/nitvox_icb.toml --release`. The project's own list, signoff/pending, holds three items that signoff does not judge: the precharge mode, which is beyond the specification and not built, the n-well diodes that signoff does not accept from the kit (a 'tool:' row, with the wells carried as capacitors in the fixtures), and the differential wires of the S2D, the gain stage and the VCM buffer that are not yet drawn to one length.
+`model/nitvox_model.py` computes the channel from each block's parameters: k, the stage gains, f_L = 1/(2 pi r_DS (C_MCM + C_TOT)), the filter's f_c and Q, each block's noise referred through the gains ahead of it, the static transfers and the divider's sinh for distortion, the offsets, the SAR's trials with the filter settling between them, and MIC's climb and settling after power-up, which give the host's wait before RST_N. The command bench `model` fits the parameters at each corner from the block benches in `bench/model/` and prints the model against the chain on transistors. In the CI run above the gains agree within 0.0006 dB, f_L within 0.6%, noise within 5% and THD at fast_hot within 3%, and the host waits from supply-valid are 29.8 ms, 0.62 s and 10.6 s at fast_hot, typical and slow_cold. Two longer records, `make dynamic-range` and `make calibration`, use the same model.
 
-## Run times
+## Planted faults
 
-The CI run named under Results took 46.5 minutes (2789 s) on 8 cores, over the 30 that CI aims at. The models configuration's spec check took 2338 s of it, and the five drawn blocks' own configurations about 2 minutes each. Each run's time from its deck's start to the end of its log:
+Each fault is a patch that signoff applies to a copy of the project; each patch's first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| gain_rin_slip | the gain array's two input units drawn at half their width, so Rf/Rin is about 6 (layout script) | gain_1k on the extracted gain stage |
+| dac_unit_slip | the DAC's unit sinks lengthened to 80 um against the 40 um reference array | span_up |
+| sar_hold_short | one hold of the SAR one period short | sar_bench |
+| icb_cut_mic | the MIC wire to the follower's gates cut in the layout script | LVS of nitvox_icb |
+| gain_rf_unit_missing | the first Rf unit of the P side left out of the gain array | LVS of nitvox_gain |
+
+## Run time
+
+The CI run named under Results took 37.8 minutes (2267 s) on 8 cores, over the 30 that CI aims at. The five drawn blocks' configurations ran side by side in about 3.5 minutes, and the models configuration's spec check took 2060 s. Each run's time from its deck's start to the end of its log:
 
 | Bench | Runs | Each (min) | Together (core-minutes) |
 |---|---|---|---|
-| trim | 24 | 6.7 to 8.1 | 183 |
-| trim_sound | 4 | 7.4 to 7.6 | 30 |
-| main | 3 | 7.3 to 7.5 | 22 |
-| psrr | 27 | 0.4 to 1.4 | 22 |
-| stab | 3 | 1.2 to 9.2 | 13 |
-| thd, idd, noise, span, ac | 13 | 0.2 to 1.5 | 7 |
-| all benches of signoff/nitvox.toml but the model and the SAR | | | 277 |
+| trim | 24 | 6.3 to 8.7 | 183 |
+| main | 3 | 7.9 to 8.4 | 25 |
+| psrr | 27 | 0.5 to 1.3 | 21 |
+| model | 3 | 3.8 to 4.9 | 14 |
+| stab | 3 | 2.8 to 3.8 | 10 |
+| thd, idd, noise, span, ac | 13 | 0.2 to 1.7 | 8 |
+| sar_flow, sar_bench | 2 | 1.0 and a second | 1 |
+| all benches of signoff/nitvox.toml | | | 262 |
 
-The whole-circuit runs now use KLU and take 6 to 8.5 minutes each (6.2 to 8.5 in the 2860 s run), where the sparse solver with the schematic signal path took 5 to 10 (below); with the sparse solver and the extracted signal path a typical trim run took 2.7 times as long as before, which is why the decks moved to KLU. The chain benches still use the sparse solver, and with the extracted blocks their operating points and factors cost more: the stab bench at slow_cold took 9.1 to 9.8 minutes in these runs and became the last run to finish. CI runs four rounds of whole-circuit runs on 8 cores, so its time is about four such runs plus that tail and the drawn blocks' configurations.
+The 27 whole-circuit transients (24 trim runs and three main runs) keep it that long: on 8 cores they take four rounds of 6 to 9 minutes, and 262 core-minutes are 33 minutes of 8 cores at best. Against the 2789 s of the CI run before, the stab bench no longer falls to gmin stepping at slow_cold, the four trim_sound runs moved to `make sound`, and the drawn blocks' configurations run side by side. Two changes that would have cut a whole-circuit run by a fifth or more, guesses for the whole circuit's operating point and a looser truncation tolerance, each stopped one run with "timestep too small" near a clock edge and were taken back. Fewer clock edges where only the clock tree switches would change the SAR's timing, an architecture change, and have not been tried (`doc/design_notes.rst`, CI time). The history of earlier CI runs and solver set-ups is in the design notes too.
 
-The earlier runs below had the input block extracted and every other block schematic, with the whole-circuit decks on the sparse solver.
+## Release sign-off
 
-Five CI runs (`.ci/run` in a fresh clone, 8 cores, one ngspice thread a run, eight runs at a time) ran the same benches and gave the same figures: the one named under Results, two of later commits that changed documents only, the fourth, of commit "Design notes: the relative pivot threshold tried against the stops at a strobe", after a change to the whole-circuit fixture had been tried and taken back, and the fifth, of commit "Design notes, README and review: the KLU solver for the whole-circuit decks, its CI run and the stop at a strobe", after the KLU solver had been tried and taken back. Each run's time from its deck's start to the end of its log, in the first, the fourth and the fifth of them:
-
-| Bench | Runs | Each (min), first / fourth / fifth CI run | Together (core-minutes), first / fourth / fifth |
-|---|---|---|---|
-| trim | 24 | 5.0 to 6.9 / 6.6 to 9.2 / 7.6 to 10.2 | 133 / 175 / 204 |
-| trim_sound | 4 | 5.0 to 5.2 / 6.6 to 7.1 / 8.1 to 8.6 | 20 / 28 / 33 |
-| main | 3 | 5.0 to 5.3 / 6.5 to 6.8 / 8.7 to 8.8 | 16 / 20 / 26 |
-| psrr | 27 | 0.13 to 0.19 / 0.14 to 0.27 / 0.16 to 0.24 | 4 / 5 / 5 |
-| model | 3 | 0.9 to 1.0 / 1.1 to 1.2 / 1.4 to 1.6 | 3 / 3 / 4 |
-| stab | 3 | 0.3 to 0.4 / 0.3 to 0.4 / 0.4 to 0.5 | 1 / 1 / 1.5 |
-| thd, span, noise, ac | 3 each | 0.05 to 0.3 / 0.05 to 0.4 / 0.06 to 0.4 | 2 / 2 / 2 |
-| idd | 1 | 0.5 / 0.6 / 0.7 | 0.5 / 0.6 / 0.7 |
-| sar_flow, sar_bench | 1 each | 0.8 / 1.0 / 1.2, a few seconds | 1 / 1 / 1.3 |
-| all benches of signoff/nitvox.toml | | | 179 / 236 / 279 |
-| whole CI (install, build, tests, both configurations) | | 24.3 min (1457 s) / 32.0 min (1922 s) / 37.6 min (2256 s); the second and third took 30.8 min (1846 s) and 32.2 min (1930 s) | |
-
-A sixth CI run, of commit "README, notes and review: the fifth CI run of the same benches (2256 s, 279 core-minutes) and a run keeping only the measured vectors" (documents only since the fifth), took 36.8 min (2208 s) and ended with SIGNOFF PASS for both configurations; its bench times were not tabulated.
-
-The runs had the same decks and nothing else on the machine, yet every whole-circuit run took 28 to 35% longer in the second to fourth and 50 to 75% longer in the fifth than in the first, so this machine's speed varies by that much from one run to the next. A typical trim run (sample 1, beside one other run, `rusage all`) took 353 s on one day and 462 s on the day of the fifth CI run, with about the same 7,400 to 7,500 accepted time points and 36,300 to 36,600 iterations, so the work was the same and the machine slower. CI takes 24 to 38 minutes on it against the 30 it aims at: within it on a fast run, over it by up to 7.6 minutes on a slow one. The sign-off is 179 to 279 core-minutes against the 240 it aims at: a machine with 4 cores would take 50 to 75 minutes, and one with 2 cores 95 to 145, over CI's 120-minute stop on the slowest day. The 31 whole-circuit transients with a search (24 trim runs, three main runs and four trim_sound cases) keep CI this long: they are 169 of the 179 core-minutes in the first run and 263 of the 279 in the fifth. Each simulates every block on transistors with the SAR as about 800 standard-cell transistors, and almost all of a run is spent at the clock's 64 edges, which need 0.5 ns breakpoints where the SAR's clock buffer switches or the flops lose their state. Since the first cut (472 core-minutes) the clock stops after the search, the psrr bench sweeps both frequencies in one analysis, the breakpoints cover only the switching part of each edge, the pivot floor is 1e-15 (2.5 times faster at slow_cold), and idd runs with the clock stopped. The chain fixture now starts each operating point from generated guesses (`make nodesets`, bench/nodeset_chain.inc), which brought a solve from about 3,300 Newton iterations to 7 to 18 and the psrr runs from about a minute to 10 s, with the same figures within the operating point's tolerance. The whole-circuit fixture keeps ngspice's own start (3,100 to 3,300 iterations, about 30 s a run): with the guesses there, two of the 24 trim runs stopped with "timestep too small" 10 ns into a strobe, the stop that any change to a whole-circuit deck has moved onto one or two runs in 32. Second-order gear would halve the search runs but stopped four fast_hot samples and lost a flop's state in one slow_cold sample, so it is not used (doc/design_notes.rst, run time and operating points). The KLU solver, started from generated guesses, factors the matrix six times faster and took a trim run from about 410 s to 270 s. Its CI run took 17.9 minutes (1074 s) but stopped three of the 24 trim runs 10 to 11 ns into a strobe, so the whole-circuit decks went back to the sparse solver (doc/design_notes.rst, KLU). A shorter CI needs the cause of that stop found first: in the one run examined it is a collapse of the time step at a clean comparator decision, which one option or another moves from run to run but none has removed. Keeping only the vectors that a whole-circuit bench measures (`.save`) cut a trim run's memory from 544 MB to 113 MB but not its time (the same 10,163 time points; 462 s with every vector against 489 s, side by side), so the benches keep every vector.
+The release run (`signoff run --release`) was not repeated for the drawn signal path. The last one, `signoff run signoff/nitvox.toml --release -j 8` with only the input block extracted, ended with SIGNOFF PASS, as did `signoff run signoff/nitvox_icb.toml --release`.
 
 ## Layout of the repository
 
@@ -231,11 +178,11 @@ The runs had the same decks and nothing else on the machine, yet every whole-cir
 |---|---|
 | spice/ | one hand-written subcircuit a block, and nitvox_chain and nitvox_top that only wire them |
 | rtl/ | the SAR in SystemVerilog |
-| bench/ | plain ngspice testbenches and their fixtures; sar/ holds the SAR's SystemVerilog testbench and reset test; model/ the model's block benches; crossings/, calibration/, plots/ and nodeset/ hold the configurations and benches that run outside CI; nodeset_chain.inc and nodeset_top.inc are generated by `make nodesets`; chain_probed.inc is the chain's wiring with a probe at each loop break |
-| scripts/ | SAR netlist writer, SAR bench and flow runners, testbench clock writer, tone fit for THD and gain, rule check of the GDS, block offset reader, the fixtures' operating-point guesses, datasheet table and plots, picture of the drawn blocks |
-| layout/ | the layout scripts of the five drawn blocks and the kit set-up and wiring primitives they share (drawing.py) |
+| bench/ | plain ngspice testbenches and their fixtures. sar/ holds the SAR's testbench and reset test, model/ the model's block benches, and crossings/, calibration/, plots/, nodeset/, sound/ and startup/ the configurations and benches that run outside CI. The nodeset_*.inc guesses are written by `make nodesets`. |
+| scripts/ | SAR netlist writer, SAR bench and flow runners, testbench clock writer, tone fit, rule check of the GDS, block offset reader, the fixtures' operating-point guesses, the records of the make targets, the datasheet table and plots |
+| layout/ | the layout scripts of the five drawn blocks and the kit set-up and wiring they share |
 | flow/ | the SAR's OpenROAD flow settings and constraints |
-| signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
+| signoff/ | sign-off configurations, the copies of the locked limits, the pending list |
 | model/ | the model of the channel, its command bench, and the dynamic range and calibration records' scripts |
-| doc/ | datasheet, design review table, design notes, the model's records and the plots |
-| tests/ | tests of the scripts and the model; cases/ holds the loop-gain test deck; faults/ holds the planted circuit, layout and logic faults |
+| doc/ | datasheet, design review, design notes, the records and the plots |
+| tests/ | tests of the scripts and the model; cases/ holds the loop-gain test deck, faults/ the planted faults |

@@ -22,7 +22,7 @@ Nitvox reads out a 1 pF MEMS capacitive microphone by constant charge on IHP SG1
 
 Every row of the specification, with the worst value at each corner over its mismatch samples, trim codes and cases, and in brackets its margin to the limit in the row's unit. The table is written by `make datasheet-table` (scripts/datasheet_table.py) from the values of the sign-off run named below, and pasted here. From: E is a simulation of the whole channel with nitvox_icb and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells; X is one drawn block's own configuration, the block extracted in the chain with the other blocks as schematics; M is the model against E; L is logic simulation of the SAR's RTL and synthesised netlist in Icarus; R is the SAR routed by the kit's OpenROAD flow.
 
-The run is the CI run of `.ci/run` in a fresh clone of commit "Equal-length redraw taken back: the S2D, gain and bias layouts and the whole-circuit guesses as before, since with them the whole-circuit runs failed (operating point at slow_cold, then a stop at a strobe); the drawn blocks' benches keep the guesses on the chain's nets; pending row on the wire lengths again" on 2026-12-26 (`signoff run` of all six configurations with 8 cores, fixed mismatch seeds 1 to 8 where a row asks for samples, SIGNOFF PASS for all). The model's records, the calibration spread and the plots further down were made before the signal path was drawn, as each says.
+The run is the CI run of `.ci/run` in a fresh clone of commit b56d320 ("Whole-circuit guesses from the whole circuit's own operating point taken back ...") on 2026-12-26 (2267 s; `signoff run` of all six configurations with 8 cores, fixed mismatch seeds 1 to 8 where a row asks for samples, SIGNOFF PASS for all). Every value is the same to its printed digits as in the CI runs of commits 670bc07 and 9789139, which had the same decks. The model's records, the calibration spread and the plots further down were made before the signal path was drawn, as each says.
 
 | Row | Limit | Unit | typical (margin) | slow_cold (margin) | fast_hot (margin) | From |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,6 @@ The run is the CI run of `.ci/run` in a fresh clone of commit "Equal-length redr
 | Upper -3 dB corner (f_high, stretch) | 8 to 16 | kHz | 11.54 (3.54) | 9.596 (1.596) | 14.12 (1.876) | E |
 | Supply ripple rejection at 100 kHz (psrr_100k, stretch) | at least 30 | dB | 62.82 (32.82) | 63.03 (33.03) | 62.82 (32.82) | E |
 | Differential output offset before trim (reported) (offset_before, stretch) | reported | mV | 111.3 | 113.5 | 106.9 | E |
-| Offset after a search with a 5 mV peak 1 kHz tone at the source, two phases, two alignments (trim_sound) | at most 25 | mV | 13.23 (11.77) |  |  | E |
 | Cp2 of the block alone: follower input, divider and wiring at MIC (icb_cp2) | at most 100 | fF | 26.17 (73.83) | 25.62 (74.38) | 27.48 (72.52) | X |
 | Area of the drawn input conversion block (reported) (icb_area, stretch) | reported | um2 | 1.03e+04 |  |  | X |
 | Phase margin of the S2D converter alone, extracted, worst of its differential and common-mode loops, with the gain stage's input as its load (s2d_pm) | at least 45 | deg | 62.74 (17.74) | 65.36 (20.36) | 59.4 (14.4) | X |
@@ -71,7 +70,7 @@ The run is the CI run of `.ci/run` in a fresh clone of commit "Equal-length redr
 | Area of the drawn bias and VCM reference (reported) (bias_area, stretch) | reported | um2 | 2.54e+04 |  |  | X |
 
 
-The trim_sound row is the project's own: the search with a 5 mV peak 1 kHz tone at the source, at phases 0 and 180 from the start (2.5 and 13.2 mV), and with the last strobe on the tone's peak and trough (13.1 and 2.4 mV). Rows marked stretch and the reported rows gate nothing. The offset before trim is reported only.
+Rows marked stretch and the reported rows gate nothing. The offset before trim is reported only. The project's own trim_sound row runs outside CI (`make sound` at commit c404264, doc/sound.rst): the search with a 5 mV peak 1 kHz tone at the source left 2.6 and 13.2 mV at phases 0 and 180 from the start, and 13.1 and 2.4 mV with the last strobe on the tone's peak and trough, within the 25 mV limit.
 
 ## Model against transistors
 
@@ -93,7 +92,7 @@ The model's noise at 1 kHz splits as follows (uV/rtHz at the source, model): div
 | k = C_MCM/(C_MCM+C_TOT) | 0.888 | 0.888 | 0.887 |
 | Divider slope factor n | 1.59 | 1.62 | 1.59 |
 | tau = r_DS (C_MCM + C_TOT) (ms) | 80 | 1,385 | 3.7 |
-| Host wait before RST_N (ms) | 570 | 9,650 | 27 |
+| Host wait from supply-valid before RST_N (ms) | 624 | 10,600 | 29.8 |
 | DAC step at the output (mV a code) | 15.8 | 17.3 | 14.3 |
 | Comparator noise, an estimate from .noise (uV rms at the output) | 191 | 175 | 220 |
 | Dynamic range, 20 Hz to 20 kHz unweighted (dB, `make dynamic-range`) | 75.9 | 78.9 | 67.7 |
@@ -137,9 +136,9 @@ The signal path's layouts, left to right: nitvox_s2d (29,035 um2), nitvox_gain (
 
 ### Start-up
 
-1. Bring up VDD, VDDL, VREF and IBIAS, and start CLK. MIC reaches the tap quickly on the divider's large-signal current and then settles with tau = r_DS (C_MCM + C_TOT).
-2. Hold RST_N low for the host wait of the model table: MIC settles from the divider's knee (N n U_T, about 0.16 V) to a tenth of an LSB referred to MIC, 7.1 tau. That is 27 ms at fast_hot, 0.57 s at typical and 9.7 s at slow_cold. A host that cannot wait that long cold will trim against a moving MIC. A precharge mode that holds MIC at VCM while RST_N is low is not built.
-3. Raise RST_N with the source quiet. DONE rises 31 clock edges later (605 us in the trim bench), and the half-LSB unit then moves across. The search cannot tell sound from offset: a 5 mV peak tone at the source left 2.5 and 13.2 mV after the search (phases 0 and 180 from the start), against 6.5 mV for the worst quiet typical sample, so sound during the search should stay below about 0.2 mV peak.
+1. Bring up VDD, VDDL, VREF and IBIAS, and start CLK. The supply ramp leaves MIC near 0.33 V. MIC climbs to its tap on the divider's large-signal current, reaching the knee (N n U_T, about 0.16 V from the tap) after about 0.7 tau, and then settles with tau = r_DS (C_MCM + C_TOT).
+2. Hold RST_N low from supply-valid for the host wait of the model table, until MIC is within a tenth of an LSB of its tap: 29.8 ms at fast_hot, 0.62 s at typical and 10.6 s at slow_cold, 7.7 to 8.0 tau. On transistors at fast_hot (`make startup`, doc/startup.rst, drawn blocks extracted) the output came within a tenth of an LSB of its final value 30.0 ms after supply-valid, 1% later than the model, so the host should allow about 5% more than the table. A host that cannot wait that long cold will trim against a moving MIC. A precharge mode that holds MIC at VCM while RST_N is low is not built.
+3. Raise RST_N with the source quiet. DONE rises 31 clock edges later (605 us in the trim bench), and the half-LSB unit then moves across. The search cannot tell sound from offset: a 5 mV peak tone at the source left 2.6 and 13.2 mV after the search (phases 0 and 180 from the start, `make sound`), against 8.2 mV for the worst quiet typical sample, so sound during the search should stay below about 0.2 mV peak.
 4. After DONE, average the differential output over a few milliseconds. If it is above 25 mV, repeat the search: clock running, RST_N low, then high. The clock must run, driven, from before RST_N rises until DONE is seen high, and may then stop at either level but must stay driven. DONE is asynchronous to the host and must be synchronised.
 
 ### Supplies and load

@@ -1313,7 +1313,10 @@ stays at 2.02722 V, so the node that ngspice names is again not where the circui
 The same deck with the transient stopped at 72 us in place of 3.02 ms passed the point, as
 every other change to a whole-circuit run has moved the stop. The whole-circuit guesses were
 taken back (commit b56d320), and the decks are again those of the CI runs of commits 670bc07
-and 9789139, which finished all 31 whole-circuit runs.
+and 9789139, which finished all 31 whole-circuit runs. The sparse solver, which the
+whole-circuit decks used before the signal path was drawn, would make each run 2.7 times as
+long with the extracted blocks, so the decks stay on KLU with the chain's guesses, the
+set-up that has finished every run since.
 
 Two levers for the transient itself were looked at. A truncation-error tolerance of 20 in
 place of ngspice's 7 cut the typical run to 26,644 iterations and 5,263 accepted and 1,091
@@ -1327,8 +1330,8 @@ search time rerun, and was not tried.
 The CI run of commit b56d320, with the decks taken back, took 2267 s and ended with SIGNOFF
 PASS for all six configurations. All 27 whole-circuit runs finished, none with
 "timestep too small" or a transient operating point in its log, and every value of the
-datasheet's table was the same to its printed digits as in the runs of commits 670bc07 and
-9789139. Against the run with the whole circuit's guesses, all 24 trim runs ended at the same
+datasheet's table was the same to its printed digits as in the run of commit 670bc07. The
+run of commit 9789139, with the same decks, had also finished every whole-circuit run. Against the run with the whole circuit's guesses, all 24 trim runs ended at the same
 codes, and the offset after trim moved by at most 0.59 mV (slow_cold samples 1, 6 and 8,
 whose output before trim moved by as much), within the operating point's tolerance. The
 trim runs took 6.3 to 8.7 minutes, the main runs 7.9 to 8.4, the stab bench 2.8 to 3.8, and

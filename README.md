@@ -37,7 +37,7 @@ Tools used from the machine: Yosys (with read_slang), Icarus Verilog, ngspice 45
 
 ## Results
 
-The figures are from the CI run of `.ci/run` in a fresh clone of commit b56d320 ("Whole-circuit guesses from the whole circuit's own operating point taken back ...") on 2026-12-26, which ran `signoff run` on all six configurations with 8 cores in 2267 s and ended with SIGNOFF PASS for each. They are simulations of the whole channel with the input block and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells. Every figure is the same to the printed digits as in the CI runs of commits 670bc07 and 9789139, which had the same decks.
+The figures are from the CI run of `.ci/run` in a fresh clone of commit b56d320 ("Whole-circuit guesses from the whole circuit's own operating point taken back ...") on 2026-12-26, which ran `signoff run` on all six configurations with 8 cores in 2267 s and ended with SIGNOFF PASS for each. They are simulations of the whole channel with the input block and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells. Every figure is the same to the printed digits as in the CI run of commit 670bc07, which had the same decks, and the CI run of commit 9789139 with those decks also finished every whole-circuit run.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -67,15 +67,15 @@ Records that take too long for CI are make targets that write their results to `
 
 | Target | Record | Result |
 |---|---|---|
-| `make sound` | the search with a 5 mV peak 1 kHz tone at the source, four cases at typical (`doc/sound.rst`, commit c404264) | 2.6, 13.2, 13.1 and 2.4 mV after trim, within the 25 mV limit |
-| `make startup` | power-up from zero supplies on transistors at fast_hot, beside the model (`doc/startup.rst`, commit 1d89c21) | output within a tenth of an LSB 30.04 ms after supply-valid; model 29.75 ms |
+| `make sound` | the search with a 5 mV peak 1 kHz tone at the source, four cases at typical on transistors, drawn blocks extracted (`doc/sound.rst`, commit c404264) | 2.6, 13.2, 13.1 and 2.4 mV after trim, within the 25 mV limit |
+| `make startup` | power-up from zero supplies on transistors at fast_hot, drawn blocks extracted, beside the model (`doc/startup.rst`, commit 1d89c21) | output within a tenth of an LSB 30.04 ms after supply-valid; model 29.75 ms |
 | `make calibration` | the search over 200 mismatch seeds a corner in the model (`doc/calibration.rst`) | worst 10.4, 11.9 and 10.3 mV after trim; made before the signal path was drawn |
 | `make dynamic-range` | the model's signal to noise and distortion from 1 uV to 0.2 V peak (`doc/dynamic_range.rst`) | 75.9, 78.9 and 67.7 dB; made before the signal path was drawn |
 | `make crossings` | each block's shortest bench at the corner crossings (table in `doc/design_notes.rst`) | every row met; made with the signal path as schematics |
 | `make plots`, `make model-plots` | the datasheet's curves | made before the signal path was drawn |
 | `make nodesets` | the fixtures' operating-point guesses (`bench/nodeset_*.inc`) | rerun after a change to a block, a layout or a fixture |
 
-Open items (`signoff/pending`): the differential wires of the S2D, the gain stage and the VCM buffer are not all drawn to one length; signoff does not accept the kit's plain n-well diode, so the wells on signal nodes stand in the fixtures as junction capacitance; and a precharge mode, which is beyond the specification, is not built. The whole-circuit runs have in the past stopped now and then with "timestep too small" 10 to 12 ns into a strobe, for a cause not found (`doc/design_notes.rst`); none did in the runs named here.
+Open items (`signoff/pending`): the differential wires of the S2D, the gain stage and the VCM buffer are not all drawn to one length; signoff does not accept the kit's plain n-well diode, so the wells on signal nodes stand in the fixtures as junction capacitance; and a precharge mode, which is beyond the specification, is not built. The whole-circuit runs have in the past stopped now and then with "timestep too small" 10 to 12 ns into a strobe, for a cause not found (`doc/design_notes.rst`); none did in the runs named here, but a set-up tried and taken back since stopped one (`doc/design_notes.rst`, CI time).
 
 ## Use
 
@@ -166,11 +166,11 @@ The CI run named under Results took 37.8 minutes (2267 s) on 8 cores, over the 3
 | sar_flow, sar_bench | 2 | 1.0 and a second | 1 |
 | all benches of signoff/nitvox.toml | | | 262 |
 
-The 27 whole-circuit transients (24 trim runs and three main runs) keep it that long: on 8 cores they take four rounds of 6 to 9 minutes, and 262 core-minutes are 33 minutes of 8 cores at best. Against the 2789 s of the CI run before, the stab bench no longer falls to gmin stepping at slow_cold, the four trim_sound runs moved to `make sound`, and the drawn blocks' configurations run side by side. Two changes that would have cut a whole-circuit run by a fifth or more, guesses for the whole circuit's operating point and a looser truncation tolerance, each stopped one run with "timestep too small" near a clock edge and were taken back. Fewer clock edges where only the clock tree switches would change the SAR's timing, an architecture change, and have not been tried (`doc/design_notes.rst`, CI time). The history of earlier CI runs and solver set-ups is in the design notes too.
+The 27 whole-circuit transients (24 trim runs and three main runs) keep it that long: on 8 cores they take four rounds of 6 to 9 minutes, and 262 core-minutes are 33 minutes of 8 cores at best. Against the 2789 s of the CI run of commit 670bc07, the stab bench no longer falls to gmin stepping at slow_cold, the four trim_sound runs moved to `make sound`, and the drawn blocks' configurations run side by side. Two changes that would have cut a whole-circuit run by a fifth or more, guesses for the whole circuit's operating point and a looser truncation tolerance, each stopped one run with "timestep too small" near a clock edge and were taken back. Fewer clock edges where only the clock tree switches would change the SAR's timing, an architecture change, and have not been tried (`doc/design_notes.rst`, CI time). The history of earlier CI runs and solver set-ups is in the design notes too.
 
 ## Release sign-off
 
-The release run (`signoff run --release`) was not repeated for the drawn signal path. The last one, `signoff run signoff/nitvox.toml --release -j 8` with only the input block extracted, ended with SIGNOFF PASS, as did `signoff run signoff/nitvox_icb.toml --release`.
+The release run (`signoff run --release`) was not repeated for the drawn signal path. The last one, `signoff run signoff/nitvox.toml --release -j 8` on commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" (input block extracted, every other block schematic), ended with SIGNOFF PASS, as did `signoff run signoff/nitvox_icb.toml --release`.
 
 ## Layout of the repository
 

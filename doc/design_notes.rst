@@ -1311,7 +1311,12 @@ cleanly 16 to 20 ns after the strobe's rising edge (its regenerating output from
 2.29 V, the other near 2 mV), Q rises to 3 V and QN falls to 0.1 mV, and the S2D's tail
 stays at 2.02722 V, so the node that ngspice names is again not where the circuit moves.
 The same deck with the transient stopped at 72 us in place of 3.02 ms passed the point, as
-every other change to a whole-circuit run has moved the stop. The whole-circuit guesses were
+every other change to a whole-circuit run has moved the stop. So did the deck with the S2D
+tail's well capacitance at 1 fF or at 464 fF in place of 232 fF, but those changes moved the
+time points from the first microsecond on, so they do not show that the tail takes part. An
+option cannot be changed partway through the run either: ``stop when time > ...`` and
+``resume`` stopped every resumed run at once with "timestep too small", at 70.0191 us and
+also at 69.1 us, where nothing switches, with no option changed. The whole-circuit guesses were
 taken back (commit b56d320), and the decks are again those of the CI runs of commits 670bc07
 and 9789139, which finished all 31 whole-circuit runs. The sparse solver, which the
 whole-circuit decks used before the signal path was drawn, would make each run 2.7 times as

@@ -1104,20 +1104,21 @@ The stab bench past its time limit at slow_cold
 The CI run of commit "README and design notes: where the wire lengths were measured ..."
 (2855 s) ended with SIGNOFF FAIL in the models configuration: the stab bench at slow_cold had
 not finished within its 10 minutes, so the five margin rows it feeds had no value there. It
-had taken 9.2 minutes in the CI run before. Its log showed dynamic gmin stepping in each of
-its 16 analyses. The operating point alone, run by hand from that run's slow_cold deck, took
-4,788 Newton iterations and 25 s, against 57 iterations at typical.
+had taken 9.2 minutes in the CI run before, of commit 670bc07, whose log showed dynamic gmin
+stepping in each of its 16 analyses. The operating point alone, run by hand from that run's
+slow_cold deck (the bench had not changed since), took 4,788 Newton iterations and 25 s,
+against 57 iterations at typical.
 
 The cause is in the probed fixture. Each zero-volt probe splits one net of ``nitvox_chain``
 in two, and the chain's guesses name only the feedback side (SP, SUMP, VCM and so on), so
-the gate side of every probe started from zero. Guesses on those nine nodes alone, copied
-from the solved point, brought the slow_cold solve to 57 iterations; guesses on only the
-outputs and the gain stage's outputs left it at 4,788. ``scripts/nodeset.py --probed`` now
+the gate side of every probe started from zero. Guesses on the seven inner probes' gate
+sides alone, copied from the solved point, brought the slow_cold solve to 57 iterations;
+guesses on only the outputs and the gain stage's outputs left it at 4,788. ``scripts/nodeset.py --probed`` now
 writes each inner probe's gate side with its feedback side's guess
 (``bench/nodeset_probed.inc``, from ``make nodesets``), and the stab bench includes it. The
 bench at slow_cold then took 2.8 minutes (``signoff sim signoff/nitvox.toml stab --corner
-slow_cold``, alone, netlisting included) and printed every margin of the failed run's log to
-six digits (65.2807 and 71.8039 deg for the S2D, 71.4058 and 82.8717 deg for the gain
+slow_cold``, alone, netlisting included) and printed every margin of the 670bc07 run's log
+to six digits (65.2807 and 71.8039 deg for the S2D, 71.4058 and 82.8717 deg for the gain
 stage).
 
 Start-up from supply-valid

@@ -1138,7 +1138,8 @@ within a tenth of the model's LSB (1.43 mV) of its final value 30.04 ms after su
 The model gives 29.75 ms (8.0 tau), and gave 27.26 ms from the knee, so the datasheet's wait
 had been 10% short at fast_hot. The run took 2.3 minutes for 1,640 time points. Typical and
 slow_cold would need 1 s and 17 s of simulated time, so they rest on the model, which the
-fast_hot run checks within 1%. The record is ``doc/startup.rst``.
+fast_hot run checks within 1%. ``make startup`` at commit 443687a gave the same figures,
+and its record is ``doc/startup.rst``.
 
 CI run times before the signal path was drawn
 ---------------------------------------------
@@ -1263,8 +1264,8 @@ changes that leave the whole-circuit decks as they were went in:
 - The trim_sound row, four whole-circuit runs and 30 core-minutes for a case that the
   specification leaves to the host, runs outside CI as ``make sound``, which writes its
   four cases to ``doc/sound.rst`` (``scripts/record.py``, which also writes a case without a
-  value as a failure with its log's last error). Its run of commit c404264 gave the four
-  values of the CI runs before to seven digits (2.555, 13.232, 13.067 and 2.390 mV).
+  value as a failure with its log's last error). Its runs of commits c404264 and 443687a gave
+  the four values of the CI runs before to seven digits (2.555, 13.232, 13.067 and 2.390 mV).
 - ``.ci/run`` runs the five drawn blocks' configurations side by side, each on three cores,
   before the models configuration. In the CI run of commit da8fa9a they took 3.6 minutes.
 

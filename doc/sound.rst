@@ -1,7 +1,7 @@
 Sound at the source during the search
 =====================================
 
-Written by scripts/record.py from ``make sound`` at commit c404264. The netlist column is as signoff names it, which is schematic while any block of the deck is still a schematic, with the drawn blocks extracted. Do not edit.
+Written by scripts/record.py from ``make sound`` at commit 443687a. The netlist column is as signoff names it, which is schematic while any block of the deck is still a schematic, with the drawn blocks extracted. Do not edit.
 
 4 of the 4 cases with a limit meet it.
 

@@ -67,8 +67,8 @@ Records that take too long for CI are make targets that write their results to `
 
 | Target | Record | Result |
 |---|---|---|
-| `make sound` | the search with a 5 mV peak 1 kHz tone at the source, four cases at typical on transistors, drawn blocks extracted (`doc/sound.rst`, commit c404264) | 2.6, 13.2, 13.1 and 2.4 mV after trim, within the 25 mV limit |
-| `make startup` | power-up from zero supplies on transistors at fast_hot, drawn blocks extracted, beside the model (`doc/startup.rst`, commit 1d89c21) | output within a tenth of an LSB 30.04 ms after supply-valid; model 29.75 ms |
+| `make sound` | the search with a 5 mV peak 1 kHz tone at the source, four cases at typical on transistors, drawn blocks extracted (`doc/sound.rst`, commit 443687a) | 2.6, 13.2, 13.1 and 2.4 mV after trim, within the 25 mV limit |
+| `make startup` | power-up from zero supplies on transistors at fast_hot, drawn blocks extracted, beside the model (`doc/startup.rst`, commit 443687a) | output within a tenth of an LSB 30.04 ms after supply-valid; model 29.75 ms |
 | `make calibration` | the search over 200 mismatch seeds a corner in the model (`doc/calibration.rst`) | worst 10.4, 11.9 and 10.3 mV after trim; made before the signal path was drawn |
 | `make dynamic-range` | the model's signal to noise and distortion from 1 uV to 0.2 V peak (`doc/dynamic_range.rst`) | 75.9, 78.9 and 67.7 dB; made before the signal path was drawn |
 | `make crossings` | each block's shortest bench at the corner crossings (table in `doc/design_notes.rst`) | every row met; made with the signal path as schematics |

@@ -70,7 +70,7 @@ The run is the CI run of `.ci/run` in a fresh clone of commit b56d320 ("Whole-ci
 | Area of the drawn bias and VCM reference (reported) (bias_area, stretch) | reported | um2 | 2.54e+04 |  |  | X |
 
 
-Rows marked stretch and the reported rows gate nothing. The offset before trim is reported only. The project's own trim_sound row runs outside CI (`make sound` at commit c404264, doc/sound.rst): the search with a 5 mV peak 1 kHz tone at the source left 2.6 and 13.2 mV at phases 0 and 180 from the start, and 13.1 and 2.4 mV with the last strobe on the tone's peak and trough, within the 25 mV limit.
+Rows marked stretch and the reported rows gate nothing. The offset before trim is reported only. The project's own trim_sound row runs outside CI (`make sound` at commit 443687a, doc/sound.rst): the search with a 5 mV peak 1 kHz tone at the source left 2.6 and 13.2 mV at phases 0 and 180 from the start, and 13.1 and 2.4 mV with the last strobe on the tone's peak and trough, within the 25 mV limit.
 
 ## Model against transistors
 

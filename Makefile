@@ -137,12 +137,12 @@ PLOTS_CONFIG := bench/plots/plots.toml
 PLOTS_RUNS := $(BUILD)/plots
 PLOTS_CORNERS := typical,slow_cold,fast_hot
 
-plots: sar benches layout
+plots: sar benches layout startup
 	nice signoff sim $(PLOTS_CONFIG) response -j 2 --out $(PLOTS_RUNS)/extracted --corner $(PLOTS_CORNERS)
 	nice signoff sim $(PLOTS_CONFIG) response -j 2 --out $(PLOTS_RUNS)/schematic --corner $(PLOTS_CORNERS) --schematic
 	nice signoff sim $(PLOTS_CONFIG) noise_spectrum trim_search --samples 0 -j 2 --out $(PLOTS_RUNS)/typical \
 	  --corner typical
-	$(PYTHON) scripts/plots.py --runs $(PLOTS_RUNS) --only response,noise,trim_search
+	$(PYTHON) scripts/plots.py --runs $(PLOTS_RUNS) --startup $(BUILD)/startup --only response,noise,trim_search,startup
 
 # datasheet curves of the model records
 model-plots: dynamic-range calibration

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet curves as small PNGs, from the plot benches' run folders and the model's outputs.
 
-The netlist of nitvox_icb named in a title is read from the run's own cells.spice, not
-from the name of its folder.
+The netlist of the drawn blocks named in a title is read from the run's own cells.spice,
+not from the name of its folder.
 """
 
 import argparse
@@ -21,12 +21,16 @@ import matplotlib.ticker as ticker  # noqa: E402
 import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402
 
-PLOTS = ("response", "noise", "trim_search", "dynamic_range", "calibration")
+PLOTS = ("response", "noise", "trim_search", "startup", "dynamic_range", "calibration")
+DRAWN = ("nitvox_icb", "nitvox_s2d", "nitvox_gain", "nitvox_lpf", "nitvox_bias")
 CORNERS = ("typical", "slow_cold", "fast_hot")
 CORNER_COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 NOISE_LIMIT_UV = 0.8
 NOISE_LIMIT_HZ = 1e3
 OFFSET_LIMIT_MV = 25
+# bench/startup/startup.sp: the supplies' ramp, and a tenth of the model's LSB at fast_hot
+STARTUP_RAMP = 100e-6
+STARTUP_TOLERANCE_MV = 1.434
 
 # 900 x 540 pixels
 FIGURE_SIZE = (7.5, 4.5)
@@ -47,16 +51,22 @@ def run_folder(runs, group, bench, corner):
 
 
 def netlist_of(folder):
-    """'extracted' or 'schematic', as nitvox_icb appears in the run's cells.spice."""
+    """'extracted' or 'schematic', as the drawn blocks appear in the run's cells.spice."""
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise CurveError(f"no cells.spice in {folder}")
     text = cells.read_text()
-    if re.search(r"^\* nitvox_icb, extracted", text, re.MULTILINE):
-        return "extracted"
-    if re.search(r"^\.subckt nitvox_icb\b", text, re.MULTILINE):
-        return "schematic"
-    raise CurveError(f"{cells}: nitvox_icb is not in the netlist")
+    kinds = set()
+    for cell in DRAWN:
+        if re.search(rf"^\* {cell}, extracted", text, re.MULTILINE):
+            kinds.add("extracted")
+        elif re.search(rf"^\.subckt {cell}\b", text, re.MULTILINE):
+            kinds.add("schematic")
+        else:
+            raise CurveError(f"{cells}: {cell} is not in the netlist")
+    if len(kinds) != 1:
+        raise CurveError(f"{cells}: some drawn blocks are extracted and some are schematics")
+    return kinds.pop()
 
 
 def conditions_of(folder):
@@ -76,8 +86,20 @@ def figures_of(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise CurveError(f"no run.log in {folder}")
+    return figures_of_text(log.read_text(errors="replace"))
+
+
+def figures_of_command(folder):
+    """The 'name = number' figures that a command bench printed in its command.log."""
+    log = folder / "command.log"
+    if not log.is_file():
+        raise CurveError(f"no command.log in {folder}")
+    return figures_of_text(log.read_text(errors="replace"))
+
+
+def figures_of_text(text):
     figures = {}
-    for line in log.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
         if match:
             try:
@@ -173,7 +195,7 @@ def load_response(args):
             folder = run_folder(args.runs, group, "response", corner)
             netlist = netlist_of(folder)
             if netlist != group:
-                raise CurveError(f"{folder} simulated the {netlist} nitvox_icb, not the {group} one")
+                raise CurveError(f"{folder} simulated the {netlist} drawn blocks, not the {group} ones")
             table = read_table(folder / "response.txt", ("frequency", "gain_db"))
             curves.append((corner, conditions_of(folder), group, style, table))
     return curves
@@ -227,7 +249,7 @@ def draw_noise(args, loaded):
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Input-referred noise (uV/rtHz)")
     axes.set_title(f"Input-referred noise at the source, code 32, typical ({conditions})\n"
-                   f"transistor simulation, nitvox_icb {netlist}", fontsize=10)
+                   f"transistor simulation, drawn blocks {netlist}", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     save(figure, args.out / "noise.png")
@@ -278,7 +300,7 @@ def draw_trim_search(args, loaded):
                         label=f"+/-{OFFSET_LIMIT_MV} mV limit after trim")
     offset_axes.set_ylabel("Output offset (mV)")
     offset_axes.set_title(f"Offset search from a quiet start, typical ({conditions}), "
-                          f"no mismatch\ntransistor simulation, nitvox_icb {netlist}", fontsize=10)
+                          f"no mismatch\ntransistor simulation, drawn blocks {netlist}", fontsize=10)
     offset_axes.legend(fontsize=8, loc="lower right")
 
     code_axes.step(time_us, code, where="post", color="k", linewidth=1.0, label="code")
@@ -299,6 +321,51 @@ def draw_trim_search(args, loaded):
                        xy=(done_us, 8), xytext=(-6, 0), textcoords="offset points",
                        ha="right", va="center", fontsize=8, color="tab:red")
     save(figure, args.out / "trim_search.png")
+
+
+def load_startup(args):
+    folder = args.startup / "spec" / "startup" / "fast_hot"
+    if not folder.is_dir():
+        raise CurveError(f"no run folder {folder}; run `make startup` first")
+    table = read_table(folder / "startup_out.txt", ("time", "vd", "mic"))
+    figures = figures_of(folder)
+    for name in ("startup_ms", "final_v"):
+        if name not in figures:
+            raise CurveError(f"{folder / 'run.log'}: no figure {name}")
+    model = figures_of_command(args.startup / "spec" / "model" / "fast_hot")
+    if "host_wait_ms" not in model:
+        raise CurveError(f"{args.startup}: the model run printed no host_wait_ms")
+    return netlist_of(folder), conditions_of(folder), table, figures, model["host_wait_ms"]
+
+
+def draw_startup(args, loaded):
+    netlist, conditions, table, figures, model_ms = loaded
+    valid = STARTUP_RAMP
+    late = table["time"] > valid
+    time_ms = 1e3 * (table["time"][late] - valid)
+    error_mv = 1e3 * np.abs(table["vd"][late] - figures["final_v"])
+
+    figure, (mic_axes, error_axes) = new_figure(2, 1, sharex=True)
+    mic_axes.plot(time_ms, table["mic"][late], color=CORNER_COLOURS["fast_hot"], linewidth=1.0)
+    mic_axes.set_ylabel("MIC (V)")
+    mic_axes.set_title(f"Power-up from zero supplies, fast_hot ({conditions}), code 32, no clock\n"
+                       f"transistor simulation, drawn blocks {netlist}", fontsize=10)
+
+    error_axes.semilogy(time_ms, np.maximum(error_mv, 1e-3), color=CORNER_COLOURS["fast_hot"],
+                        linewidth=1.0, label="output from its final value")
+    error_axes.axhline(STARTUP_TOLERANCE_MV, color="0.4", linewidth=1.0, linestyle="--",
+                       label=f"a tenth of an LSB ({STARTUP_TOLERANCE_MV} mV)")
+    error_axes.axvline(figures["startup_ms"], color="k", linewidth=1.0, linestyle=":",
+                       label=f"settled, {figures['startup_ms']:.1f} ms")
+    error_axes.axvline(model_ms, color="tab:blue", linewidth=1.0, linestyle="-.",
+                       label=f"model's host wait, {model_ms:.1f} ms")
+    error_axes.set_ylabel("Output error (mV)")
+    error_axes.set_xlabel("Time after supply-valid (ms)")
+    error_axes.legend(fontsize=8, loc="upper right")
+    for axes in (mic_axes, error_axes):
+        axes.grid(True, linewidth=0.3)
+        axes.set_xlim(0, time_ms[-1])
+    save(figure, args.out / "startup.png")
 
 
 def load_dynamic_range(args):
@@ -366,9 +433,9 @@ def draw_calibration(args, data):
 
 
 LOAD = {"response": load_response, "noise": load_noise, "trim_search": load_trim_search,
-        "dynamic_range": load_dynamic_range, "calibration": load_calibration}
+        "startup": load_startup, "dynamic_range": load_dynamic_range, "calibration": load_calibration}
 DRAW = {"response": draw_response, "noise": draw_noise, "trim_search": draw_trim_search,
-        "dynamic_range": draw_dynamic_range, "calibration": draw_calibration}
+        "startup": draw_startup, "dynamic_range": draw_dynamic_range, "calibration": draw_calibration}
 
 
 def chosen(text):
@@ -385,6 +452,8 @@ def main(argv=None):
                         help=f"plots to make, with commas between them ({', '.join(PLOTS)})")
     parser.add_argument("--runs", type=Path, default=Path("build/plots"),
                         help="folder of the plot benches' runs")
+    parser.add_argument("--startup", type=Path, default=Path("build/startup"),
+                        help="folder of the `make startup` run")
     parser.add_argument("--dynamic-range", type=Path, default=Path("build/model/dynamic_range.json"))
     parser.add_argument("--calibration", type=Path, default=Path("build/calibration/calibration.json"))
     parser.add_argument("--calibration-corner", help="corner of calibration.json, if it names none")

@@ -41,5 +41,8 @@ meas tran t_settled when error=$&tolerance fall=last
 let startup_ms = 1e3 * (t_settled - 100u)
 let mic_at_valid_v = mic_valid
 print startup_ms mic_at_valid_v mic_final final_v
-wrdata startup_out.txt vd v(mic)
+let mic = v(mic)
+set wr_singlescale
+set wr_vecnames
+wrdata startup_out.txt vd mic
 .endc

@@ -131,15 +131,14 @@ calibration: model-fit block-offsets
 	$(PYTHON) model/calibration.py $(MODEL_PARAMS) --spread $(BUILD)/calibration/offsets_typical.json \
 	  --seeds 200 --json $(BUILD)/calibration/calibration.json --record doc/calibration.rst
 
-# datasheet curves from transistor runs, outside CI: response at the three corners with
-# nitvox_icb extracted and as its schematic, then noise and one search at typical
+# datasheet curves from transistor runs, outside CI: the response at the three corners, the
+# noise and one search at typical, and the power-up, each with the drawn blocks extracted
 PLOTS_CONFIG := bench/plots/plots.toml
 PLOTS_RUNS := $(BUILD)/plots
 PLOTS_CORNERS := typical,slow_cold,fast_hot
 
 plots: sar benches layout startup
 	nice signoff sim $(PLOTS_CONFIG) response -j 2 --out $(PLOTS_RUNS)/extracted --corner $(PLOTS_CORNERS)
-	nice signoff sim $(PLOTS_CONFIG) response -j 2 --out $(PLOTS_RUNS)/schematic --corner $(PLOTS_CORNERS) --schematic
 	nice signoff sim $(PLOTS_CONFIG) noise_spectrum trim_search --samples 0 -j 2 --out $(PLOTS_RUNS)/typical \
 	  --corner typical
 	$(PYTHON) scripts/plots.py --runs $(PLOTS_RUNS) --startup $(BUILD)/startup --only response,noise,trim_search,startup

@@ -190,37 +190,28 @@ def save(figure, path):
 
 def load_response(args):
     curves = []
-    for group, style in (("extracted", "-"), ("schematic", "--")):
-        for corner in CORNERS:
-            folder = run_folder(args.runs, group, "response", corner)
-            netlist = netlist_of(folder)
-            if netlist != group:
-                raise CurveError(f"{folder} simulated the {netlist} drawn blocks, not the {group} ones")
-            table = read_table(folder / "response.txt", ("frequency", "gain_db"))
-            curves.append((corner, conditions_of(folder), group, style, table))
+    for corner in CORNERS:
+        folder = run_folder(args.runs, "extracted", "response", corner)
+        netlist = netlist_of(folder)
+        if netlist != "extracted":
+            raise CurveError(f"{folder} simulated the {netlist} drawn blocks, not the extracted ones")
+        table = read_table(folder / "response.txt", ("frequency", "gain_db"))
+        curves.append((corner, conditions_of(folder), table))
     return curves
 
 
 def draw_response(args, curves):
     figure, axes = new_figure()
-    # The two netlists lie within a few hundredths of a dB, so the extracted curve is a wide
-    # pale band and the schematic one a dashed line inside it.
-    for corner, conditions, group, style, table in curves:
-        if group == "extracted":
-            axes.semilogx(table["frequency"], table["gain_db"], style, color=CORNER_COLOURS[corner],
-                          linewidth=3.0, alpha=0.45, label=f"{corner} ({conditions})")
-        else:
-            axes.semilogx(table["frequency"], table["gain_db"], style, color=CORNER_COLOURS[corner],
-                          linewidth=1.0)
-    axes.plot([], [], "-", color="0.5", linewidth=3.0, alpha=0.45, label="nitvox_icb extracted")
-    axes.plot([], [], "k--", linewidth=1.0, label="nitvox_icb schematic")
+    for corner, conditions, table in curves:
+        axes.semilogx(table["frequency"], table["gain_db"], "-", color=CORNER_COLOURS[corner],
+                      linewidth=1.5, label=f"{corner} ({conditions})")
     peak = max(float(np.max(table["gain_db"])) for *_, table in curves)
     axes.set_ylim(peak - 40, peak + 15)
     axes.set_xlim(1e-2, 1e6)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Gain (dB)")
     axes.set_title("Gain, source to differential output, code 32\n"
-                   "transistor simulation, nitvox_icb extracted and schematic", fontsize=10)
+                   "transistor simulation, drawn blocks extracted", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="upper center", ncol=2)
     save(figure, args.out / "response.png")

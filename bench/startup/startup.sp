@@ -26,16 +26,17 @@ rcode3 0 t3 1k
 rcode4 0 t4 1k
 rhalf 0 h 1k
 
-* The run is twelve of fast_hot's tau (3.7 ms), so the output's last 0.5 ms is its final value
-* to well under a microvolt. The tolerance is a tenth of the model's LSB at fast_hot (14.34
-* mV, model bench). The settling time counts from supply-valid.
+* The run is sixteen of fast_hot's tau (3.7 ms), so the output's last 0.5 ms is its final
+* value to about a microvolt; at twelve tau the residual of 27 uV had moved the settling time
+* by 0.07 ms. The tolerance is a tenth of the model's LSB at fast_hot (14.34 mV, model
+* bench). The settling time counts from supply-valid.
 .control
-tran 10u 45m 0 50u
+tran 10u 60m 0 50u
 let tolerance = 1.434m
 let vd = v(outp) - v(outn)
-meas tran final_v avg vd from=44.5m to=45m
+meas tran final_v avg vd from=59.5m to=60m
 meas tran mic_valid find v(mic) at=100u
-meas tran mic_final avg v(mic) from=44.5m to=45m
+meas tran mic_final avg v(mic) from=59.5m to=60m
 let error = abs(vd - final_v)
 meas tran t_settled when error=$&tolerance fall=last
 let startup_ms = 1e3 * (t_settled - 100u)

@@ -1131,15 +1131,18 @@ solution tanh(dV/2V0) = tanh(dV(0)/2V0) exp(-t/tau) gives the wait from supply-v
 closed form. The model now uses it, from MIC at 0.33 V.
 
 ``make startup`` (``bench/startup/startup.sp``) ramps VDD, VDDL, VREF's host source, IBIAS
-and the host's code 32 from zero over 100 us, with no clock, and runs 45 ms, twelve tau at
-fast_hot, with the drawn blocks extracted. In its run of commit "Power-up from zero supplies
-on transistors ..." MIC stood at 0.327 V at supply-valid, and the differential output came
-within a tenth of the model's LSB (1.43 mV) of its final value 30.04 ms after supply-valid.
-The model gives 29.75 ms (8.0 tau), and gave 27.26 ms from the knee, so the datasheet's wait
-had been 10% short at fast_hot. The run took 2.3 minutes for 1,640 time points. Typical and
-slow_cold would need 1 s and 17 s of simulated time, so they rest on the model, which the
-fast_hot run checks within 1%. ``make startup`` at commit 443687a gave the same figures,
-and its record is ``doc/startup.rst``.
+and the host's code 32 from zero over 100 us, with no clock, and runs with the drawn blocks
+extracted. MIC stood at 0.327 V at supply-valid. In the first runs (commits "Power-up from
+zero supplies on transistors ..." and 443687a, 45 ms or twelve tau at fast_hot) the
+differential output came within a tenth of the model's LSB (1.43 mV) of its final value
+30.04 ms after supply-valid. The plot of that run showed that the final value, the mean of
+the last 0.5 ms, was still 27 uV from where the output was heading, which moved the
+crossing by about 0.07 ms. The run is now 60 ms, sixteen tau, and at commit 193bbcd it gave
+30.11 ms (1,940 time points). The model gives 29.75 ms (8.0 tau), 1.2% sooner, and gave
+27.26 ms from the knee, so the datasheet's wait had been 10% short at fast_hot. Typical and
+slow_cold would need 1.3 s and 22 s of simulated time, so they rest on the model, which the
+fast_hot run checks. The datasheet asks the host to add 5% to the model's wait. The record
+is ``doc/startup.rst`` and the curve ``doc/startup.png``.
 
 CI run times before the signal path was drawn
 ---------------------------------------------
@@ -1344,3 +1347,13 @@ whose output before trim moved by as much), within the operating point's toleran
 trim runs took 6.3 to 8.7 minutes, the main runs 7.9 to 8.4, the stab bench 2.8 to 3.8, and
 the drawn blocks' configurations, side by side, about 3.5 minutes. That is 37.8 minutes of
 CI against 46.5 in the run of commit 670bc07.
+
+Schematic runs of the chain benches
+-----------------------------------
+
+``make plots`` drew the response with the drawn blocks extracted and again as their
+schematics (``signoff sim ... --schematic``). The schematic runs now stop at once with
+".nodeset syntax error" on ``v(xchain.xbias.net_6_72)``: the chain fixture's generated
+guesses name nets that only the extraction has, and a guess on a node that the netlist lacks
+stops ngspice. The response curve now shows the extracted chain alone, at the three corners.
+A comparison with the schematics would need guesses generated from a schematic run.

@@ -453,7 +453,7 @@ time. Rows T1 to T5 are the changes made for it and for the start-up from supply
        form, from MIC at 0.33 V. A power-up bench on transistors at fast_hot ramps every
        supply from zero with the chain at code 32 and no clock. The datasheet's steps and
        wait table follow the model, with 5% added by the host.
-     - ``make startup`` at commits 1d89c21 and 443687a (30.04 ms on transistors against the model's
+     - ``make startup`` at commit 193bbcd (30.11 ms on transistors against the model's
        29.75 ms, ``doc/startup.rst``); ``tests/test_model.py``
    * - T5
      - The README held the history of every CI run and solver set-up, so a newcomer could

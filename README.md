@@ -68,11 +68,11 @@ Records that take too long for CI are make targets that write their results to `
 | Target | Record | Result |
 |---|---|---|
 | `make sound` | the search with a 5 mV peak 1 kHz tone at the source, four cases at typical on transistors, drawn blocks extracted (`doc/sound.rst`, commit 443687a) | 2.6, 13.2, 13.1 and 2.4 mV after trim, within the 25 mV limit |
-| `make startup` | power-up from zero supplies on transistors at fast_hot, drawn blocks extracted, beside the model (`doc/startup.rst`, commit 443687a) | output within a tenth of an LSB 30.04 ms after supply-valid; model 29.75 ms |
+| `make startup` | power-up from zero supplies on transistors at fast_hot, drawn blocks extracted, beside the model (`doc/startup.rst`, commit 193bbcd) | output within a tenth of an LSB 30.11 ms after supply-valid; model 29.75 ms |
 | `make calibration` | the search over 200 mismatch seeds a corner in the model (`doc/calibration.rst`) | worst 10.4, 11.9 and 10.3 mV after trim; made before the signal path was drawn |
 | `make dynamic-range` | the model's signal to noise and distortion from 1 uV to 0.2 V peak (`doc/dynamic_range.rst`) | 75.9, 78.9 and 67.7 dB; made before the signal path was drawn |
 | `make crossings` | each block's shortest bench at the corner crossings (table in `doc/design_notes.rst`) | every row met; made with the signal path as schematics |
-| `make plots`, `make model-plots` | the datasheet's curves | made before the signal path was drawn |
+| `make plots`, `make model-plots` | the datasheet's curves: response, noise, search and power-up on transistors, dynamic range and calibration from the model | transistor curves at commit c73e5d2 with the drawn blocks extracted; the model's made before the signal path was drawn |
 | `make nodesets` | the fixtures' operating-point guesses (`bench/nodeset_*.inc`) | rerun after a change to a block, a layout or a fixture |
 
 Open items (`signoff/pending`): the differential wires of the S2D, the gain stage and the VCM buffer are not all drawn to one length; signoff does not accept the kit's plain n-well diode, so the wells on signal nodes stand in the fixtures as junction capacitance; and a precharge mode, which is beyond the specification, is not built. The whole-circuit runs have in the past stopped now and then with "timestep too small" 10 to 12 ns into a strobe, for a cause not found (`doc/design_notes.rst`); none did in the runs named here, but a set-up tried and taken back since stopped one (`doc/design_notes.rst`, CI time).
@@ -93,7 +93,7 @@ Open items (`signoff/pending`): the differential wires of the S2D, the gain stag
 | DONE | output | VDDL | high once the search has ended |
 | TRIM[5:0] | output | VDDL | trim code |
 
-At power-up the host holds RST_N low from supply-valid until MIC has settled on its divider: 29.8 ms at fast_hot, 0.62 s at typical and 10.6 s at slow_cold, about 8 tau with tau = r_DS (C_MCM + C_TOT) (model, from the supply ramp's 0.33 V on MIC to a tenth of an LSB; the datasheet's start-up section asks the host to allow 5% more). On transistors at fast_hot the output came within a tenth of an LSB 30.0 ms after supply-valid (`make startup`). The host then raises RST_N.
+At power-up the host holds RST_N low from supply-valid until MIC has settled on its divider: 29.8 ms at fast_hot, 0.62 s at typical and 10.6 s at slow_cold, about 8 tau with tau = r_DS (C_MCM + C_TOT) (model, from the supply ramp's 0.33 V on MIC to a tenth of an LSB; the datasheet's start-up section asks the host to allow 5% more). On transistors at fast_hot the output came within a tenth of an LSB 30.1 ms after supply-valid (`make startup`). The host then raises RST_N.
 
 The SAR synchronises RST_N, tries code 32 at once, then steps by 16, 8, 4, 2 and 1 with holds of 6, 5, 4, 4 and 3 clock periods before each strobe, so DONE rises 31 clock edges after RST_N (605 us in the trim bench). When DONE rises, a half-size DAC unit moves across to centre the residual, and the strobe stays low from then on. The clock must run with clean, driven edges from before RST_N rises until the host has seen DONE high. After that it may stop at either level but must stay driven (a floating CLK pin leaves the clock buffer's input near its threshold), and it must run again before RST_N is next raised, because RST_N low clears DONE and the code. DONE is not synchronous to the host's clock, so the host synchronises it.
 

@@ -114,7 +114,7 @@ Over 200 mismatch seeds a corner (model, `make calibration` on 2026-12-25, doc/c
 
 ## Curves
 
-Made by `make plots` (transistor runs: the response with nitvox_icb extracted and as its schematic, the noise spectrum and one search at typical) and `make model-plots` (the model's records), both scripts/plots.py, on 2026-12-25 before the chain fixture's starting guesses. Each plot's title says whether it is a transistor simulation, with the netlist of nitvox_icb, or the model.
+The transistor curves (the response at the three corners, the noise spectrum and one search at typical, and the power-up at fast_hot) are made by `make plots` at commit c73e5d2, with the drawn blocks extracted. The model's curves (dynamic range and calibration) are made by `make model-plots` on 2026-12-25, before the signal path was drawn. Both use scripts/plots.py, and each plot's title says whether it is a transistor simulation, with the drawn blocks' netlist, or the model.
 
 ![Frequency response](response.png)
 
@@ -123,6 +123,8 @@ Made by `make plots` (transistor runs: the response with nitvox_icb extracted an
 ![Dynamic range](dynamic_range.png)
 
 ![Start-up search](trim_search.png)
+
+![Power-up from zero supplies](startup.png)
 
 ![Calibration over 200 seeds](calibration.png)
 
@@ -137,7 +139,7 @@ The signal path's layouts, left to right: nitvox_s2d (29,035 um2), nitvox_gain (
 ### Start-up
 
 1. Bring up VDD, VDDL, VREF and IBIAS, and start CLK. The supply ramp leaves MIC near 0.33 V. MIC climbs to its tap on the divider's large-signal current, reaching the knee (N n U_T, about 0.16 V from the tap) after about 0.7 tau, and then settles with tau = r_DS (C_MCM + C_TOT).
-2. Hold RST_N low from supply-valid for the host wait of the model table, until MIC is within a tenth of an LSB of its tap: 29.8 ms at fast_hot, 0.62 s at typical and 10.6 s at slow_cold, 7.7 to 8.0 tau. On transistors at fast_hot (`make startup`, doc/startup.rst, drawn blocks extracted) the output came within a tenth of an LSB of its final value 30.0 ms after supply-valid, 1% later than the model, so the host should allow about 5% more than the table. A host that cannot wait that long cold will trim against a moving MIC. A precharge mode that holds MIC at VCM while RST_N is low is not built.
+2. Hold RST_N low from supply-valid for the host wait of the model table, until MIC is within a tenth of an LSB of its tap: 29.8 ms at fast_hot, 0.62 s at typical and 10.6 s at slow_cold, 7.7 to 8.0 tau. On transistors at fast_hot (`make startup`, doc/startup.rst, drawn blocks extracted) the output came within a tenth of an LSB of its final value 30.1 ms after supply-valid, 1.2% later than the model, so the host should allow about 5% more than the table. A host that cannot wait that long cold will trim against a moving MIC. A precharge mode that holds MIC at VCM while RST_N is low is not built.
 3. Raise RST_N with the source quiet. DONE rises 31 clock edges later (605 us in the trim bench), and the half-LSB unit then moves across. The search cannot tell sound from offset: a 5 mV peak tone at the source left 2.6 and 13.2 mV after the search (phases 0 and 180 from the start, `make sound`), against 8.2 mV for the worst quiet typical sample, so sound during the search should stay below about 0.2 mV peak.
 4. After DONE, average the differential output over a few milliseconds. If it is above 25 mV, repeat the search: clock running, RST_N low, then high. The clock must run, driven, from before RST_N rises until DONE is seen high, and may then stop at either level but must stay driven. DONE is asynchronous to the host and must be synchronised.
 

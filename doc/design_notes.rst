@@ -1259,7 +1259,7 @@ CI time, the whole circuit's own guesses and the truncation tolerance
 
 With the signal path drawn, CI took 46 to 48 minutes (2760 to 2860 s) against its 30. The
 models configuration's spec check was 2338 s of the 2789 s run, and the five drawn blocks'
-configurations, run one after another with three corners each, about 7.5 minutes. Three
+configurations, run one after another with three corners each, about 7 minutes. Three
 changes that leave the whole-circuit decks as they were went in:
 
 - The stab bench's guesses on its probes' gate sides (above), which took its slow_cold run

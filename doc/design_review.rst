@@ -440,7 +440,7 @@ time. Rows T1 to T5 are the changes made for it and for the start-up from supply
        ``tests/test_record.py``
    * - T3
      - The five drawn blocks' configurations ran one after another, each on three cores,
-       about 7.5 minutes of CI.
+       about 7 minutes of CI.
      - low
      - ``.ci/run`` runs them side by side, each with its own log printed in turn, before the
        whole circuit takes every core.

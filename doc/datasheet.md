@@ -145,4 +145,4 @@ The signal path's layouts, left to right: nitvox_s2d (29,035 um2), nitvox_gain (
 
 ### Supplies and load
 
-VDD draws 0.654 mA at typical (with the SAR held in reset at code 32; the DAC steers a fixed total). VREF must be clean: it feeds the divider and the VCM divider directly, and ripple on it reaches MIC almost undivided. VDD ripple is rejected by at least 74 dB at 1 kHz (worst code and mismatch sample, fast_hot), referred to the source. The outputs are designed for 2 pF a side, the input of the next stage, around VCM = VREF/2 with +/-0.5 V of swing for signal and residual offset. The untrimmed offset reached 137 mV in the sign-off samples and the trim reaches at least +/-0.44 V.
+VDD draws 0.651 mA at typical (idd row of the CI run named above, with the SAR held in reset at code 32; the DAC steers a fixed total). VREF must be clean: it feeds the divider and the VCM divider directly, and ripple on it reaches MIC almost undivided. VDD ripple is rejected by at least 74 dB at 1 kHz (worst code and mismatch sample, fast_hot), referred to the source. The outputs are designed for 2 pF a side, the input of the next stage, around VCM = VREF/2 with +/-0.5 V of swing for signal and residual offset. The untrimmed offset reached 113.5 mV in that run's mismatch samples, and the trim reaches at least +/-0.44 V (fast_hot).

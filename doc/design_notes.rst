@@ -1346,7 +1346,11 @@ codes, and the offset after trim moved by at most 0.59 mV (slow_cold samples 1, 
 whose output before trim moved by as much), within the operating point's tolerance. The
 trim runs took 6.3 to 8.7 minutes, the main runs 7.9 to 8.4, the stab bench 2.8 to 3.8, and
 the drawn blocks' configurations, side by side, about 3.5 minutes. That is 37.8 minutes of
-CI against 46.5 in the run of commit 670bc07.
+CI against 46.5 in the run of commit 670bc07. The CI run of commit a547f73, with the same
+whole-circuit decks (the commits between changed documents, records and the plot script),
+took 2349 s, ended with SIGNOFF PASS for all six configurations, finished every
+whole-circuit run and gave the same table to the printed digits; its trim runs took 6.6 to
+8.4 minutes and its benches 273 core-minutes.
 
 Schematic runs of the chain benches
 -----------------------------------

@@ -419,8 +419,8 @@ time. Rows T1 to T5 are the changes made for it and for the start-up from supply
        main at slow_cold stopped), and a truncation tolerance of 20 (26% fewer iterations,
        a slow_cold trim run stopped). Fewer clock-tree-only edges, an architecture change,
        were not tried. CI stays over 30 minutes, and the README names the run.
-     - every whole-circuit run finishing in the CI runs of commits 670bc07, 9789139 and the
-       one recorded in the README, with the same decks; design notes, CI time
+     - every whole-circuit run finishing in the CI runs of commits 670bc07, 9789139, b56d320
+       and a547f73, with the same decks; design notes, CI time
    * - T1
      - The stab bench at slow_cold ran past its 10-minute limit in the CI run of commit
        9789139, so five margin rows had no value there. The probes split each loop's net,

@@ -37,7 +37,7 @@ Tools used from the machine: Yosys (with read_slang), Icarus Verilog, ngspice 45
 
 ## Results
 
-The figures are from the CI run of `.ci/run` in a fresh clone of commit b56d320 ("Whole-circuit guesses from the whole circuit's own operating point taken back ...") on 2026-12-26, which ran `signoff run` on all six configurations with 8 cores in 2267 s and ended with SIGNOFF PASS for each. They are simulations of the whole channel with the input block and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells. Every figure is the same to the printed digits as in the CI run of commit 670bc07, which had the same decks, and the CI run of commit 9789139 with those decks also finished every whole-circuit run.
+The figures are from the CI run of `.ci/run` in a fresh clone of commit a547f73 ("Power-up record, curve and figures from the sixteen-tau run ...") on 2026-12-26, which ran `signoff run` on all six configurations with 8 cores in 2349 s and ended with SIGNOFF PASS for each. They are simulations of the whole channel with the input block and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells. Every figure is the same to the printed digits as in the CI runs of commits b56d320 (2267 s) and 670bc07, which had the same decks, and the CI run of commit 9789139 with those decks also finished every whole-circuit run.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -153,20 +153,20 @@ Each fault is a patch that signoff applies to a copy of the project; each patch'
 
 ## Run time
 
-The CI run named under Results took 37.8 minutes (2267 s) on 8 cores, over the 30 that CI aims at. The five drawn blocks' configurations ran side by side in about 3.5 minutes, and the models configuration's spec check took 2060 s. Each run's time from its deck's start to the end of its log:
+The CI run named under Results took 39.2 minutes (2349 s) on 8 cores, over the 30 that CI aims at, and the one before it of the same decks (commit b56d320) 37.8 minutes (2267 s). The five drawn blocks' configurations ran side by side in about 3.5 minutes, and the models configuration's spec check took 2126 s. Each run's time from its deck's start to the end of its log:
 
 | Bench | Runs | Each (min) | Together (core-minutes) |
 |---|---|---|---|
-| trim | 24 | 6.3 to 8.7 | 183 |
-| main | 3 | 7.9 to 8.4 | 25 |
-| psrr | 27 | 0.5 to 1.3 | 21 |
-| model | 3 | 3.8 to 4.9 | 14 |
-| stab | 3 | 2.8 to 3.8 | 10 |
+| trim | 24 | 6.6 to 8.4 | 190 |
+| main | 3 | 8.1 to 8.5 | 25 |
+| psrr | 27 | 0.4 to 1.5 | 23 |
+| model | 3 | 4.2 to 5.5 | 15 |
+| stab | 3 | 3.1 to 4.2 | 11 |
 | thd, idd, noise, span, ac | 13 | 0.2 to 1.7 | 8 |
 | sar_flow, sar_bench | 2 | 1.0 and a second | 1 |
-| all benches of signoff/nitvox.toml | | | 262 |
+| all benches of signoff/nitvox.toml | | | 273 |
 
-The 27 whole-circuit transients (24 trim runs and three main runs) keep it that long: on 8 cores they take four rounds of 6 to 9 minutes, and 262 core-minutes are 33 minutes of 8 cores at best. Against the 2789 s of the CI run of commit 670bc07, the stab bench no longer falls to gmin stepping at slow_cold, the four trim_sound runs moved to `make sound`, and the drawn blocks' configurations run side by side. Two changes that would have cut a whole-circuit run by a fifth or more, guesses for the whole circuit's operating point and a looser truncation tolerance, each stopped one run with "timestep too small" near a clock edge and were taken back. Fewer clock edges where only the clock tree switches would change the SAR's timing, an architecture change, and have not been tried (`doc/design_notes.rst`, CI time). The history of earlier CI runs and solver set-ups is in the design notes too.
+The 27 whole-circuit transients (24 trim runs and three main runs) keep it that long: on 8 cores they take four rounds of 6.5 to 8.5 minutes, and 273 core-minutes are 34 minutes of 8 cores at best. Against the 2789 s of the CI run of commit 670bc07, the stab bench no longer falls to gmin stepping at slow_cold, the four trim_sound runs moved to `make sound`, and the drawn blocks' configurations run side by side. Two changes that would have cut a whole-circuit run by a fifth or more, guesses for the whole circuit's operating point and a looser truncation tolerance, each stopped one run with "timestep too small" near a clock edge and were taken back. Fewer clock edges where only the clock tree switches would change the SAR's timing, an architecture change, and have not been tried (`doc/design_notes.rst`, CI time). The history of earlier CI runs and solver set-ups is in the design notes too.
 
 ## Release sign-off
 

@@ -22,7 +22,7 @@ Nitvox reads out a 1 pF MEMS capacitive microphone by constant charge on IHP SG1
 
 Every row of the specification, with the worst value at each corner over its mismatch samples, trim codes and cases, and in brackets its margin to the limit in the row's unit. The table is written by `make datasheet-table` (scripts/datasheet_table.py) from the values of the sign-off run named below, and pasted here. From: E is a simulation of the whole channel with nitvox_icb and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells; X is one drawn block's own configuration, the block extracted in the chain with the other blocks as schematics; M is the model against E; L is logic simulation of the SAR's RTL and synthesised netlist in Icarus; R is the SAR routed by the kit's OpenROAD flow.
 
-The run is the CI run of `.ci/run` in a fresh clone of commit b56d320 ("Whole-circuit guesses from the whole circuit's own operating point taken back ...") on 2026-12-26 (2267 s; `signoff run` of all six configurations with 8 cores, fixed mismatch seeds 1 to 8 where a row asks for samples, SIGNOFF PASS for all). Every value is the same to its printed digits as in the CI run of commit 670bc07, which had the same decks. The model's records, the calibration spread and the plots further down were made before the signal path was drawn, as each says.
+The run is the CI run of `.ci/run` in a fresh clone of commit a547f73 ("Power-up record, curve and figures from the sixteen-tau run ...") on 2026-12-26 (2349 s; `signoff run` of all six configurations with 8 cores, fixed mismatch seeds 1 to 8 where a row asks for samples, SIGNOFF PASS for all). Every value is the same to its printed digits as in the CI runs of commits b56d320 and 670bc07, which had the same decks. The model's records, the calibration spread and the plots further down were made before the signal path was drawn, as each says.
 
 | Row | Limit | Unit | typical (margin) | slow_cold (margin) | fast_hot (margin) | From |
 |---|---|---|---|---|---|---|

@@ -1263,7 +1263,8 @@ configurations, run one after another with three corners each, about 7 minutes. 
 changes that leave the whole-circuit decks as they were went in:
 
 - The stab bench's guesses on its probes' gate sides (above), which took its slow_cold run
-  from 9.2 minutes, the last run of the sign-off to finish, to 2.5 to 3.9 minutes.
+  from 9.2 minutes, the last run of the sign-off to finish, to 2.5 to 4.2 minutes for the three
+  corners in the CI runs since.
 - The trim_sound row, four whole-circuit runs and 30 core-minutes for a case that the
   specification leaves to the host, runs outside CI as ``make sound``, which writes its
   four cases to ``doc/sound.rst`` (``scripts/record.py``, which also writes a case without a

@@ -1273,8 +1273,10 @@ changes that leave the whole-circuit decks as they were went in:
 - ``.ci/run`` runs the five drawn blocks' configurations side by side, each on three cores,
   before the models configuration. In the CI run of commit da8fa9a they took 3.6 minutes.
 
-A typical and a slow_cold trim run (nominal, KLU, the chain's guesses, the two side by side
-with ``rusage all``) then showed where a whole-circuit run's time goes:
+Every run below simulates the drawn blocks extracted (capacitance only), the DAC, the
+comparator and the shifters as schematics and the SAR as standard cells. A typical and a
+slow_cold trim run (nominal, KLU, the chain's guesses, the two side by side with ``rusage
+all``) then showed where a whole-circuit run's time goes:
 
 .. list-table::
    :header-rows: 1

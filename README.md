@@ -93,7 +93,7 @@ Open items (`signoff/pending`): the differential wires of the S2D, the gain stag
 | DONE | output | VDDL | high once the search has ended |
 | TRIM[5:0] | output | VDDL | trim code |
 
-At power-up the host holds RST_N low from supply-valid until MIC has settled on its divider: 29.8 ms at fast_hot, 0.62 s at typical and 10.6 s at slow_cold, about 8 tau with tau = r_DS (C_MCM + C_TOT) (model, from the supply ramp's 0.33 V on MIC to a tenth of an LSB; the datasheet's start-up section asks the host to allow 5% more). On transistors at fast_hot the output came within a tenth of an LSB 30.1 ms after supply-valid (`make startup`). The host then raises RST_N.
+At power-up the host holds RST_N low from supply-valid until MIC has settled on its divider: 29.8 ms at fast_hot, 0.62 s at typical and 10.6 s at slow_cold, about 8 tau with tau = r_DS (C_MCM + C_TOT) (model, from the supply ramp's 0.33 V on MIC to a tenth of an LSB; the datasheet's start-up section asks the host to allow 5% more). On transistors at fast_hot, with the drawn blocks extracted, the output came within a tenth of an LSB 30.1 ms after supply-valid (`make startup`, commit 193bbcd). The host then raises RST_N.
 
 The SAR synchronises RST_N, tries code 32 at once, then steps by 16, 8, 4, 2 and 1 with holds of 6, 5, 4, 4 and 3 clock periods before each strobe, so DONE rises 31 clock edges after RST_N (605 us in the trim bench). When DONE rises, a half-size DAC unit moves across to centre the residual, and the strobe stays low from then on. The clock must run with clean, driven edges from before RST_N rises until the host has seen DONE high. After that it may stop at either level but must stay driven (a floating CLK pin leaves the clock buffer's input near its threshold), and it must run again before RST_N is next raised, because RST_N low clears DONE and the code. DONE is not synchronous to the host's clock, so the host synchronises it.
 

@@ -6,11 +6,18 @@ its own start (the direct solve gives up, then dynamic gmin stepping down to the
 1e-15), about 10 s a solve, and the psrr bench solves six. Started from every node's
 voltage it takes 7 to 18. `make nodesets` solves the chain fixture at codes 0, 32 and 63
 and with the half unit moved, at the three corners, and this script writes each node's
-voltage at the corner nearest the run's supply. A node that moves with the code (the trim
-bits, the DAC's switches, the signal path that the DAC offsets) is left to the solver, and
-the fixture's own code-dependent guesses stand for the up-shifters. A guess only sets where
-the solve starts: the solution still meets ngspice's tolerances, and a stale guess costs
-time, not accuracy.
+voltage at each corner. A node that moves with the code (the trim bits, the DAC's switches,
+the signal path that the DAC offsets) is left to the solver, and the fixture's own
+code-dependent guesses stand for the up-shifters. A guess only sets where the solve starts:
+the solution still meets ngspice's tolerances, and a stale guess costs time, not accuracy.
+
+A run takes a corner's guesses only when it is that corner, which the deck tells from the
+parameters that the kit's corner sections set (the hv transistors', the rppd resistor's and
+the MIM capacitor's) and from vdd and vddl. Any other run, such as a corner crossing, gets no
+guess and solves from ngspice's own start, since another corner's guesses can keep Newton from
+converging at all. ngspice's parameters cannot see the temperature (temper is undefined in
+.param and .if), so a run that differs from a corner by its temperature alone still takes
+that corner's guesses.
 """
 
 import argparse
@@ -18,8 +25,22 @@ import re
 import sys
 from pathlib import Path
 
-# corners of the locked limits, by their supply; a run is given the nearest one's guesses
-CORNERS = (("slow_cold", 3.0), ("typical", 3.3), ("fast_hot", 3.6))
+# the locked corners: the kit's corner sections and the supplies of each
+CORNERS = (
+    ("slow_cold", {"mos": "ss", "res": "wcs", "cap": "wcs", "vdd": 3.0, "vddl": 1.08}),
+    ("typical", {"mos": "tt", "res": "typ", "cap": "typ", "vdd": 3.3, "vddl": 1.2}),
+    ("fast_hot", {"mos": "ff", "res": "bcs", "cap": "bcs", "vdd": 3.6, "vddl": 1.32}),
+)
+
+# parameters of the kit's corner libraries that differ between their sections, as a deck sees them
+KIT_PARAMETERS = (
+    ("cornerMOShv.lib", "mos", ("sg13g2_hv_nmos_dphibo", "sg13g2_hv_pmos_dphibo")),
+    ("cornerRES.lib", "res", ("rsh_rppd",)),
+    ("cornerCAP.lib", "cap", ("cap_cpara",)),
+)
+SUPPLIES = ("vdd", "vddl")
+# a parameter within this of a corner's value is that corner's
+MATCH = 1e-6
 CODES = ("0", "32", "63", "32h")
 # a chain node that moves by more than this between these runs gets no guess
 CODE_STEP = 0.02
@@ -52,12 +73,76 @@ def read_nodes(path):
     return nodes
 
 
-def by_supply(values):
-    """An ngspice expression that gives the value of the corner nearest the run's vdd."""
+SECTION = re.compile(r"^\s*\.lib\s+(\S+)\s*$", re.IGNORECASE)
+SECTION_END = re.compile(r"^\s*\.endl\b", re.IGNORECASE)
+PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def read_section(path, section):
+    """{parameter: value} of the plain numbers that a section of a kit library sets."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no corner library")
+    values, inside, found = {}, False, False
+    for line in path.read_text().splitlines():
+        start = SECTION.match(line)
+        if start:
+            inside = start.group(1).lower() == section.lower()
+            found = found or inside
+            continue
+        if SECTION_END.match(line):
+            inside = False
+            continue
+        match = PARAM.match(line) if inside else None
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                pass
+    if not found:
+        raise ValueError(f"{path}: no section {section}")
+    return values
+
+
+def corner_conditions(models):
+    """{corner: [(parameter, value)]}: what a deck at each corner sees, from the kit's libraries."""
+    conditions = {}
+    for corner, settings in CORNERS:
+        terms = []
+        for library, kind, names in KIT_PARAMETERS:
+            section = f"{kind}_{settings[kind]}"
+            values = read_section(Path(models) / library, section)
+            for name in names:
+                if name not in values:
+                    raise ValueError(f"{library}: section {section} sets no {name}")
+                terms.append((name, values[name]))
+        terms += [(name, settings[name]) for name in SUPPLIES]
+        conditions[corner] = terms
+    for corner, terms in conditions.items():
+        twins = [other for other, others in conditions.items() if other != corner and others == terms]
+        if twins:
+            raise ValueError(f"{corner} and {twins[0]} look the same to a deck")
+    return conditions
+
+
+def flag(corner):
+    return f"nodeset_{corner}"
+
+
+def corner_flags(conditions):
+    """.param lines that are 1 in a run at that corner and 0 elsewhere."""
+    lines = []
+    for corner, terms in conditions.items():
+        test = " && ".join(f"abs({name}-{value:.12g})<{MATCH:g}" for name, value in terms)
+        lines.append(f".param {flag(corner)}={{{test}}}")
+    return lines
+
+
+def by_corner(values):
+    """An ngspice expression that gives the run's corner's value, inside the block that the flags open."""
     low, typical, high = (f"{values[name]:.6g}" for name, _ in CORNERS)
-    split_low = (CORNERS[0][1] + CORNERS[1][1]) / 2
-    split_high = (CORNERS[1][1] + CORNERS[2][1]) / 2
-    return f"{{vdd<{split_low:g} ? {low} : (vdd>{split_high:g} ? {high} : {typical})}}"
+    (slow, _), _, (fast, _) = CORNERS
+    return f"{{{flag(slow)} ? {low} : ({flag(fast)} ? {high} : {typical})}}"
 
 
 def common(tables):
@@ -81,10 +166,14 @@ def chain_guesses(runs):
     return guesses
 
 
-def write(path, guesses, what):
+def write(path, guesses, what, conditions):
     lines = [f"* starting guesses of the {what}: generated by scripts/nodeset.py from `make nodesets`, do not edit",
-             "* each node's operating-point voltage at slow_cold, typical or fast_hot, by the run's vdd"]
-    lines += [f".nodeset v({name})={by_supply(values)}" for name, values in guesses.items()]
+             "* each node's operating-point voltage at slow_cold, typical or fast_hot, only in a run at that corner",
+             "* (known by the kit's corner parameters, vdd and vddl); any other run solves from ngspice's own start"]
+    lines += corner_flags(conditions)
+    lines.append(f".if ({' || '.join(flag(corner) for corner in conditions)})")
+    lines += [f".nodeset v({name})={by_corner(values)}" for name, values in guesses.items()]
+    lines.append(".endif")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -155,9 +244,12 @@ def main(argv=None):
     parser.add_argument("--nets", type=Path, help="the guesses on the chain's own nets, for the drawn blocks' benches")
     parser.add_argument("--probed", nargs=2, type=Path, metavar=("FIXTURE", "OUTPUT"),
                         help="the probed chain, and where to write the guesses on its probes' gate sides")
+    parser.add_argument("--models", type=Path, required=True,
+                        help="the kit's ngspice model folder, with cornerMOShv.lib, cornerRES.lib and cornerCAP.lib")
     args = parser.parse_args(argv)
     try:
         chain = chain_guesses(args.runs)
+        conditions = corner_conditions(args.models)
     except ValueError as error:
         print(f"nodeset: {error}", file=sys.stderr)
         return 1
@@ -166,13 +258,15 @@ def main(argv=None):
     except ValueError as error:
         print(f"nodeset: {error}", file=sys.stderr)
         return 1
-    write(args.output, chain, "chain fixture")
+    write(args.output, chain, "chain fixture", conditions)
     if args.top:
-        write(args.top, for_top(chain), "whole-circuit fixture, taken from the chain fixture's at code 32")
+        write(args.top, for_top(chain), "whole-circuit fixture, taken from the chain fixture's at code 32", conditions)
     if args.nets:
-        write(args.nets, chain_nets(chain), "drawn blocks' benches, the chain fixture's on the chain's own nets")
+        write(args.nets, chain_nets(chain), "drawn blocks' benches, the chain fixture's on the chain's own nets",
+              conditions)
     if gates:
-        write(args.probed[1], gates, "probed chain's gate sides, the chain fixture's on each probe's feedback side")
+        write(args.probed[1], gates, "probed chain's gate sides, the chain fixture's on each probe's feedback side",
+              conditions)
     print(f"nodeset: {len(chain)} chain nodes")
     return 0
 

@@ -7,10 +7,18 @@ BUILD := build
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all sar benches layout rules test main signoff sar_bench sar_flow crossings model-fit dynamic-range \
-  block-offsets calibration plots model-plots datasheet-table nodesets sound startup clean
+.PHONY: all setup sar benches layout rules test main signoff sar_bench sar_flow crossings model-fit dynamic-range \
+  block-offsets calibration plots model-plots datasheet-table nodesets sound startup probe clean
 
 all: sar benches layout
+
+# Python packages imported by the build and the tests, installed only when one is missing
+PACKAGES := pytest numpy klayout
+
+setup:
+	@$(PYTHON) -c "import pytest, numpy, klayout.db" 2>/dev/null || { \
+	  echo "setup: installing $(PACKAGES)"; \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES); }
 
 # SAR logic to sg13g2_stdcell, then to SPICE in the kit's port order
 sar: $(BUILD)/sar/nitvox_sar.spice
@@ -43,14 +51,14 @@ $(BUILD)/layout/%.gds: layout/%.py layout/drawing.py
 rules: layout
 	for cell in $(DRAWN); do $(PYTHON) scripts/rules.py $(BUILD)/layout/$$cell.gds || exit 1; done
 
-test: sar benches layout rules
+test: setup sar benches layout rules
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at typical: calibrate, then amplify
-main: sar benches layout
+main: setup sar benches layout
 	signoff sim signoff/nitvox.toml main --corner typical
 
-signoff: sar benches layout
+signoff: setup sar benches layout
 	signoff run signoff/nitvox.toml
 
 # SAR bench and reset test in Icarus, on the RTL and on the synthesised netlist
@@ -61,9 +69,18 @@ sar_bench:
 sar_flow:
 	$(PYTHON) scripts/sar_flow.py
 
+# evaluation probe for the kit's compiled models, preloaded into ngspice by hand to find where
+# a Newton attempt leaves the rails (design notes, the step collapse at a strobe)
+probe: $(BUILD)/probe/osdi_probe.so
+
+$(BUILD)/probe/osdi_probe.so: scripts/osdi_probe.c
+	mkdir -p $(BUILD)/probe
+	gcc -O1 -Wall -shared -fPIC -o $@ $< -ldl -lm
+
 # starting guesses for the chain fixture's operating point (bench/nodeset_chain.inc,
 # committed) and for the whole circuit held at code 32 (bench/nodeset_top.inc), from the
-# chain's operating points at the three corners; a stale guess costs time, not accuracy, but
+# chain's operating points at the three corners, each taken only by a run at its own corner
+# (the kit's corner parameters, vdd and vddl tell which); a stale guess costs time, not accuracy, but
 # a guess on a node that a layout change renamed stops the deck, so they are rerun after a
 # change to a block, a layout or a fixture
 NODESET_RUN := $(BUILD)/nodeset
@@ -72,7 +89,8 @@ nodesets: sar benches layout
 	signoff sim bench/nodeset/nodeset.toml op_chain --corner typical,slow_cold,fast_hot --samples 0 -j 3 \
 	  --out $(NODESET_RUN)
 	$(PYTHON) scripts/nodeset.py $(NODESET_RUN)/spec -o bench/nodeset_chain.inc --top bench/nodeset_top.inc \
-	  --nets bench/nodeset_nets.inc --probed bench/chain_probed.inc bench/nodeset_probed.inc
+	  --nets bench/nodeset_nets.inc --probed bench/chain_probed.inc bench/nodeset_probed.inc \
+	  --models $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
 # sound at the source during the search, four whole-circuit runs at typical, outside CI;
 # the record in doc/ is written whether or not every case passed
@@ -98,12 +116,16 @@ CROSSINGS := bench/crossings/crossings.toml
 CROSSING_BENCHES := ac span stab noise thd comp_shift
 SKEWED := typical,sf_wide_cold,sf_wide_hot,sf_narrow_cold,sf_narrow_hot,fs_wide_cold,fs_wide_hot,fs_narrow_cold,fs_narrow_hot
 
+# signoff voids a run that stopped on its time step, but not one whose operating point fell to a
+# transient one, so the logs are searched for both
 crossings: sar benches layout
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2 --out $(BUILD)/crossings/corners \
 	  --corner slow_cold,slow_hot,ff_wcs_hot,ff_wcs_cold,ss_bcs_cold,ss_bcs_hot
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --samples 0 -j 2 --out $(BUILD)/crossings/fast_hot_3v0 \
 	  --corner fast_hot --at vdd=3.0
 	signoff sim $(CROSSINGS) comp_shift -j 2 --out $(BUILD)/crossings/skewed --corner $(SKEWED)
+	@if grep -l -e "Transient op" -e "Timestep too small" $(BUILD)/crossings/*/spec/*/*/run.log; then \
+	  echo "crossings: the runs above did not solve their operating point"; exit 1; fi
 
 # each block's offset over 40 mismatch samples at typical, for the calibration model
 CALIBRATION := bench/calibration/calibration.toml

@@ -1364,3 +1364,160 @@ schematics (``signoff sim ... --schematic``). The schematic runs now stop at onc
 guesses name nets that only the extraction has, and a guess on a node that the netlist lacks
 stops ngspice. The response curve now shows the extracted chain alone, at the three corners.
 A comparison with the schematics would need guesses generated from a schematic run.
+
+The step collapse at a strobe found
+-----------------------------------
+
+The quickest recorded stop is the main run at slow_cold of commit da8fa9a. Rebuilt in a
+worktree of that commit (``signoff sim signoff/nitvox.toml main --corner slow_cold``), it
+stopped at the recorded point, "Timestep too small; time = 7.00196e-05, timestep =
+2.5e-18", after 689 accepted points, in 44 s, and its ``run.sp`` run alone by hand stopped
+the same way every time. The step in the message says which test failed. ngspice's smallest
+step is 1e-11 of the 2 us maximum step, 2e-17 s, and 2.5e-18 s is that divided by 8, the cut
+that follows a Newton solve that did not converge. So the run ended on failed Newton solves at
+the smallest step, not on the truncation-error test as the earlier notes assumed. After the
+stop, ``show all`` printed NaN for every operating-point value of all 1,603 PSP103 instances
+and for the current of every capacitor, so the solution of the last attempts was NaN
+throughout.
+
+Three experiments on that deck narrowed it down.
+
+- A restart from every node voltage at the accepted point 4.6 ns before the stop (``.ic`` on
+  the 1,347 nodes that are not inside a device, the sources shifted in time, KLU, the same
+  options) solved its operating point, followed the decision's edge to within 3 mV and ran
+  1 us through the point. The circuit's state alone does not stop the run.
+- ngspice refactors the KLU matrix on the pivot order of the transient's first step, and
+  chooses pivots afresh only when a pivot is exactly zero. A separate two-node island of
+  B and G sources whose diagonal pivot drops to exactly zero at a chosen time forces that
+  fresh choice for the whole matrix there, and leaves the rest of the run untouched: with
+  the drop after the end of the run the deck stopped at the same 70.0196 us, and the
+  reorder time in ``rusage`` doubled when the drop fell inside the run. With the drop at
+  70.010, 70.019 and 70.01958 us the run still stopped at the same point, so stale pivots are
+  not the cause.
+- A small C library preloaded into ngspice (``scripts/osdi_probe.c``, ``make probe``)
+  wrapped the evaluation of the kit's compiled PSP103 model and printed each lv device whose
+  terminals left -0.25 to 1.25 V, or whose outputs were not finite, with its name and the
+  time of the attempt. The run stopped at the same point with it. It is run by hand, for
+  example ``PROBE_OSDI=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi PROBE_T=70e-6
+  PROBE_HI=1.25 PROBE_LO=-0.25 PROBE_NAME=lv_ LD_PRELOAD=build/probe/osdi_probe.so ngspice
+  -b run.sp`` in a run folder with its ``.spiceinit``, and ``tests/test_osdi_probe.py``
+  checks it on one transistor whose drain is driven past the window.
+
+The last accepted point is 70.019571 us, 19.6 ns after the strobe's rising edge. The
+decision (nitvox_lsdn's output) is at 0.60 V and rising at about 0.1 to 0.2 V/ns, and the SAR
+nets that it drives through x2, x15 and x45 (n16, n34, n64) fall at up to 0.75 V/ns. The
+attempts after it went as follows:
+
+==================  =========  ============================================================
+Attempt at (us)     Step (ns)  What the wrapper saw
+==================  =========  ============================================================
+70.019841           0.27       in the first Newton iteration, internal nodes of the cells
+                               that switch leave the rails: x39 (or2) 1.89 V, x16 (o21ai) a
+                               stack node at 1.48 V, x46 (a22oi) a stack node at -0.40 V,
+                               and Db, the node behind the D input of flop x62 (TRIM5's
+                               flop, D from x46), at -5.14 V; the attempt is not accepted
+70.019991           0.42       from the second iteration on, nodes in x9 and x62 grow to
+                               1e7 to 1e10 V within the attempt and the PSP103 model
+                               returns NaN (57,462 NaN evaluations in that attempt)
+70.019624 and on    0.053 to   the first PSP103 evaluation of every attempt already has NaN
+                    2e-17      at its terminals, the step is cut by 8 each time, down to
+                               the smallest step
+==================  =========  ============================================================
+
+So the mechanism is this. The cells that read the decision switch within a step of 0.3 to
+0.4 ns that the truncation-error control chose on the decision's slow ramp. Their internal
+nodes carry only the cells' junction capacitance, about 1 fF, and no wiring, because the
+synthesised SAR netlist has none, so the linearised update moves them by volts. The kit's
+PSP103 Verilog-A has no ``$limit``, so ngspice limits no junction or gate voltage of it, as
+its own MOS models would, and an iterate beyond the rails diverges until the model
+overflows. ngspice's OSDI devices evaluate at the previous iterate, so every shorter attempt
+after that starts from the NaN solution and no step, however small, can recover. The node
+that ngspice names is the first node in its own order to fail the convergence test once the
+solution is NaN, which is why VREF, IBIAS and the S2D's tail were named in earlier stops and
+never the SAR. Whether a 0.3 to 0.4 ns step lands on the steep part of a cell's transition
+depends on the whole step sequence, which every option, guess or device changes, and that
+is why each change to a deck moved the stop to another run.
+
+The other quick recorded stop is the slow_cold trim run (nominal sample) with a truncation
+tolerance of 20, 3 ns into a clock edge where only the SAR's counters switch. Rebuilt on the
+decks of commit da8fa9a with ``trtol=20`` it stopped at the recorded 590.003 us, and with the
+wrapper it showed the same sequence in a flop that the clock drives. The attempt at
+590.003480 us, a 0.26 ns step, moved two internal nodes of x50 (the flop of hold0) to 2.74 V
+and 1.99 V in its first iterations, went on to NaN within the attempt, and each of the eight
+shorter attempts after it started from NaN. With ``trtol=20`` on the decks of commit
+7703909, which are those of the README's CI run, the same run finished (code 31, 3.33 mV),
+as other changes have moved the stop before.
+
+The mend has to keep the cells' iterates near the rails or keep the steps short where they
+switch, and a candidate is judged by the near misses that it leaves, the attempts with an lv
+iterate beyond -1 to 2 V, counted with the probe, not by one deck that finishes. Over the
+first 70 us of the da8fa9a main deck there were four: at the RST_N edge (25 us, -3.4 V), at
+the clock's falling edges at 40 and 60 us (-1.8 and -1.9 V), and at the strobe (3.9 V) that
+ended the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and change
+     - Run (s)
+     - Time points, Newton iterations
+     - Near misses
+   * - da8fa9a main at slow_cold, first 150 us, as it was
+     - stopped at 70.02 us
+     -
+     - 7 (4 before the stop)
+   * - the same, 2 fF on each of the SAR's 59 internal nets
+     - finished
+     -
+     - 4 before 70.02 us
+   * - the same, clock and reset corners every 0.25 ns over each edge
+     - 119
+     - 2,852 and 9,208
+     - 8
+   * - the same, corners every 0.1 ns
+     - 160
+     - 4,519 and 12,502
+     - 5
+   * - the same, truncation tolerance 5
+     - 91
+     - 2,388 and 8,225
+     - 3
+   * - the same, truncation tolerance 4
+     - 103
+     - 2,624 and 8,897
+     - 2
+   * - the same, truncation tolerance 3
+     - 131
+     - 3,128 and 10,340
+     - 0
+   * - typical trim run of commit 7703909 (nominal), whole run, tolerance 7
+     - 497
+     - 10,169 and 36,176
+     - 26
+   * - the same, tolerance 3
+     - 668
+     - 15,307 and 50,729
+     - 0
+
+Estimated wiring on the SAR's nets, which the specification asks of every schematic and
+which the synthesised netlist lacks, left the near misses as they were, because the iterates
+go wrong on the cells' internal nodes, which the nets' wiring does not reach. Denser corners
+on the clock did not remove them either. A tighter truncation tolerance did: at 3 the near
+misses were gone from the whole typical trim run, which ended at the same code 31 with the
+offset after trim within 0.1 uV (2.5630 against 2.5628 mV) and took 34% longer. The
+whole-circuit fixture (``bench/top_fixture.inc``) therefore sets ``trtol=3``, and the other
+benches keep ngspice's 7.
+
+With ``trtol=3`` every recorded stopping deck finished, each run alone by hand:
+
+=====================================================  ======================  ==========================
+Deck                                                   Stopped before at       With trtol=3
+=====================================================  ======================  ==========================
+main, slow_cold, commit da8fa9a                        70.0196 us              code 31, 2.77 mV, 561 s
+trim, typical sample 4, KLU commit 5958c69             530.011 us              code 28, 3.46 mV, 387 s
+trim, typical sample 8, KLU commit 5958c69             210.010 us              code 33, 3.50 mV, 419 s
+trim, fast_hot sample 7, KLU commit 5958c69            210.011 us              code 38, 2.63 mV, 433 s
+trim, typical sample 7, equal-length redraw 5ec7e33    610.012 us (rerun)      code 30, 0.03 mV, 629 s
+=====================================================  ======================  ==========================
+
+The trtol=20 deck is left out, because its stop came from the looser tolerance itself.

@@ -453,8 +453,9 @@ time. Rows T1 to T5 are the changes made for it and for the start-up from supply
        form, from MIC at 0.33 V. A power-up bench on transistors at fast_hot ramps every
        supply from zero with the chain at code 32 and no clock. The datasheet's steps and
        wait table follow the model, with 5% added by the host.
-     - ``make startup`` at commit 193bbcd (30.11 ms on transistors against the model's
-       29.75 ms, ``doc/startup.rst``); ``tests/test_model.py``
+     - ``make startup`` at commit 193bbcd and again, from a committed tree, at 7703909
+       (30.11 ms on transistors against the model's 29.75 ms both times,
+       ``doc/startup.rst``); ``tests/test_model.py``
    * - T5
      - The README held the history of every CI run and solver set-up, so a newcomer could
        not find the results and the commands quickly.
@@ -462,3 +463,68 @@ time. Rows T1 to T5 are the changes made for it and for the start-up from supply
      - The README opens with the IP, its block diagram, the two commands and the results of
        one CI run. The history moved to the design notes.
      - README
+
+Review of the SAR's gate view and of the trim and strobe layout plan
+--------------------------------------------------------------------
+
+A further review read the plan for running the SAR as its gate netlist in Icarus inside
+ngspice (d_cosim) and the plan for drawing the DAC, the comparator and the shifters. Row H1
+came from the fourth review of the whole project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Input bridges with thresholds at 40% and 60% of VDDL pass an unknown into Icarus
+       while a 5 ns clock edge is between them, and the kit's flop primitive has no row for
+       a clock edge into an unknown with D unlike Q, so the strobe flop can stay unknown.
+     - medium
+     - A gate view, if one is made, uses a single threshold at VDDL/2 on every input bridge
+       and fails a run in which any SAR output is unknown after reset.
+     - no gate view is built, so nothing runs it; every whole-circuit deck keeps the SAR on
+       transistors (G3)
+   * - G2
+     - d_cosim drives every output to zero until the first accepted step, so the operating
+       point would sit at code 0 instead of 32 and the first decision would fall on the
+       filter's overshoot.
+     - high
+     - The bridge boundary goes at the flops' outputs, with the netlist's own inverter on
+       TRIM5 kept as transistors, and a comparison checks the code at 1 us and the offset
+       before trim.
+     - no gate view is built (G1)
+   * - G3
+     - The offset and search row is specified on the whole circuit on transistors, and only
+       the 24 trim runs give its figures under mismatch. With a gate view in those runs no
+       CI run would give that row with the SAR on transistors.
+     - high
+     - Every whole-circuit deck keeps the SAR as kit standard cells on transistors. CI time
+       is to be cut by removing the step collapse instead.
+     - trim and main rows at every corner in the CI run named in the README, all with
+       ``build/sar/nitvox_sar.spice``
+   * - G4
+     - The drawn DAC's own span rows are an operating point, and a capacitance-only
+       extraction cannot move them, so they would repeat the chain's span rows.
+     - low
+     - They stay as the drawn DAC's consistency rows, and the DAC's bench also prints the
+       output's settling at the end of the shortest hold after a trial step, with the
+       extracted switch coupling into SUMP and SUMN, as a figure without a limit.
+     - not built: the DAC is not drawn yet, and ``nitvox_dac`` is on the pending list
+   * - H1
+     - The generated operating-point guesses chose their values by supply alone, so a
+       crossing took another corner's guesses. The stab bench at slow_cold with VDD at
+       3.6 V took fast_hot's, its operating point failed every stepping method, fell to a
+       transient one, and the bench ran past its 10-minute limit.
+     - high
+     - Each generated guess is taken only by a run at its own corner, which the deck tells
+       from the kit's corner parameters (the hv MOS, rppd and MIM sections), vdd and vddl.
+       Any other run solves from ngspice's own start. ngspice's expressions cannot see the
+       temperature, so a run that differs from a corner by temperature alone still takes
+       that corner's guesses.
+     - the crossing runs of ``make crossings`` with the drawn blocks extracted (design notes,
+       crossings outside CI); ``tests/test_nodeset.py``

@@ -1,7 +1,7 @@
 Power-up from zero supplies
 ===========================
 
-Written by scripts/record.py from ``make startup`` at commit 193bbcd with uncommitted changes. The netlist column is as signoff names it, which is schematic while any block of the deck is still a schematic, with the drawn blocks extracted. Do not edit.
+Written by scripts/record.py from ``make startup`` at commit 7703909. The netlist column is as signoff names it, which is schematic while any block of the deck is still a schematic, with the drawn blocks extracted. Do not edit.
 
 Every row is reported, with no limit.
 

@@ -74,7 +74,9 @@ Rows marked stretch and the reported rows gate nothing. The offset before trim i
 
 ## Model against transistors
 
-The model (model/nitvox_model.py) computes the chain from block parameters that the command bench `model` fits at each corner from the blocks' own benches (bench/model/), and the same bench then simulates the chain at code 32. Figures from the CI run named above. Gain is at 1 kHz; noise is input-referred at 1 kHz, code 32; THD is for a 50 mV peak 1 kHz tone.
+The model (model/nitvox_model.py) computes the chain from block parameters that the command bench `model` fits at each corner from the blocks' own benches (bench/model/), and the same bench then simulates the chain at code 32. From those parameters it gives k, the stage gains, f_L = 1/(2 pi r_DS (C_MCM + C_TOT)), the filter's f_c and Q, each block's noise referred through the gains ahead of it, the static transfers and the divider's sinh for distortion, the offsets, the SAR's trials with the filter settling between them, and MIC's climb and settling after power-up, which give the host's wait before RST_N. The longer records of `make dynamic-range` and `make calibration` use the same model.
+
+Figures from the CI run named above. Gain is at 1 kHz, noise is input-referred at 1 kHz at code 32, and THD is for a 50 mV peak 1 kHz tone. The gains agree within 0.0006 dB, f_L within 0.6% and noise within 5%.
 
 | Figure | typical: model / transistors | slow_cold: model / transistors | fast_hot: model / transistors |
 |---|---|---|---|
@@ -128,21 +130,110 @@ The transistor curves (the response at the three corners, the noise spectrum and
 
 ![Calibration over 200 seeds](calibration.png)
 
+## Layout
+
+The input conversion block and the four signal-path blocks are drawn by their own klayout.db scripts, which share the kit set-up and wiring, and `make layout` writes their GDS. Each block has its own sign-off configuration of kind analog with the kit's DRC deck, LVS against its schematic, extraction of capacitance, and a bench that places the extracted block in the whole chain with the host fixture's real source and load. The project's rule check (scripts/rules.py) adds LU.b and the wide-metal spacing rules.
+
 ![nitvox_icb layout](nitvox_icb_layout.png)
 
 ![Signal path layouts: nitvox_s2d, nitvox_gain, nitvox_lpf, nitvox_bias](signal_path_layout.png)
 
-The signal path's layouts, left to right: nitvox_s2d (29,035 um2), nitvox_gain (26,112 um2), nitvox_lpf (44,510 um2, one a side) and nitvox_bias (25,370 um2), drawn by `make layout` and pictured by scripts/layout_png.py.
+The signal path's layouts, left to right: nitvox_s2d (29,035 um2), nitvox_gain (26,112 um2), nitvox_lpf (44,510 um2, one a side) and nitvox_bias (25,370 um2), pictured by scripts/layout_png.py. The matching in each block is as follows.
+
+- nitvox_icb: the eight divider devices in one row, each in its own n-well tied to its source, the halves interleaved about MIC (U L L U L U U L). MIC is one short Metal2 wire from the tap to the follower's gates. The input pair is interdigitated in one n-well with a tie ring.
+- nitvox_s2d: the eight 50 kOhm units in one array with dummies, the input pair as a common-centroid quad in one n-well on its tail, the Miller and feedforward capacitors mirrored about the middle.
+- nitvox_gain: Rin of both sides at the centre of one 30-slot array, each side's twelve Rf units placed so that its centroid falls on its own Rin, dummies at both ends. SUMP and SUMN leave the array as a pair toward the DAC.
+- nitvox_lpf: C1's four units at the corners of a 3 x 2 array around C2's two, the eight 250 kOhm units beside it, the buffer pair A B B A in one n-well.
+- nitvox_bias: the VREF/2 divider interleaved about its tap, the mirror sinks in one row with dummies, the VCM buffer's pair A B B A, and the 8 pF Miller capacitor as two 4 pF units.
+
+The figures below are from each block's own configuration in the CI run named above, with the block extracted in the chain and the other blocks as schematics (X in the specification table).
+
+| Block | Area (um2) | DRC errors, LVS | Extracted figures at typical, slow_cold and fast_hot |
+|---|---|---|---|
+| nitvox_icb | 10,268 | 0, match | Cp2 of the block alone 26.2, 25.6 and 27.5 fF (at most 100) |
+| nitvox_s2d | 29,035 | 0, match | phase margin DM / CM 62.7 / 69.4, 65.4 / 71.8 and 59.4 / 66.1 deg (at least 45); stage gain 0.9996, 0.9997 and 0.9995 |
+| nitvox_gain | 26,112 | 0, match | phase margin DM / CM 83.0 / 68.8, 82.9 / 71.4 and 83.6 / 65.2 deg; stage gain 12.017, 12.017 and 12.016 |
+| nitvox_lpf (one a side) | 44,510 | 0, match | phase margin 86.0, 89.6 and 81.9 deg; f_0 11.63, 9.67 and 14.20 kHz with Q 0.703 |
+| nitvox_bias | 25,370 | 0, match | VCM buffer phase margin 67.7, 71.7 and 63.2 deg; VCM against VREF/2 -0.31, -0.26 and -0.48 mV |
+
+Each loop break is a pair of pins joined in nitvox_chain (SP and GP, CMS and CMG, OUT and FB, VCM and VCMFB), so the stab bench can place a probe between them (bench/chain_probed.inc). The extraction leaves n-wells out, so the fixtures carry each well on a signal node as a capacitor worked out from the drawn well and the kit's junction data (12 fF on MIC, 74 to 232 fF on the pairs' common sources).
 
 ## Integration
 
 ### Start-up
 
 1. Bring up VDD, VDDL, VREF and IBIAS, and start CLK. The supply ramp leaves MIC near 0.33 V. MIC climbs to its tap on the divider's large-signal current, reaching the knee (N n U_T, about 0.16 V from the tap) after about 0.7 tau, and then settles with tau = r_DS (C_MCM + C_TOT).
-2. Hold RST_N low from supply-valid for the host wait of the model table, until MIC is within a tenth of an LSB of its tap: 29.8 ms at fast_hot, 0.62 s at typical and 10.6 s at slow_cold, 7.7 to 8.0 tau. On transistors at fast_hot (`make startup`, doc/startup.rst, drawn blocks extracted) the output came within a tenth of an LSB of its final value 30.1 ms after supply-valid, 1.2% later than the model, so the host should allow about 5% more than the table. A host that cannot wait that long cold will trim against a moving MIC. A precharge mode that holds MIC at VCM while RST_N is low is not built.
+2. Hold RST_N low from supply-valid for the host wait of the model table, until MIC is within a tenth of an LSB of its tap: 29.8 ms at fast_hot, 0.62 s at typical and 10.6 s at slow_cold, 7.7 to 8.0 tau. On transistors at fast_hot (`make startup` at commits 193bbcd and 7703909, drawn blocks extracted) the output came within a tenth of an LSB of its final value 30.1 ms after supply-valid, 1.2% later than the model, so the host should allow about 5% more than the table. A host that cannot wait that long cold will trim against a moving MIC. A precharge mode that holds MIC at VCM while RST_N is low is not built.
 3. Raise RST_N with the source quiet. DONE rises 31 clock edges later (605 us in the trim bench), and the half-LSB unit then moves across. The search cannot tell sound from offset: a 5 mV peak tone at the source left 2.6 and 13.2 mV after the search (phases 0 and 180 from the start, `make sound`), against 8.2 mV for the worst quiet typical sample, so sound during the search should stay below about 0.2 mV peak.
 4. After DONE, average the differential output over a few milliseconds. If it is above 25 mV, repeat the search: clock running, RST_N low, then high. The clock must run, driven, from before RST_N rises until DONE is seen high, and may then stop at either level but must stay driven. DONE is asynchronous to the host and must be synchronised.
+
+### The search
+
+The SAR synchronises RST_N in two flops, tries code 32 at once, then steps by 16, 8, 4, 2 and 1 with holds of 6, 5, 4, 4 and 3 clock periods before each strobe, so DONE rises on the 31st clock edge after RST_N (605 us in the trim bench). When DONE rises, a half-size DAC unit moves across to centre the residual, and the strobe stays low from then on. RST_N is asynchronous by design.
+
+The clock must stay driven after DONE, because a floating CLK pin leaves the clock buffer's input near its threshold. It must run again before RST_N is next raised, because RST_N low clears DONE and the code.
 
 ### Supplies and load
 
 VDD draws 0.651 mA at typical (idd row of the CI run named above, with the SAR held in reset at code 32; the DAC steers a fixed total). VREF must be clean: it feeds the divider and the VCM divider directly, and ripple on it reaches MIC almost undivided. VDD ripple is rejected by at least 74 dB at 1 kHz (worst code and mismatch sample, fast_hot), referred to the source. The outputs are designed for 2 pF a side, the input of the next stage, around VCM = VREF/2 with +/-0.5 V of swing for signal and residual offset. The untrimmed offset reached 113.5 mV in that run's mismatch samples, and the trim reaches at least +/-0.44 V (fast_hot).
+
+## Verification
+
+### SAR logic
+
+`make sar_bench` runs the SAR's self-checking testbench and its reset test in Icarus, on the RTL and on the synthesised netlist, around a model of the chain. It searches 1,292 offsets over the whole span, including points a tenth of an LSB either side of every code transition, with RST_N released at three phases of the clock. It checks the final code, the residual after the half-LSB move, DONE on the 31st rising edge, six one-period strobes and none after DONE, and RST_N dropped in mid-search. `make sar_flow` takes the SAR through the kit's OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
+
+| Figure (CI run named above, logic simulation of the RTL and the synthesised netlist, and the flow's routed netlist) | Limit | Value |
+|---|---|---|
+| Failed checks, SAR testbench (RTL and gates) | 0 | 0 |
+| Unknown outputs after reset (RTL and gates) | 0 | 0 |
+| Setup / hold slack, slow corner (ns) | at least 0 | 9.16 / 0.367 |
+| Setup / hold slack, fast corner (ns) | at least 0 | 9.61 / 0.095 |
+| Routing violations | 0 | 0 |
+
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each patch's first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| gain_rin_slip | the gain array's two input units drawn at half their width, so Rf/Rin is about 6 (layout script) | gain_1k on the extracted gain stage |
+| dac_unit_slip | the DAC's unit sinks lengthened to 80 um against the 40 um reference array | span_up |
+| sar_hold_short | one hold of the SAR one period short | sar_bench |
+| icb_cut_mic | the MIC wire to the follower's gates cut in the layout script | LVS of nitvox_icb |
+| gain_rf_unit_missing | the first Rf unit of the P side left out of the gain array | LVS of nitvox_gain |
+
+### Records outside CI
+
+Records that take too long for CI are make targets that write their results to doc/.
+
+| Target | Record | Result |
+|---|---|---|
+| `make sound` | the search with a 5 mV peak 1 kHz tone at the source, four cases at typical on transistors, drawn blocks extracted (Sound at the source during the search, sound.rst, commit 443687a) | 2.6, 13.2, 13.1 and 2.4 mV after trim, within the 25 mV limit |
+| `make startup` | power-up from zero supplies on transistors at fast_hot, drawn blocks extracted, beside the model (Power-up from zero supplies, startup.rst, commit 7703909, the same figures as at 193bbcd) | output within a tenth of an LSB 30.11 ms after supply-valid, model 29.75 ms |
+| `make calibration` | the search over 200 mismatch seeds a corner in the model (Calibration over mismatch seeds, calibration.rst) | worst 10.4, 11.9 and 10.3 mV after trim, made before the signal path was drawn |
+| `make dynamic-range` | the model's signal to noise and distortion from 1 uV to 0.2 V peak (Dynamic range, dynamic_range.rst) | 75.9, 78.9 and 67.7 dB, made before the signal path was drawn |
+| `make crossings` | each block's shortest bench at the corner crossings (design notes, Crossings outside CI) | every row met, made with the signal path as schematics |
+| `make plots`, `make model-plots` | the curves above: response, noise, search and power-up on transistors, dynamic range and calibration from the model | transistor curves at commit c73e5d2 with the drawn blocks extracted, the model's made before the signal path was drawn |
+| `make nodesets` | the fixtures' operating-point guesses (bench/nodeset_*.inc) | rerun after a change to a block, a layout or a fixture |
+
+### Run time
+
+The CI run named above took 39.2 minutes (2349 s) on 8 cores, over the 30 that CI aims at, and the one before it of the same decks (commit b56d320) 37.8 minutes (2267 s). The CI run of commit 9789139, with the same decks, also finished every whole-circuit run. The five drawn blocks' configurations ran side by side in about 3.5 minutes, and the models configuration's spec check took 2126 s. Each run's time from its deck's start to the end of its log was as follows.
+
+| Bench | Runs | Each (min) | Together (core-minutes) |
+|---|---|---|---|
+| trim | 24 | 6.6 to 8.4 | 190 |
+| main | 3 | 8.1 to 8.5 | 25 |
+| psrr | 27 | 0.4 to 1.5 | 23 |
+| model | 3 | 4.2 to 5.5 | 15 |
+| stab | 3 | 3.1 to 4.2 | 11 |
+| thd, idd, noise, span, ac | 13 | 0.2 to 1.7 | 8 |
+| sar_flow, sar_bench | 2 | 1.0 and a second | 1 |
+| all benches of signoff/nitvox.toml | | | 273 |
+
+The 27 whole-circuit transients (24 trim runs and three main runs) keep it that long. On 8 cores they take four rounds of 6.5 to 8.5 minutes, and 273 core-minutes are 34 minutes of 8 cores at best. Against the 2789 s of the CI run of commit 670bc07, the stab bench no longer falls to gmin stepping at slow_cold, the four trim_sound runs moved to `make sound`, and the drawn blocks' configurations run side by side. Two changes that would have cut a whole-circuit run by a fifth or more, guesses for the whole circuit's operating point and a looser truncation tolerance, each stopped one run with "timestep too small" near a clock edge and were taken back. The cause of those stops is now known (a Newton attempt in the SAR's standard cells diverges to NaN, and ngspice retries from it), but no mend is shown yet, so the decks stay as they ran. Fewer clock edges where only the clock tree switches would change the SAR's timing, an architecture change, and have not been tried. The design notes give the detail (CI time, the whole circuit's own guesses and the truncation tolerance) and the history of earlier CI runs and solver set-ups.
+
+### Release sign-off
+
+The release run (`signoff run --release`) was not repeated for the drawn signal path. The last one, `signoff run signoff/nitvox.toml --release -j 8` on commit "Whole-circuit fixture keeps ngspice's own operating-point start; guesses for the chain fixture only" (input block extracted, every other block schematic), ended with SIGNOFF PASS, as did `signoff run signoff/nitvox_icb.toml --release`.

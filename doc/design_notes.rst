@@ -1453,7 +1453,9 @@ switch, and a candidate is judged by the near misses that it leaves, the attempt
 iterate beyond -1 to 2 V, counted with the probe, not by one deck that finishes. Over the
 first 70 us of the da8fa9a main deck there were four: at the RST_N edge (25 us, -3.4 V), at
 the clock's falling edges at 40 and 60 us (-1.8 and -1.9 V), and at the strobe (3.9 V) that
-ended the run.
+ended the run. Every run in the table below had the probe loaded and ran with three to five
+others on the machine, and the near misses are those of the transient (the operating point's
+gmin stepping has one of its own in every run).
 
 .. list-table::
    :header-rows: 1
@@ -1493,7 +1495,7 @@ ended the run.
    * - typical trim run of commit 7703909 (nominal), whole run, tolerance 7
      - 497
      - 10,169 and 36,176
-     - 26
+     - 25
    * - the same, tolerance 3
      - 668
      - 15,307 and 50,729
@@ -1508,7 +1510,11 @@ offset after trim within 0.1 uV (2.5630 against 2.5628 mV) and took 34% longer. 
 whole-circuit fixture (``bench/top_fixture.inc``) therefore sets ``trtol=3``, and the other
 benches keep ngspice's 7.
 
-With ``trtol=3`` every recorded stopping deck finished, each run alone by hand:
+With ``trtol=3`` every recorded stopping deck finished, each run by hand, six at a time. The
+decks of the KLU commit 5958c69 were written by ``signoff sim`` of that commit with
+``trtol=3`` added to its solver options, and their stops are those recorded in the CI run of
+that commit, not rerun here. The equal-length redraw's deck was rerun without the change and
+stopped again.
 
 =====================================================  ======================  ==========================
 Deck                                                   Stopped before at       With trtol=3
@@ -1521,3 +1527,19 @@ trim, typical sample 7, equal-length redraw 5ec7e33    610.012 us (rerun)      c
 =====================================================  ======================  ==========================
 
 The trtol=20 deck is left out, because its stop came from the looser tolerance itself.
+
+The CI run of commit 85c11a4, the first with ``trtol=3`` in the whole-circuit fixture
+(``.ci/run`` in a fresh clone with an empty HOME), took 4445 s and ended with SIGNOFF PASS
+for all six configurations. All 27 whole-circuit runs finished, none with "timestep too
+small" or a transient operating point in its log. Every figure of the README's table was the
+same to its printed digits as in the CI run of commit a547f73: the worst offset after trim
+8.19, 8.27 and 6.11 mV, before trim 111.3, 113.5 and 106.9 mV, the search 605 us, the main
+runs' gain 20.55, 20.56 and 20.53 dB, and the rail current 0.651 mA. The earlier CI run kept
+no per-sample codes, so the codes were compared only through these figures and through the
+nominal typical trim run above (code 31 both ways). Two simulations of the corner crossings
+ran beside it for most of the run, and the trim runs took 12.9 to 17.5 minutes each against
+6.6 to 8.4 minutes in the run of commit a547f73. CI now takes about twice its 30 minutes, and
+the faster set-ups that the collapse blocked (guesses for the whole circuit's operating
+point, guesses that start the SAR's flops in their reset state, fewer rejected points) are the
+next step, each to be kept only if two sign-off runs in a row finish all 27 runs with the same
+codes.

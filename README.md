@@ -38,7 +38,7 @@ Tools used from the machine: Yosys with read_slang, Icarus Verilog, ngspice 45, 
 
 ## Results
 
-The figures are from the CI run of `.ci/run` in a fresh clone of commit a547f73 ("Power-up record, curve and figures from the sixteen-tau run ...") on 2026-12-26. It ran `signoff run` on all six configurations with 8 cores in 2349 s and ended with SIGNOFF PASS for each. The drawn blocks were extracted (capacitance only) and the SAR was synthesised standard cells.
+The figures are from the CI run of `.ci/run` in a fresh clone of commit 85c11a4 ("The step collapse at a strobe found and mended ...") on 2026-12-26. It ran `signoff run` on all six configurations with 8 cores in 4445 s and ended with SIGNOFF PASS for each, with every one of the 27 whole-circuit runs finished. The drawn blocks were extracted (capacitance only) and the SAR was synthesised standard cells. Every figure below is the same to its printed digits as in the CI run of commit a547f73, before the whole-circuit runs took a tighter truncation tolerance.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -63,6 +63,8 @@ The figures are from the CI run of `.ci/run` in a fresh clone of commit a547f73 
 | Model gain at 1 kHz against the chain on transistors (dB, model) | at most 0.3 | 0.0004 | 0.0005 | 0.0004 | model |
 
 Rows with mismatch show the worst of 8 fixed-seed samples, and rows over codes the worst of codes 0, 32 and 63. signoff reports the models configuration's rows as met on the schematic because the DAC, the comparator and the shifters are not drawn yet.
+
+CI takes longer than the 30 minutes it aims at. The 27 whole-circuit transients run four rounds on 8 cores, and each now takes about a third longer than before, because the whole-circuit decks use a truncation tolerance of 3 instead of ngspice's 7. With the default, a Newton attempt inside the SAR's standard cells could now and then diverge to NaN and stop a run with "timestep too small". The datasheet's run-time section has each bench's time, and the design notes have the cause and the evidence.
 
 ## Open items
 

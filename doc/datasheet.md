@@ -22,7 +22,7 @@ Nitvox reads out a 1 pF MEMS capacitive microphone by constant charge on IHP SG1
 
 Every row of the specification, with the worst value at each corner over its mismatch samples, trim codes and cases, and in brackets its margin to the limit in the row's unit. The table is written by `make datasheet-table` (scripts/datasheet_table.py) from the values of the sign-off run named below, and pasted here. From: E is a simulation of the whole channel with nitvox_icb and the four signal-path blocks extracted from their layouts (capacitance only), the DAC, the comparator and the shifters as schematics with estimated wiring, and the SAR as synthesised standard cells; X is one drawn block's own configuration, the block extracted in the chain with the other blocks as schematics; M is the model against E; L is logic simulation of the SAR's RTL and synthesised netlist in Icarus; R is the SAR routed by the kit's OpenROAD flow.
 
-The run is the CI run of `.ci/run` in a fresh clone of commit a547f73 ("Power-up record, curve and figures from the sixteen-tau run ...") on 2026-12-26 (2349 s; `signoff run` of all six configurations with 8 cores, fixed mismatch seeds 1 to 8 where a row asks for samples, SIGNOFF PASS for all). Every value is the same to its printed digits as in the CI runs of commits b56d320 and 670bc07, which had the same decks. The model's records, the calibration spread and the plots further down were made before the signal path was drawn, as each says.
+The run is the CI run of `.ci/run` in a fresh clone of commit 85c11a4 ("The step collapse at a strobe found and mended ...") on 2026-12-26 (4445 s; `signoff run` of all six configurations with 8 cores, fixed mismatch seeds 1 to 8 where a row asks for samples, SIGNOFF PASS for all, every whole-circuit run finished). Every value is the same to its printed digits as in the CI run of commit a547f73 (2349 s), whose whole-circuit decks used ngspice's default truncation tolerance, and as in the CI runs of commits b56d320 and 670bc07. The model's records, the calibration spread and the plots further down were made before the signal path was drawn, as each says.
 
 | Row | Limit | Unit | typical (margin) | slow_cold (margin) | fast_hot (margin) | From |
 |---|---|---|---|---|---|---|
@@ -219,20 +219,19 @@ Records that take too long for CI are make targets that write their results to d
 
 ### Run time
 
-The CI run named above took 39.2 minutes (2349 s) on 8 cores, over the 30 that CI aims at, and the one before it of the same decks (commit b56d320) 37.8 minutes (2267 s). The CI run of commit 9789139, with the same decks, also finished every whole-circuit run. The five drawn blocks' configurations ran side by side in about 3.5 minutes, and the models configuration's spec check took 2126 s. Each run's time from its deck's start to the end of its log was as follows.
+The CI run named above took 74 minutes (4445 s) on 8 cores, against the 30 that CI aims at. Two simulations of the corner crossings ran on the machine beside it for most of that time, so its runs were slower than they are alone. The five drawn blocks' configurations ran side by side in under 4 minutes, and the models configuration's spec check took 4144 s. Each run's time from its deck's start to the end of its log was as follows.
 
 | Bench | Runs | Each (min) | Together (core-minutes) |
 |---|---|---|---|
-| trim | 24 | 6.6 to 8.4 | 190 |
-| main | 3 | 8.1 to 8.5 | 25 |
-| psrr | 27 | 0.4 to 1.5 | 23 |
-| model | 3 | 4.2 to 5.5 | 15 |
-| stab | 3 | 3.1 to 4.2 | 11 |
-| thd, idd, noise, span, ac | 13 | 0.2 to 1.7 | 8 |
-| sar_flow, sar_bench | 2 | 1.0 and a second | 1 |
-| all benches of signoff/nitvox.toml | | | 273 |
+| trim | 24 | 12.9 to 17.5 | 391 |
+| main | 3 | 14.0 to 14.3 | 42 |
+| psrr | 27 | 0.8 to 2.6 | 42 |
+| stab | 3 | 4.2 to 5.5 | 15 |
+| thd, idd, noise, span, ac | 13 | 0.5 to 3.1 | 14 |
 
-The 27 whole-circuit transients (24 trim runs and three main runs) keep it that long. On 8 cores they take four rounds of 6.5 to 8.5 minutes, and 273 core-minutes are 34 minutes of 8 cores at best. Against the 2789 s of the CI run of commit 670bc07, the stab bench no longer falls to gmin stepping at slow_cold, the four trim_sound runs moved to `make sound`, and the drawn blocks' configurations run side by side. Two changes that would have cut a whole-circuit run by a fifth or more, guesses for the whole circuit's operating point and a looser truncation tolerance, each stopped one run with "timestep too small" near a clock edge and were taken back. The cause of those stops is now known (a Newton attempt in the SAR's standard cells diverges to NaN, and ngspice retries from it), but no mend is shown yet, so the decks stay as they ran. Fewer clock edges where only the clock tree switches would change the SAR's timing, an architecture change, and have not been tried. The design notes give the detail (CI time, the whole circuit's own guesses and the truncation tolerance) and the history of earlier CI runs and solver set-ups.
+The model, SAR bench and SAR flow runs were not timed in this run. In the CI run of commit a547f73 they took 15, under 1 and 1 core-minutes, the trim runs 6.6 to 8.4 minutes each and all benches 273 core-minutes (2349 s in all).
+
+The whole-circuit transients keep CI long. They take four rounds on 8 cores, and since the collapse at a strobe was mended each takes a third longer (a typical trim run 668 s against 497 s, run with three others on the machine), because the whole-circuit fixture sets a truncation tolerance of 3. With ngspice's 7, a Newton attempt in the SAR's standard cells could push an internal node volts past the rails, the kit's PSP103 model has no voltage limiting to stop it, the attempt ended in NaN, and ngspice retried from the NaN solution until "timestep too small". With 3 no such iterate was left over a whole typical trim run (25 with 7), and every recorded stopping deck finished. The faster set-ups that the collapse blocked (guesses for the whole circuit's operating point, about a fifth of a run, and guesses that start the SAR's flops in their reset state) have not been retried yet. The design notes give the detail (the step collapse at a strobe found, and CI time) and the history of earlier CI runs.
 
 ### Release sign-off
 

@@ -1543,3 +1543,23 @@ the faster set-ups that the collapse blocked (guesses for the whole circuit's op
 point, guesses that start the SAR's flops in their reset state, fewer rejected points) are the
 next step, each to be kept only if two sign-off runs in a row finish all 27 runs with the same
 codes.
+
+One faster set-up was measured on those decks, guesses for the SAR's nodes in their reset
+state (the 395 SAR nodes of the CI run's operating points at sample 1 of each corner, taken
+only at their own corner, beside the chain's guesses). The trim run of sample 1 was run four
+at a time with ``rusage all``:
+
+===========  ====================  ===================================  =======================
+Corner       Set-up                Operating point, transient (iter.)   Run, code, after trim
+===========  ====================  ===================================  =======================
+typical      chain's guesses       3,154 and 53,524                     746 s, 27, 8.1898 mV
+typical      and the SAR's         74 and 53,415                        668 s, 27, 8.1893 mV
+slow_cold    chain's guesses       4,043 and 52,709                     759 s, 27, 1.4365 mV
+slow_cold    and the SAR's         3,817 and 52,894                     822 s, 27, 0.8766 mV
+===========  ====================  ===================================  =======================
+
+At typical the operating point converged directly and the run was 10% shorter. At slow_cold
+the direct solve still gave up and gmin stepping took as long as before, and the output before
+and after trim moved by 0.56 mV, within the operating point's tolerance at MIC's 1.2 TOhm
+node. The set-up is not kept: it saves nothing at slow_cold, and it has not had the two
+sign-off runs that a change to the whole-circuit decks needs.

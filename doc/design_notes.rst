@@ -674,37 +674,19 @@ at a time::
     signoff sim bench/crossings/crossings.toml comp_shift -j 2 --out build/crossings/skewed \
       --corner typical,sf_wide_cold,sf_wide_hot,sf_narrow_cold,sf_narrow_hot,fs_wide_cold,fs_wide_hot,fs_narrow_cold,fs_narrow_hot
 
-The whole target first took 882 s on two cores (1718 s of CPU), at a commit whose
-configuration still set second-order gear. The analog chain's crossings (the first two
-commands) were run again on the final tree, with backward Euler, the S2D's feedforward
-capacitors, the VREF pin capacitance, the thd bench's settled start and the stab bench's
-double injection, with six runs at a time (about 9 minutes). The chain table below is from
-that run. The strobe path's table is from the first run, because none of its cells or its
-bench changed. Every figure comes from the nominal circuit (no mismatch), with nitvox_icb
-extracted for capacitance and the other blocks as schematics.
-
-====================  ===  =============  =====  ======  =========
-Crossing              MOS  res, cap, hbt  VDD    VDDL    Temp
-====================  ===  =============  =====  ======  =========
-slow_cold             ss   wcs            3.0 V  1.08 V  0 C
-fast_hot at 3.0 V     ff   bcs            3.0 V  1.32 V  70 C
-slow_hot              ss   wcs            3.0 V  1.08 V  70 C
-ff_wcs_hot            ff   wcs            3.6 V  1.32 V  70 C
-ff_wcs_cold           ff   wcs            3.6 V  1.32 V  0 C
-ss_bcs_cold           ss   bcs            3.0 V  1.08 V  0 C
-ss_bcs_hot            ss   bcs            3.0 V  1.08 V  70 C
-sf_wide_cold, _hot    sf   typ            3.6 V  1.08 V  0 C, 70 C
-sf_narrow_cold, _hot  sf   typ            3.0 V  1.32 V  0 C, 70 C
-fs_wide_cold, _hot    fs   typ            3.6 V  1.08 V  0 C, 70 C
-fs_narrow_cold, _hot  fs   typ            3.0 V  1.32 V  0 C, 70 C
-====================  ===  =============  =====  ======  =========
-
-fast_hot at 3.0 V is the locked fast_hot corner with ``--at vdd=3.0``. The deck's header then
-sets ``.param vdd=3.0`` in place of the corner's 3.6 V, and the comparator bench reads 3.0 V on
-the supply node (``qn_start_v``). The passive crossings start from fast_hot and slow_cold with
-the passives swapped, and each also runs at the other temperature. In the kit, mos_sf is the
-slow NMOS with the fast PMOS (its dphibo lies between mos_ss and mos_tt for the NMOS, and
-between mos_tt and mos_ff for the PMOS).
+The tables below were made again on 2026-12-26 with the drawn blocks extracted for
+capacitance (the input block and the four signal-path blocks), the DAC, the comparator and the
+shifters as schematics, and the operating-point guesses taken only by a run at their own
+corner. ``make crossings`` (two runs at a time) and, where a run needed it again, the same
+benches one corner at a time, took about three hours on a machine busy with other runs. Every
+figure comes from the nominal circuit (no mismatch). A crossing that is not one of the three
+locked corners gets no guess and solves from ngspice's own start, so most of their operating
+points went through gmin stepping; none fell to a transient operating point, and none stopped
+with "timestep too small". The stab bench's sixteen operating points made it the slow one:
+slow_cold with VDD at 3.6 V, the case that had taken fast_hot's guesses and run past its
+limit, now took 26 minutes and gave 75, 72, 65, 72 and 90 deg. At ff_wcs_cold it ran past 30
+minutes in the first attempt and took 47 minutes when run again with one other run, so the
+stab bench at a crossing is a record for ``make crossings``, far beyond what CI could hold.
 
 Analog chain
 ~~~~~~~~~~~~
@@ -720,25 +702,25 @@ Figure                       Limit          slow_cold           fast_hot at 3.0 
 ===========================  =============  ==================  ==================  ==================  ==================  ==================  ==================  ==================
 Gain at 1 kHz (dB)           18.5 to 21.5   20.56               20.54               20.55               20.54               20.56               20.56               20.55
 f_L (Hz)                     at most 60     0.116               43.1                6.04                43.6                1.48                0.114               5.96
-f_H (kHz, stretch)           8 to 16        9.66                14.2                9.54                9.55                9.66                14.4                14.2
+f_H (kHz, stretch)           8 to 16        9.60                14.1                9.49                9.49                9.60                14.3                14.1
 r_DS (GOhm)                  at least 2.2   1230                3.28                23.5                3.24                96.3                1250                23.8
 Cp2 (fF)                     at most 100    25.6                27.5                26.8                27.4                26.1                25.7                26.8
 k                            at least 0.83  0.888               0.887               0.887               0.887               0.888               0.888               0.887
-f_L formula (%)              at most 10     0.58                0.32                0.54                0.23                0.62                0.48                0.58
-Noise, worst code (uV/rtHz)  at most 0.8    0.191               0.401               0.257               0.409               0.196               0.181               0.247
-THD (%)                      at most 0.1    0.000088            0.0034              0.0014              0.0034              0.00082             0.000095            0.0014
-Span up / down (V)           at least 0.4   0.535 / 0.553       0.444 / 0.458       0.542 / 0.560       0.543 / 0.560       0.536 / 0.554       0.439 / 0.453       0.444 / 0.458
-Phase margins (deg)          at least 45    75, 70, 64, 73, 89  70, 62, 58, 66, 81  74, 68, 63, 72, 87  74, 69, 63, 72, 88  75, 71, 65, 73, 90  71, 62, 59, 67, 82  70, 61, 58, 67, 81
+f_L formula (%)              at most 10     0.57                0.32                0.54                0.22                0.61                0.47                0.58
+Noise, worst code (uV/rtHz)  at most 0.8    0.191               0.401               0.256               0.409               0.196               0.180               0.247
+THD (%)                      at most 0.1    0.000086            0.0034              0.0014              0.0034              0.00082             0.000094            0.0014
+Span up / down (V)           at least 0.4   0.536 / 0.553       0.444 / 0.458       0.542 / 0.560       0.543 / 0.560       0.536 / 0.554       0.439 / 0.453       0.444 / 0.458
+Phase margins (deg)          at least 45    75, 72, 65, 71, 90  71, 63, 59, 65, 82  75, 69, 64, 71, 87  75, 70, 64, 70, 88  76, 73, 66, 71, 90  71, 64, 60, 66, 83  71, 63, 59, 65, 82
 ===========================  =============  ==================  ==================  ==================  ==================  ==================  ==================  ==================
 
 The closest figures are the trim span of 0.439 V at ss_bcs_cold against the 0.4 V floor, the
-noise of 0.409 uV/rtHz at ff_wcs_hot, and 58 deg in the S2D at fast_hot with 3.0 V and at
+noise of 0.409 uV/rtHz at ff_wcs_hot, and 59 deg in the S2D at fast_hot with 3.0 V and at
 ss_bcs_hot. The phase margins are those of the follower, the VCM buffer, the S2D, the gain
 stage and the filter buffers, each the lowest of its loops, by voltage and current injection.
 With fast MOS and slow passives, hot is the harsher temperature for f_L, r_DS, noise and THD.
 With slow MOS and fast passives, cold is harsher for the span and hot for the margins. The
 supply barely matters here: fast_hot at 3.0 V gives the figures of the CI run at 3.6 V to
-three digits (noise 0.401, span 0.444 / 0.459 V, margins within 0.2 deg). In the first run,
+three digits (noise 0.401, span 0.444 / 0.458 V, margins within 0.1 deg). In the first run,
 with the old thd deck, the hot crossings read 0.067 to 0.069% THD, which was the high-pass's
 start-up and not distortion.
 
@@ -753,38 +735,39 @@ bench-level ``.ic`` starts the latch with Q low, so the first strobe must flip i
 prints ``q_start_v = 0``, and reversing the ``.ic`` at typical started it high instead. Delays
 run from 50% of the input's supply to 50% of the output's. The trip point comes from a DC sweep
 of a second nitvox_lsup, up and then down, since the latch has some hysteresis. No row judges
-this bench, so the table is its record.
+this bench, so the table is its record. The q_start column is the latch's state at the start,
+and the idle columns the currents drawn with the strobe low.
 
-=================  ===============  =====================  =====================  =====================  ===============  =======================  ===========  ======================
-Crossing           Decisions + / -  lsup rise / fall (ns)  Comparator + / - (ns)  lsdn rise / fall (ns)  Path + / - (ns)  lsup trip up / down (V)  Trip / VDDL  lsdn over / under (mV)
-=================  ===============  =====================  =====================  =====================  ===============  =======================  ===========  ======================
-typical            right / right    1.43 / 4.44            9.8 / 7.9              1.97 / 0.16            13.1 / 9.6       0.600 / 0.592            0.50 / 0.49  18 / 25
-slow_cold          right / right    2.19 / 5.72            11.5 / 8.8             3.90 / 0.19            17.4 / 11.4      0.632 / 0.539            0.59 / 0.50  13 / 23
-fast_hot at 3.0 V  right / right    0.78 / 4.08            12.4 / 9.5             1.32 / 0.19            14.4 / 10.6      0.589 / 0.589            0.45 / 0.45  16 / 21
-slow_hot           right / right    2.11 / 6.16            18.3 / 10.8            3.51 / 0.22            23.7 / 13.3      0.589 / 0.553            0.54 / 0.51  15 / 24
-ff_wcs_hot         right / right    0.79 / 3.59            9.3 / 8.1              1.31 / 0.15            11.3 / 9.1       0.612 / 0.612            0.46 / 0.46  17 / 27
-ff_wcs_cold        right / right    0.85 / 3.28            7.3 / 6.5              1.21 / 0.13            9.2 / 7.6        0.626 / 0.624            0.47 / 0.47  18 / 25
-ss_bcs_cold        right / right    2.19 / 5.72            11.5 / 8.8             3.90 / 0.19            17.4 / 11.4      0.632 / 0.539            0.59 / 0.50  13 / 23
-ss_bcs_hot         right / right    2.11 / 6.16            18.3 / 10.8            3.51 / 0.22            23.7 / 13.3      0.589 / 0.553            0.54 / 0.51  15 / 24
-sf_wide_cold       right / right    1.99 / 4.47            7.8 / 6.8              2.30 / 0.14            12.0 / 9.1       0.589 / 0.567            0.54 / 0.52  15 / 28
-sf_wide_hot        right / right    1.91 / 4.75            10.5 / 8.5             2.24 / 0.16            14.5 / 10.7      0.587 / 0.578            0.54 / 0.53  17 / 28
-sf_narrow_cold     right / right    1.26 / 4.07            9.8 / 8.1              1.36 / 0.19            12.3 / 9.7       0.678 / 0.673            0.51 / 0.51  14 / 21
-sf_narrow_hot      right / right    1.21 / 4.53            14.4 / 10.0            1.45 / 0.23            16.9 / 11.6      0.684 / 0.683            0.52 / 0.52  20 / 21
-fs_wide_cold       right / right    1.68 / 4.72            8.2 / 6.8              3.31 / 0.12            13.1 / 8.8       0.553 / 0.499            0.51 / 0.46  14 / 29
-fs_wide_hot        right / right    1.60 / 4.99            12.7 / 8.4             3.07 / 0.15            17.2 / 10.4      0.520 / 0.510            0.48 / 0.47  13 / 29
-fs_narrow_cold     right / right    1.02 / 4.32            10.7 / 8.3             1.76 / 0.17            13.3 / 9.7       0.611 / 0.606            0.46 / 0.46  15 / 21
-fs_narrow_hot      right / right    0.97 / 4.77            17.1 / 10.2            1.83 / 0.20            19.7 / 11.5      0.615 / 0.615            0.47 / 0.47  18 / 22
-=================  ===============  =====================  =====================  =====================  ===============  =======================  ===========  ======================
+=================  ===============  =====================  =====================  =====================  ===============  =======================  ===========  ======================  =======  ===========  ============
+Crossing           Decisions + / -  lsup rise / fall (ns)  Comparator + / - (ns)  lsdn rise / fall (ns)  Path + / - (ns)  lsup trip up / down (V)  Trip / VDDL  lsdn over / under (mV)  q_start  idle VDD nA  idle VDDL nA
+=================  ===============  =====================  =====================  =====================  ===============  =======================  ===========  ======================  =======  ===========  ============
+typical            right / right    1.42 / 4.46            9.9 / 8.0              1.97 / 0.16            13.1 / 9.7       0.600 / 0.592            0.50 / 0.49  17 / 26                 0        0.06         0.06
+slow_cold          right / right    2.18 / 5.76            11.6 / 9.0             3.90 / 0.18            17.5 / 11.5      0.632 / 0.539            0.59 / 0.50  15 / 24                 0        0.06         0.01
+fast_hot at 3.0 V  right / right    0.77 / 4.12            12.6 / 9.6             1.32 / 0.18            14.5 / 10.7      0.589 / 0.589            0.45 / 0.45  17 / 22                 0        0.28         1.08
+slow_hot           right / right    2.10 / 6.21            18.5 / 10.9            3.51 / 0.21            23.9 / 13.4      0.589 / 0.553            0.54 / 0.51  15 / 23                 0        0.08         0.02
+ff_wcs_hot         right / right    0.79 / 3.61            9.4 / 8.1              1.31 / 0.14            11.3 / 9.2       0.612 / 0.612            0.46 / 0.46  17 / 27                 0        0.37         1.08
+ff_wcs_cold        right / right    0.85 / 3.29            7.3 / 6.5              1.22 / 0.12            9.3 / 7.6        0.626 / 0.624            0.47 / 0.47  18 / 28                 0        0.07         0.23
+ss_bcs_cold        right / right    2.18 / 5.76            11.6 / 9.0             3.90 / 0.18            17.5 / 11.5      0.632 / 0.539            0.59 / 0.50  15 / 24                 0        0.06         0.01
+ss_bcs_hot         right / right    2.10 / 6.21            18.5 / 10.9            3.51 / 0.21            23.9 / 13.4      0.589 / 0.553            0.54 / 0.51  15 / 23                 0        0.08         0.02
+sf_wide_cold       right / right    1.99 / 4.49            7.9 / 6.9              2.30 / 0.13            12.0 / 9.1       0.589 / 0.567            0.54 / 0.52  18 / 29                 0        0.06         0.02
+sf_wide_hot        right / right    1.90 / 4.78            10.6 / 8.6             2.24 / 0.16            14.6 / 10.8      0.587 / 0.578            0.54 / 0.53  18 / 28                 0        0.12         0.07
+sf_narrow_cold     right / right    1.26 / 4.09            9.9 / 8.2              1.36 / 0.18            12.4 / 9.8       0.678 / 0.673            0.51 / 0.51  19 / 22                 0        0.05         0.06
+sf_narrow_hot      right / right    1.20 / 4.58            14.6 / 10.1            1.44 / 0.22            17.1 / 11.7      0.684 / 0.683            0.52 / 0.52  20 / 21                 0        0.11         0.12
+fs_wide_cold       right / right    1.68 / 4.74            8.3 / 6.9              3.32 / 0.12            13.1 / 8.8       0.553 / 0.499            0.51 / 0.46  14 / 29                 0        0.05         0.03
+fs_wide_hot        right / right    1.59 / 5.02            12.8 / 8.5             3.07 / 0.14            17.3 / 10.4      0.520 / 0.510            0.48 / 0.47  15 / 29                 0        0.17         0.33
+fs_narrow_cold     right / right    1.02 / 4.34            10.8 / 8.4             1.76 / 0.17            13.4 / 9.8       0.611 / 0.606            0.46 / 0.46  19 / 22                 0        0.06         0.09
+fs_narrow_hot      right / right    0.96 / 4.82            17.3 / 10.3            1.83 / 0.20            19.9 / 11.7      0.615 / 0.615            0.47 / 0.47  17 / 22                 0        0.15         0.45
+=================  ===============  =====================  =====================  =====================  ===============  =======================  ===========  ======================  =======  ===========  ============
 
 The comparator decided right for both signs at all 16 corners. The longest path from the strobe
-to the decision is 23.7 ns (slow_hot), far inside the 10 us half period of the 50 kHz clock.
+to the decision is 23.9 ns (slow_hot), far inside the 10 us half period of the 50 kHz clock.
 The up-shifter's slow edge is the falling one (3.3 to 6.2 ns, slowest at slow_hot), where nodeb
 rises through the 0.3/2 um cross-coupled PMOS alone. That edge only ends the strobe. The weak
-pull-down case (sf_wide_cold) rises in 1.99 ns, faster than slow_cold (2.19 ns). The trip point
+pull-down case (sf_wide_cold) rises in 1.99 ns, faster than slow_cold (2.18 ns). The trip point
 stays between 0.45 and 0.59 of VDDL, with up to 93 mV of hysteresis at slow_cold. The
 down-shifter rises in up to 3.9 ns from qn at VDD/2, because its PMOS on VDDL conducts only
 once qn is below about VDDL minus a threshold. Its falling delay is under 0.25 ns, because the
-NMOS turns on before qn reaches VDD/2. It overshoots by 13 to 20 mV above VDDL and 21 to 30 mV
+NMOS turns on before qn reaches VDD/2. It overshoots by 14 to 20 mV above VDDL and 21 to 29 mV
 below VSS. With the strobe low, the three cells draw at most 0.37 nA from VDD and 1.08 nA from
 VDDL. The ss_bcs rows equal the slow rows because this bench holds no kit passive.
 

@@ -213,7 +213,7 @@ Records that take too long for CI are make targets that write their results to d
 | `make startup` | power-up from zero supplies on transistors at fast_hot, drawn blocks extracted, beside the model (Power-up from zero supplies, startup.rst, commit 7703909, the same figures as at 193bbcd) | output within a tenth of an LSB 30.11 ms after supply-valid, model 29.75 ms |
 | `make calibration` | the search over 200 mismatch seeds a corner in the model (Calibration over mismatch seeds, calibration.rst) | worst 10.4, 11.9 and 10.3 mV after trim, made before the signal path was drawn |
 | `make dynamic-range` | the model's signal to noise and distortion from 1 uV to 0.2 V peak (Dynamic range, dynamic_range.rst) | 75.9, 78.9 and 67.7 dB, made before the signal path was drawn |
-| `make crossings` | each block's shortest bench at the corner crossings (design notes, Crossings outside CI) | every row met, made with the signal path as schematics |
+| `make crossings` | each block's shortest bench at the corner crossings (design notes, Crossings outside CI) | every row met at every crossing, on 2026-12-26 with the drawn blocks extracted (schematic DAC, comparator and shifters) |
 | `make plots`, `make model-plots` | the curves above: response, noise, search and power-up on transistors, dynamic range and calibration from the model | transistor curves at commit c73e5d2 with the drawn blocks extracted, the model's made before the signal path was drawn |
 | `make nodesets` | the fixtures' operating-point guesses (bench/nodeset_*.inc) | rerun after a change to a block, a layout or a fixture |
 

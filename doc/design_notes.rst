@@ -674,19 +674,27 @@ at a time::
     signoff sim bench/crossings/crossings.toml comp_shift -j 2 --out build/crossings/skewed \
       --corner typical,sf_wide_cold,sf_wide_hot,sf_narrow_cold,sf_narrow_hot,fs_wide_cold,fs_wide_hot,fs_narrow_cold,fs_narrow_hot
 
-The tables below were made again on 2026-12-26 with the drawn blocks extracted for
-capacitance (the input block and the four signal-path blocks), the DAC, the comparator and the
-shifters as schematics, and the operating-point guesses taken only by a run at their own
-corner. ``make crossings`` (two runs at a time) and, where a run needed it again, the same
-benches one corner at a time, took about three hours on a machine busy with other runs. Every
-figure comes from the nominal circuit (no mismatch). A crossing that is not one of the three
-locked corners gets no guess and solves from ngspice's own start, so most of their operating
-points went through gmin stepping; none fell to a transient operating point, and none stopped
-with "timestep too small". The stab bench's sixteen operating points made it the slow one:
-slow_cold with VDD at 3.6 V, the case that had taken fast_hot's guesses and run past its
-limit, now took 26 minutes and gave 75, 72, 65, 72 and 90 deg. At ff_wcs_cold it ran past 30
-minutes in the first attempt and took 47 minutes when run again with one other run, so the
-stab bench at a crossing is a record for ``make crossings``, far beyond what CI could hold.
+The starting guesses of ``make nodesets`` are taken only by a run at one of the three locked
+corners, which a deck recognises by the kit's corner parameters, vdd and vddl. Every other
+crossing solves its operating points from ngspice's own start, by dynamic gmin stepping, which
+takes 1.2 to 3 minutes a solve for the chain (the longest at ff_wcs_cold). At fast_hot with
+3.0 V, code 63 of the span and noise benches needed source stepping after both gmin methods
+failed. The stab bench solves 16 operating points, so ``crossings.toml`` sets
+``patience = 6``. ngspice's parameters cannot see the temperature, so slow_hot takes
+slow_cold's guesses, and its operating points converged on the direct Newton solve. No log
+holds "Transient op" or "Timestep too small", and the target now fails if one does.
+
+The tables below are from a run on 2026-12-26 of the files of commit 436084f, with
+nitvox_icb, nitvox_bias, nitvox_s2d, nitvox_gain and nitvox_lpf extracted for capacitance and
+the other blocks as schematics (the whole-circuit fixture's truncation tolerance does not
+reach these benches). Every figure comes from the nominal circuit (no mismatch). The first
+command was stopped after 53 minutes, so the stab bench at ff_wcs_cold, ss_bcs_cold and
+ss_bcs_hot and comp_shift at its six corners were run with the same command limited to them.
+The stab bench at slow_cold with VDD at 3.6 V, the case that had taken fast_hot's guesses and
+run past its limit, took 26 minutes and gave 75, 72, 65, 72 and 90 deg. At ff_wcs_cold it ran
+past 30 minutes in the first attempt and took 46 minutes with the longer patience. The runs
+took about 270 core-minutes on a machine shared with other work, so the stab bench at a
+crossing is a record for ``make crossings`` and far beyond what CI could hold.
 
 Analog chain
 ~~~~~~~~~~~~
@@ -715,8 +723,11 @@ Phase margins (deg)          at least 45    75, 72, 65, 71, 90  71, 63, 59, 65, 
 
 The closest figures are the trim span of 0.439 V at ss_bcs_cold against the 0.4 V floor, the
 noise of 0.409 uV/rtHz at ff_wcs_hot, and 59 deg in the S2D at fast_hot with 3.0 V and at
-ss_bcs_hot. The phase margins are those of the follower, the VCM buffer, the S2D, the gain
-stage and the filter buffers, each the lowest of its loops, by voltage and current injection.
+ss_bcs_hot. With every drawn block extracted, the margins moved by at most 2 deg from the run
+with nitvox_icb alone (the VCM buffer up by 1 to 2 deg, the gain stage down by 1 to 2 deg), and
+f_H fell by 0.5 to 1%. The phase margins are those of the follower, the VCM buffer, the S2D,
+the gain stage and the filter buffers, each the lowest of its loops, by voltage and current
+injection.
 With fast MOS and slow passives, hot is the harsher temperature for f_L, r_DS, noise and THD.
 With slow MOS and fast passives, cold is harsher for the span and hot for the margins. The
 supply barely matters here: fast_hot at 3.0 V gives the figures of the CI run at 3.6 V to

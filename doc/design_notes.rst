@@ -1536,7 +1536,9 @@ ran beside it for most of the run, and the trim runs took 12.9 to 17.5 minutes e
 the faster set-ups that the collapse blocked (guesses for the whole circuit's operating
 point, guesses that start the SAR's flops in their reset state, fewer rejected points) are the
 next step, each to be kept only if two sign-off runs in a row finish all 27 runs with the same
-codes.
+codes. A second CI run, of commit 325a8d9 with the same decks and nothing else on the machine,
+took 3763 s, ended with SIGNOFF PASS for all six configurations, finished all 27 runs and gave
+every value of the first run to all its digits; its trim runs took 10.7 to 14.4 minutes.
 
 One faster set-up was measured on those decks, guesses for the SAR's nodes in their reset
 state (the 395 SAR nodes of the CI run's operating points at sample 1 of each corner, taken

@@ -38,7 +38,7 @@ Tools used from the machine: Yosys with read_slang, Icarus Verilog, ngspice 45, 
 
 ## Results
 
-The figures are from the CI run of `.ci/run` in a fresh clone of commit 85c11a4 ("The step collapse at a strobe found and mended ...") on 2026-12-26. It ran `signoff run` on all six configurations with 8 cores in 4445 s and ended with SIGNOFF PASS for each, with every one of the 27 whole-circuit runs finished. The drawn blocks were extracted (capacitance only) and the SAR was synthesised standard cells. Every figure below is the same to its printed digits as in the CI run of commit a547f73, before the whole-circuit runs took a tighter truncation tolerance.
+The figures are from the CI run of `.ci/run` in a fresh clone of commit 85c11a4 ("The step collapse at a strobe found and mended ...") on 2026-12-26. It ran `signoff run` on all six configurations with 8 cores in 4445 s, with other simulations on the machine, and ended with SIGNOFF PASS for each, with every one of the 27 whole-circuit runs finished. A second CI run of the same decks (commit 325a8d9) took 3763 s alone and gave the same values. The drawn blocks were extracted (capacitance only) and the SAR was synthesised standard cells. Every figure below is the same to its printed digits as in the CI run of commit a547f73, before the whole-circuit runs took a tighter truncation tolerance.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|

@@ -1505,6 +1505,8 @@ whole-circuit fixture (``bench/top_fixture.inc``) therefore sets ``trtol=3``, an
 benches keep ngspice's 7.
 
 With ``trtol=3`` every recorded stopping deck finished, each run by hand, six at a time. The
+decks of da8fa9a and 5ec7e33 simulate the drawn blocks extracted; those of 5958c69 have only
+nitvox_icb extracted and the other blocks as schematics. The
 decks of the KLU commit 5958c69 were written by ``signoff sim`` of that commit with
 ``trtol=3`` added to its solver options, and their stops are those recorded in the CI run of
 that commit, not rerun here. The equal-length redraw's deck was rerun without the change and

@@ -231,7 +231,7 @@ The CI run named above took 74 minutes (4445 s) on 8 cores, against the 30 that 
 
 A second CI run, of commit 325a8d9 with the same decks and nothing else on the machine, took 63 minutes (3763 s), with the trim runs at 10.7 to 14.4 minutes (321 core-minutes) and the main runs at 13.5 to 14.1, and gave every value of the first to all its digits. The model, SAR bench and SAR flow runs were not timed in these runs. In the CI run of commit a547f73 they took 15, under 1 and 1 core-minutes, the trim runs 6.6 to 8.4 minutes each and all benches 273 core-minutes (2349 s in all).
 
-The whole-circuit transients keep CI long. They take four rounds on 8 cores, and since the collapse at a strobe was mended each takes a third longer (a typical trim run 668 s against 497 s, run with three others on the machine), because the whole-circuit fixture sets a truncation tolerance of 3. With ngspice's 7, a Newton attempt in the SAR's standard cells could push an internal node volts past the rails, the kit's PSP103 model has no voltage limiting to stop it, the attempt ended in NaN, and ngspice retried from the NaN solution until "timestep too small". With 3 no such iterate was left over a whole typical trim run (25 with 7), and every recorded stopping deck finished. The faster set-ups that the collapse blocked (guesses for the whole circuit's operating point, about a fifth of a run, and guesses that start the SAR's flops in their reset state) have not been retried yet. The design notes give the detail (the step collapse at a strobe found, and CI time) and the history of earlier CI runs.
+The whole-circuit transients keep CI long. They take four rounds on 8 cores, and since the collapse at a strobe was mended each takes a third longer (the nominal typical trim run of commit 7703909, drawn blocks extracted and the DAC, comparator, shifters as schematics, 668 s against 497 s, run with three others on the machine), because the whole-circuit fixture sets a truncation tolerance of 3. With ngspice's 7, a Newton attempt in the SAR's standard cells could push an internal node volts past the rails, the kit's PSP103 model has no voltage limiting to stop it, the attempt ended in NaN, and ngspice retried from the NaN solution until "timestep too small". With 3 no such iterate was left over a whole typical trim run (25 with 7), and every recorded stopping deck finished. The faster set-ups that the collapse blocked (guesses for the whole circuit's operating point, about a fifth of a run, and guesses that start the SAR's flops in their reset state) have not been retried yet. The design notes give the detail (the step collapse at a strobe found, and CI time) and the history of earlier CI runs.
 
 ### Release sign-off
 

@@ -469,7 +469,8 @@ Review of the SAR's gate view and of the trim and strobe layout plan
 
 A further review read the plan for running the SAR as its gate netlist in Icarus inside
 ngspice (d_cosim) and the plan for drawing the DAC, the comparator and the shifters. Row H1
-came from the fourth review of the whole project.
+came from the fourth review of the whole project, and row H2 from a run of the kit's n-well
+diode on the divider's taps.
 
 .. list-table::
    :header-rows: 1
@@ -528,3 +529,9 @@ came from the fourth review of the whole project.
        that corner's guesses.
      - the crossing runs of ``make crossings`` with the drawn blocks extracted (design notes,
        crossings outside CI); ``tests/test_nodeset.py``
+   * - H2
+     - The offset figures and start-up leave out the divider taps' n-well leakage, which
+       at 70 C moves MIC and the untrimmed offset.
+     - medium
+     - The datasheet says the trim holds at the temperature of the search.
+     - datasheet, start-up; ``well_diodes`` pending

@@ -70,7 +70,7 @@ The run is the CI run of `.ci/run` in a fresh clone of commit 85c11a4 ("The step
 | Area of the drawn bias and VCM reference (reported) (bias_area, stretch) | reported | um2 | 2.54e+04 |  |  | X |
 
 
-Rows marked stretch and the reported rows gate nothing. The offset before trim is reported only. The project's own trim_sound row runs outside CI (`make sound` at commit 443687a, doc/sound.rst): the search with a 5 mV peak 1 kHz tone at the source left 2.6 and 13.2 mV at phases 0 and 180 from the start, and 13.1 and 2.4 mV with the last strobe on the tone's peak and trough, within the 25 mV limit.
+Rows marked stretch and the reported rows gate nothing. The offset before trim is reported only, and its figures leave out the leakage of the n-wells on the divider's taps. The project's own trim_sound row runs outside CI (`make sound` at commit 443687a, doc/sound.rst): the search with a 5 mV peak 1 kHz tone at the source left 2.6 and 13.2 mV at phases 0 and 180 from the start, and 13.1 and 2.4 mV with the last strobe on the tone's peak and trough, within the 25 mV limit.
 
 ## Model against transistors
 
@@ -156,7 +156,7 @@ The figures below are from each block's own configuration in the CI run named ab
 | nitvox_lpf (one a side) | 44,510 | 0, match | phase margin 86.0, 89.6 and 81.9 deg; f_0 11.63, 9.67 and 14.20 kHz with Q 0.703 |
 | nitvox_bias | 25,370 | 0, match | VCM buffer phase margin 67.7, 71.7 and 63.2 deg; VCM against VREF/2 -0.31, -0.26 and -0.48 mV |
 
-Each loop break is a pair of pins joined in nitvox_chain (SP and GP, CMS and CMG, OUT and FB, VCM and VCMFB), so the stab bench can place a probe between them (bench/chain_probed.inc). The extraction leaves n-wells out, so the fixtures carry each well on a signal node as a capacitor worked out from the drawn well and the kit's junction data (12 fF on MIC, 74 to 232 fF on the pairs' common sources).
+Each loop break is a pair of pins joined in nitvox_chain (SP and GP, CMS and CMG, OUT and FB, VCM and VCMFB), so the stab bench can place a probe between them (bench/chain_probed.inc). The extraction leaves n-wells out, so the fixtures carry the well on MIC and each amplifier well on a signal node as a capacitor worked out from the drawn well and the kit's junction data (12 fF on MIC, 74 to 232 fF on the pairs' common sources), without the diodes' leakage, which at 70 C moves MIC and the untrimmed offset. The wells on the divider's six other taps are not carried.
 
 ## Integration
 
@@ -165,7 +165,7 @@ Each loop break is a pair of pins joined in nitvox_chain (SP and GP, CMS and CMG
 1. Bring up VDD, VDDL, VREF and IBIAS, and start CLK. The supply ramp leaves MIC near 0.33 V. MIC climbs to its tap on the divider's large-signal current, reaching the knee (N n U_T, about 0.16 V from the tap) after about 0.7 tau, and then settles with tau = r_DS (C_MCM + C_TOT).
 2. Hold RST_N low from supply-valid for the host wait of the model table, until MIC is within a tenth of an LSB of its tap: 29.8 ms at fast_hot, 0.62 s at typical and 10.6 s at slow_cold, 7.7 to 8.0 tau. On transistors at fast_hot (`make startup` at commits 193bbcd and 7703909, drawn blocks extracted) the output came within a tenth of an LSB of its final value 30.1 ms after supply-valid, 1.2% later than the model, so the host should allow about 5% more than the table. A host that cannot wait that long cold will trim against a moving MIC. A precharge mode that holds MIC at VCM while RST_N is low is not built.
 3. Raise RST_N with the source quiet. DONE rises 31 clock edges later (605 us in the trim bench), and the half-LSB unit then moves across. The search cannot tell sound from offset: a 5 mV peak tone at the source left 2.6 and 13.2 mV after the search (phases 0 and 180 from the start, `make sound`), against 8.2 mV for the worst quiet typical sample, so sound during the search should stay below about 0.2 mV peak.
-4. After DONE, average the differential output over a few milliseconds. If it is above 25 mV, repeat the search: clock running, RST_N low, then high. The clock must run, driven, from before RST_N rises until DONE is seen high, and may then stop at either level but must stay driven. DONE is asynchronous to the host and must be synchronised.
+4. After DONE, average the differential output over a few milliseconds. If it is above 25 mV, repeat the search: clock running, RST_N low, then high. The trim holds at the temperature of the search. The benches leave out the leakage of the n-wells on the divider's taps, which rises steeply with temperature and pulls MIC down, so the offset of a code held while the temperature changes is not characterised. Repeat the search after a large change of temperature. The clock must run, driven, from before RST_N rises until DONE is seen high, and may then stop at either level but must stay driven. DONE is asynchronous to the host and must be synchronised.
 
 ### The search
 
@@ -175,7 +175,7 @@ The clock must stay driven after DONE, because a floating CLK pin leaves the clo
 
 ### Supplies and load
 
-VDD draws 0.651 mA at typical (idd row of the CI run named above, with the SAR held in reset at code 32; the DAC steers a fixed total). VREF must be clean: it feeds the divider and the VCM divider directly, and ripple on it reaches MIC almost undivided. VDD ripple is rejected by at least 74 dB at 1 kHz (worst code and mismatch sample, fast_hot), referred to the source. The outputs are designed for 2 pF a side, the input of the next stage, around VCM = VREF/2 with +/-0.5 V of swing for signal and residual offset. The untrimmed offset reached 113.5 mV in that run's mismatch samples, and the trim reaches at least +/-0.44 V (fast_hot).
+VDD draws 0.651 mA at typical (idd row of the CI run named above, with the SAR held in reset at code 32; the DAC steers a fixed total). VREF must be clean: it feeds the divider and the VCM divider directly, and ripple on it reaches MIC almost undivided. VDD ripple is rejected by at least 74 dB at 1 kHz (worst code and mismatch sample, fast_hot), referred to the source. The outputs are designed for 2 pF a side, the input of the next stage, around VCM = VREF/2 with +/-0.5 V of swing for signal and residual offset. The untrimmed offset reached 113.5 mV in that run's mismatch samples, and the trim reaches at least +/-0.44 V (fast_hot). Both figures leave out the leakage of the n-wells on the divider's taps.
 
 ## Verification
 

@@ -71,7 +71,7 @@ CI takes longer than the 30 minutes it aims at. The 27 whole-circuit transients 
 Each is on the pending list.
 
 - The differential wires of the S2D, the gain stage and the VCM buffer are not all drawn to one length.
-- signoff does not accept the kit's plain n-well diode, so wells on signal nodes are modelled in the fixtures as junction capacitance, without the diodes' leakage, which at 70 C moves MIC and the untrimmed offset.
+- signoff does not accept the kit's plain n-well diode, so the well on MIC and the amplifiers' wells on signal nodes are modelled in the fixtures as junction capacitance, without the diodes' leakage, which at 70 C moves MIC and the untrimmed offset.
 - A precharge mode that would shorten the host's wait at start-up is beyond the specification and not built.
 - The DAC, the comparator and the shifters are not drawn yet.
 
